@@ -1,0 +1,3 @@
+from brenka.pcells.library import LIBRARY_NAME, register
+
+library = register()

@@ -1,0 +1,1 @@
+from brenka.recipes.combinational import RECIPES
