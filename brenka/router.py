@@ -431,8 +431,8 @@ class Router:
             metal = self.metal.get(net)
             if metal is None or metal.is_empty():
                 self.fail(net, "an inner label needs Metal1 of its net; a label over bare diffusion names nothing")
-            box = next(iter(metal.each())).bbox()
-            self.drawing.text("Metal1.text", net, box.center().x * tech.DBU, box.center().y * tech.DBU)
+            piece = next(iter(metal.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())).bbox()
+            self.drawing.text("Metal1.text", net, piece.center().x * tech.DBU, piece.center().y * tech.DBU)
 
 
 def build(recipe, layout=None):

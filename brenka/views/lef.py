@@ -117,10 +117,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/lef")
+    parser.add_argument("--site-only", action="store_true", help="write only brenka_site.lef")
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "brenka_site.lef").write_text(site())
+    if args.site_only:
+        return 0
     for name in args.cells or sorted(CELLS):
         try:
             text = cell_lef(Path(args.gds) / f"{name}.gds", name)

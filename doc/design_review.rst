@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. The first table keeps their eight findings with the fix and the test or run of this project that covers each. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A longer-L nMOS conducts more and leaks more (reverse short-channel effect), so it cannot stand in for a high-threshold device.
+     - high
+     - Substitutes are chosen from a device study at tt and ss, with spec row threshold_substitutes.
+     - Not built yet. The threshold bench and the hardened flip-flop are open (``brenka:spec:threshold_substitutes``, ``brief:datasheet:threshold_substitutions``).
+   * - 2
+     - Deleting a cut-off device may change no hold-phase strike, or break the cell so that a wrong Q is counted as an upset.
+     - high
+     - Strike-free reference runs (seu_reference), the deleted device chosen so that they stay right, and a second fault that holds a cut-off gate on.
+     - Not built yet (``brenka:spec:seu_reference``, ``brief:fault:dnu_cutoff_removed``, ``brief:fault:dnu_cutoff_held_on``).
+   * - 3
+     - narrow_pin could not reach the count, because pins were drawn outside any PCell and the count read the committed LEF.
+     - high
+     - A Pin PCell draws every signal pin, the count reads build/lef, and the fault rebuilds cells and LEF.
+     - Partly built. ``Router.draw_pins`` places every signal pin as a Pin PCell instance, and ``tests/test_access.py`` gives a 0.20 um strip no access point. The count, spec row pin_access and the fault are open (``brenka:spec:pin_access``, ``brief:fault:narrow_pin``).
+   * - 4
+     - The access count ignored Metal2, so a strap over a pin kept its points.
+     - medium
+     - A point counts only if its Metal2 landing, stretched to 0.72 um, stays 0.21 um from every Metal2 obstruction.
+     - Not built yet. No cell has Metal2 so far, and the count with its obstruction cases is open (``brenka:spec:pin_access``).
+   * - 5
+     - CI did not fit 60 minutes on 2 cores.
+     - high
+     - A 2-core budget, narrow constraint searches, fewer upset transients, and a timed 2-core run recorded by each issue that adds work.
+     - The README's CI time table, from a run of ``.ci/run`` pinned to two cores.
+   * - 6
+     - The block stopped at floorplan: no site without the kit's cell LEF, no tie cells, and the flow removed structural buffers.
+     - high
+     - lef/brenka_site.lef, brenka_tiehi and brenka_tielo, and dont_touch on structural instances.
+     - Partly built. ``lef/brenka_site.lef`` is written by ``brenka.views.lef`` and checked by signoff's lef and rebuilt checks. Tie cells and the block are open (``plan:cell:brenka_tiehi``, ``plan:cell:brenka_tielo``, ``brenka:routed``).
+   * - 7
+     - Under a layout fault the benches and the spacing script could not find m1 and m2 by name.
+     - medium
+     - The router labels named inner nodes as text on Metal1.text in the top cell, and the scripts fail on a missing name.
+     - Partly built. A label over the bare stack diffusion of brenka_nand2_1 passed lvs, lef and pex but Magic did not attach it (README, Inner-node labels), so ``Router.draw_inner_labels`` refuses a label on a net without Metal1 (``tests/test_router.py``). The spacing script is open (``brenka:spec:seu_spacing``).
+   * - 8
+     - The PCell sweep could not be DRC-clean (LU.b), and finger widths derived from w were not checked.
+     - medium
+     - Tie rings around swept devices, checks on derived finger widths, sweep points on the grid.
+     - Partly built. ``brenka.pcells.params.finger_width`` refuses 0.15u with 4 fingers and 0.74u with 3 fingers (``tests/test_params.py``, ``tests/test_pcells_klayout.py``). The sweep and its sign-off are open (``pcells:spec:pcell_load``, ``pcells:spec:pcell_refusal``, ``brief:pcells:sweep_drc``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave five cases about the flip-flops and their benches. Nothing of these parts is built yet, so none could be simulated. Each rule below is part of the part's description from now on, and each case is named in the reason of the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Pending row
+   * - 1
+     - A slow falling CLK (2.5 ns at 20 to 80%) leaves the pMOS leader switches and the nMOS follower switches both on for about 1.7 ns at 1.2 V, so new D can reach Q on the falling edge. Every constraint is measured at the rising edge.
+     - high
+     - For both flip-flops, simulate a falling CLK with D opposite to Q at every table slew and corner. Size the switches so that Q holds, and give the proven range as CLK max_transition.
+     - ``brief:cell:brenka_dfsp_1``, ``brief:cell:brenka_dfdnu_1``
+   * - 2
+     - The adaptive-coupling gates follow D, so a leader that holds with CLK high is weakest when D differs from the stored state. A bench that keeps D equal to Q strikes only the strong leader.
+     - high
+     - Run every strike and strike-free case with D = 0 and D = 1 for each held state and clock phase, and find the sensitive nodes in each of the eight states.
+     - ``brenka:spec:seu_reference``, ``brenka:spec:seu_single``, ``brenka:spec:seu_pairs``
+   * - 3
+     - The hardened follower restores from the charge on m1 and m2. With the clock stopped, a floating m1 or m2 decays in microseconds, after which a strike, or leakage alone, can lose Q. A strike a few nanoseconds into the hold phase finds the charge fresh.
+     - high
+     - m1 and m2 are held statically in both states. Strike-free and strike runs also start after a stopped-clock hold long enough for leakage to settle, with a strike-free run at 125 C.
+     - ``brief:cell:brenka_dfdnu_1``, ``brenka:spec:seu_reference``, ``brenka:spec:seu_single``
+   * - 4
+     - In brenka_sdfdnu_1, D is a mux output with diffusion that may lie near the leader, so one particle can switch the coupling gates while it strikes a leader node. brenka_dfdnu_1 has no such pair.
+     - high
+     - Run the same strikes and the pair-spacing measurement on the extracted brenka_sdfdnu_1, mux nodes included, and count its flips in the same figures.
+     - ``brief:cell:brenka_sdfdnu_1``, ``brenka:spec:seu_pairs``
+   * - 5
+     - At 0.7 V and 100 MHz a flip-flop that fails to capture does not switch its follower and loads, so its energy falls and the ratio rows pass because the cell failed.
+     - medium
+     - The energy bench checks Q of every flip-flop in every counted cycle at each supply, and a wrong capture fails the figure.
+     - ``brenka:spec:energy_dfsp_static``, ``brenka:spec:energy_dfsp_toggle``
