@@ -33,7 +33,10 @@ def lef_numbers(cell_lef, tech_lef, cell=REFERENCE_CELL):
     if not size:
         raise MeasureError("SITE CoreSite has no SIZE")
     macro = _block(cell_lef, rf"MACRO\s+{cell}", rf"END\s+{cell}")
-    width = float(re.search(r"SIZE\s+([\d.]+)\s+BY", macro).group(1))
+    macro_size = re.search(r"SIZE\s+([\d.]+)\s+BY", macro)
+    if not macro_size:
+        raise MeasureError(f"MACRO {cell} has no SIZE")
+    width = float(macro_size.group(1))
 
     rails = {}
     for net in ("VDD", "VSS"):

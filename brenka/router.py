@@ -92,7 +92,12 @@ def euler_order(recipe):
             if best is None or key < best[0]:
                 best = (key, n_nets, n_order, p_nets, p_order)
     if best is None:
-        raise RouteError(recipe.name, "*", "no common gate order gives unbroken nMOS and pMOS strips")
+        n_gates = sorted(d.gate for d in n_devices)
+        p_gates = sorted(d.gate for d in p_devices)
+        odd = [g for g in n_gates if n_gates.count(g) != p_gates.count(g)]
+        odd += [g for g in p_gates if n_gates.count(g) != p_gates.count(g)]
+        net = odd[0] if odd else (n_gates or p_gates or ["*"])[0]
+        raise RouteError(recipe.name, net, "no common gate order gives unbroken nMOS and pMOS strips")
     return best[1:]
 
 
@@ -435,10 +440,8 @@ class Router:
             self.drawing.text("Metal1.text", net, piece.center().x * tech.DBU, piece.center().y * tech.DBU)
 
 
-def build(recipe, layout=None):
-    if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+def build(recipe, layout):
+    """The routed cell in layout; the caller keeps the layout alive."""
     return Router(recipe).build(layout)
 
 

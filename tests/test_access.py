@@ -1,0 +1,108 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from brenka import tech
+
+REPO = Path(__file__).resolve().parents[1]
+LEF_CELLS = ("brenka_inv_1", "brenka_nand2_1")
+
+
+# ACCESS POINTS FROM LEF
+def nm(value):
+    return int(round(float(value) / tech.DBU))
+
+
+def macro_text(text, cell):
+    return re.search(rf"^MACRO {cell}\s*$(.*?)^END {cell}\s*$", text, re.M | re.S).group(1)
+
+
+def pins(macro):
+    """Use and Metal1 rectangles of every pin, in nm."""
+    found = {}
+    for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", macro, re.M | re.S):
+        use = re.search(r"^\s*USE (\S+)\s*;", body, re.M).group(1)
+        layer = None
+        rects = []
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"] and layer == "Metal1":
+                rects.append(tuple(nm(word) for word in words[1:5]))
+        found[name] = (use, rects)
+    return found
+
+
+def access_points(rects):
+    """Via1 centres on the track grid whose cut and Metal1 enclosure fit inside one rectangle."""
+    cut = nm(tech.VIA1_SIZE) // 2
+    side, end = (nm(value) for value in tech.VIA1_ENCLOSURE)
+    reaches = ((cut + side, cut + end), (cut + end, cut + side))
+    pitch_x, pitch_y = nm(tech.TRACK_PITCH_X), nm(tech.TRACK_PITCH_Y)
+    points = set()
+    for left, bottom, right, top in rects:
+        for i in range(-(-left // pitch_x), right // pitch_x + 1):
+            for j in range(-(-bottom // pitch_y), top // pitch_y + 1):
+                x, y = i * pitch_x, j * pitch_y
+                if any(left <= x - rx and x + rx <= right and bottom <= y - ry and y + ry <= top
+                       for rx, ry in reaches):
+                    points.add((x, y))
+    return points
+
+
+def signal_pins():
+    found = []
+    for cell in LEF_CELLS:
+        text = (REPO / "lef" / f"{cell}.lef").read_text()
+        for name, (use, rects) in pins(macro_text(text, cell)).items():
+            if use == "SIGNAL":
+                found.append((cell, name, rects))
+    return found
+
+
+SIGNAL_PINS = signal_pins()
+
+
+@pytest.fixture(scope="module")
+def kit_inverter():
+    return pins(macro_text(tech.kit_file(tech.KIT_LEF).read_text(), "sg13g2_inv_1"))
+
+
+# BRENKA PINS
+def test_every_cell_has_signal_pins():
+    assert {cell for cell, _, _ in SIGNAL_PINS} == set(LEF_CELLS)
+
+
+@pytest.mark.parametrize("cell, name, rects", SIGNAL_PINS, ids=[f"{cell}-{name}" for cell, name, _ in SIGNAL_PINS])
+def test_signal_pin_has_two_points_inside_one_rectangle(cell, name, rects):
+    assert len(access_points(rects)) >= 2
+
+
+def test_inverter_points_inside_one_rectangle():
+    found = {name: access_points(rects) for cell, name, rects in SIGNAL_PINS if cell == "brenka_inv_1"}
+    assert found["A"] == {(480, 1260), (480, 1680)}
+    assert found["Y"] == {(960, 420 * j) for j in range(2, 8)}
+
+
+# KIT REFERENCE
+def test_kit_inverter_pin_a_rectangle(kit_inverter):
+    assert kit_inverter["A"] == ("SIGNAL", [(310, 1520, 625, 1850)])
+
+
+def test_kit_inverter_pin_a_has_one_point_inside_one_rectangle(kit_inverter):
+    assert access_points(kit_inverter["A"][1]) == {(480, 1680)}
+
+
+# PIN WIDTH LIMIT
+def test_pin_0_21_wide_gets_points():
+    assert access_points([(375, 1115, 585, 1825)]) == {(480, 1260), (480, 1680)}
+
+
+def test_pin_0_20_wide_gets_none():
+    assert access_points([(380, 1115, 580, 1825)]) == set()
+
+
+def test_horizontal_pin_0_21_high_gets_points():
+    assert access_points([(290, 1575, 1150, 1785)]) == {(480, 1680), (960, 1680)}

@@ -1,0 +1,144 @@
+import dataclasses
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from brenka import build, router, tech
+from brenka.recipes import RECIPES
+from brenka.router import Device, Recipe, RouteError
+
+
+def layer_region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(tech.layer_info(name)))).merged()
+
+
+def route_error(recipe):
+    with pytest.raises(RouteError) as caught:
+        router.build(recipe, router.empty_layout())
+    return caught.value
+
+
+# FAILING RECIPES
+IDLE_INPUT = Recipe("idle_input", ["A", "B"], ["Y"], [
+    Device("MN0", "nmos", drain="Y", gate="A", source="VSS", w="0.74u"),
+    Device("MP0", "pmos", drain="Y", gate="A", source="VDD", w="1.12u"),
+])
+
+NO_COMMON_ORDER = Recipe("no_common_order", ["A", "B", "C"], ["Y"], [
+    Device("MN0", "nmos", drain="Y", gate="A", source="n1", w="0.74u"),
+    Device("MN1", "nmos", drain="n1", gate="B", source="n2", w="0.74u"),
+    Device("MN2", "nmos", drain="n2", gate="C", source="VSS", w="0.74u"),
+    Device("MP0", "pmos", drain="Y", gate="B", source="p1", w="1.12u"),
+    Device("MP1", "pmos", drain="p1", gate="A", source="p2", w="1.12u"),
+    Device("MP2", "pmos", drain="p2", gate="C", source="VDD", w="1.12u"),
+])
+
+BROKEN_PMOS_STRIP = Recipe("broken_pmos_strip", ["A", "B"], ["Y"], [
+    Device("MN0", "nmos", drain="Y", gate="A", source="n1", w="0.74u"),
+    Device("MN1", "nmos", drain="n1", gate="B", source="VSS", w="0.74u"),
+    Device("MP0", "pmos", drain="Y", gate="A", source="VDD", w="1.12u"),
+    Device("MP1", "pmos", drain="p1", gate="B", source="p2", w="1.12u"),
+])
+
+FLOATING_OUTPUT = Recipe("floating_output", ["A"], ["Z"], [
+    Device("MN0", "nmos", drain="Y", gate="A", source="VSS", w="0.74u"),
+    Device("MP0", "pmos", drain="Y", gate="A", source="VDD", w="1.12u"),
+])
+
+TOO_WIDE = Recipe("too_wide", ["A"], ["Y"], [
+    Device("MN0", "nmos", drain="Y", gate="A", source="VSS", w="2u"),
+    Device("MP0", "pmos", drain="Y", gate="A", source="VDD", w="1.12u"),
+])
+
+
+# RECIPES BUILD
+@pytest.mark.parametrize("name", sorted(RECIPES))
+def test_recipe_builds(name):
+    layout = router.empty_layout()
+    cell = router.build(RECIPES[name], layout)
+    assert cell.name == name
+    assert not layer_region(layout, cell, "Metal1.drawing").is_empty()
+
+
+@pytest.mark.parametrize("name", sorted(RECIPES))
+def test_recipe_fills_whole_sites_of_row_height(name):
+    layout = router.empty_layout()
+    cell = router.build(RECIPES[name], layout)
+    box = layer_region(layout, cell, "prBoundary.boundary").bbox()
+    assert (box.left, box.bottom, box.height()) == (0, 0, tech.nm(tech.ROW_HEIGHT))
+    assert box.width() % tech.nm(tech.SITE_WIDTH) == 0
+
+
+@pytest.mark.parametrize("name", sorted(RECIPES))
+def test_recipe_labels_every_pin_on_metal1(name):
+    layout = router.empty_layout()
+    cell = router.build(RECIPES[name], layout)
+    labels = {shape.text.string for shape in cell.shapes(layout.layer(tech.layer_info("Metal1.text"))).each()}
+    recipe = RECIPES[name]
+    assert labels >= set(recipe.inputs + recipe.outputs + ["VDD", "VSS"])
+
+
+def test_build_into_a_fresh_layout_returns_a_live_cell():
+    layout = router.empty_layout()
+    cell = router.build(RECIPES["brenka_inv_1"], layout)
+    assert cell.name == "brenka_inv_1"
+
+
+# UNROUTABLE NETS
+def test_input_that_drives_no_gate_names_the_input():
+    error = route_error(IDLE_INPUT)
+    assert (error.cell, error.net) == ("idle_input", "B")
+    assert "cannot route net B" in str(error)
+
+
+def test_output_that_reaches_no_diffusion_names_the_output():
+    error = route_error(FLOATING_OUTPUT)
+    assert (error.cell, error.net) == ("floating_output", "Z")
+
+
+def test_pmos_strip_without_the_nmos_gate_order_is_refused():
+    error = route_error(NO_COMMON_ORDER)
+    assert error.cell == "no_common_order"
+    assert "gate order" in str(error)
+
+
+def test_broken_pmos_strip_is_refused():
+    error = route_error(BROKEN_PMOS_STRIP)
+    assert error.cell == "broken_pmos_strip"
+    assert "unbroken" in str(error)
+
+
+def test_device_wider_than_its_row_is_refused():
+    error = route_error(TOO_WIDE)
+    assert "MN0 w = 2 um is above the 0.85 um of its row" in str(error)
+
+
+def test_inner_label_on_net_without_metal1_is_refused():
+    recipe = dataclasses.replace(RECIPES["brenka_nand2_1"], name="nand2_labelled", inner_labels=["n1"])
+    error = route_error(recipe)
+    assert (error.cell, error.net) == ("nand2_labelled", "n1")
+    assert "needs Metal1" in str(error)
+
+
+# NOTHING WRITTEN ON FAILURE
+def test_build_of_unknown_cell_fails_and_writes_nothing(repo, tmp_path):
+    out = tmp_path / "gds"
+    run = subprocess.run([sys.executable, "-m", "brenka.build", "brenka_nothing_1", "--out", str(out)],
+                         cwd=repo, capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "brenka_nothing_1" in run.stderr
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_build_of_unroutable_recipe_fails_and_writes_nothing(monkeypatch, tmp_path, capsys):
+    monkeypatch.setitem(RECIPES, IDLE_INPUT.name, IDLE_INPUT)
+    assert build.main([IDLE_INPUT.name, "--out", str(tmp_path)]) != 0
+    assert "cannot route net B" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_build_writes_one_gds_per_recipe(tmp_path):
+    assert build.main(["--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.glob("*.gds")) == sorted(f"{name}.gds" for name in RECIPES)
