@@ -1,5 +1,5 @@
 PYTHON ?= python3
-TIMED = /usr/bin/time -f "time $@: %e s"
+TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_nand2_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILD_LEF := $(CELLS:%=build/lef/%.lef) build/lef/brenka_site.lef
@@ -21,7 +21,7 @@ build/.requirements: requirements.txt
 cells: $(GDS)
 
 build/gds/%.gds: brenka/*.py brenka/pcells/*.py brenka/recipes/*.py | requirements
-	$(TIMED) $(PYTHON) -m brenka.build --out build/gds $*
+	$(call TIMED,cell $*) $(PYTHON) -m brenka.build --out build/gds $*
 
 lef: $(BUILD_LEF)
 
@@ -37,15 +37,15 @@ build/verilog/%.v: brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --out build/verilog $*
 
 extract: $(GDS) $(BUILD_LEF)
-	$(TIMED) signoff extract signoff/brenka.toml
+	$(call TIMED,extract) signoff extract signoff/brenka.toml
 
 # CHECKS
 unit: requirements
-	$(TIMED) $(PYTHON) -m pytest -q tests
+	$(call TIMED,pytest) $(PYTHON) -m pytest -q tests
 
 signoff: all
-	$(TIMED) signoff run signoff/brenka.toml
-	$(TIMED) signoff run signoff/pcells.toml
+	$(call TIMED,signoff brenka) signoff run signoff/brenka.toml
+	$(call TIMED,signoff pcells) signoff run signoff/pcells.toml
 
 test: unit signoff
 
