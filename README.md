@@ -65,3 +65,15 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 ## CI time
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
+
+The figures below come from one run of `.ci/run` on a clean clone of commit fb68190, pinned to two cores with `taskset -c 0,1`. The budget column is the plan's two-core budget for the full library.
+
+| step | time on 2 cores | budget |
+|---|---|---|
+| install and pytest (213 tests) | 7 s | 3 min |
+| cells, LEF, extract | 2 s | 3 min |
+| characterisation | not built yet | 15 min |
+| block | not built yet | 8 min |
+| signoff brenka | 29 s | 25 min |
+| signoff pcells | 1 s | 3 min |
+| whole `.ci/run` | 42 s | 60 min |
