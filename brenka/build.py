@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 import brenka  # registers the PCell library
-from brenka import router, tech
+from brenka import router
 from brenka.recipes import RECIPES
 
 

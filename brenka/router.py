@@ -4,7 +4,7 @@ from itertools import permutations
 import klayout.db as db
 
 from brenka import row, tech
-from brenka.pcells.geometry import Drawing, Strip, rules
+from brenka.pcells.geometry import Strip, rules
 from brenka.pcells.library import LIBRARY_NAME, device_sizes
 from brenka.tech import nm
 
@@ -107,7 +107,6 @@ class Router:
         self.recipe = recipe
         self.k = rules()
         self.metal = {}          # net -> Region of Metal1
-        self.poly = db.Region()
 
     def fail(self, net, reason):
         raise RouteError(self.recipe.name, net, reason)
