@@ -1,12 +1,16 @@
 PYTHON ?= python3
 TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_nand2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILD_LEF := $(CELLS:%=build/lef/%.lef) build/lef/brenka_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
+CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef verilog extract unit test signoff clean
+.PHONY: all requirements cells lef extract char liberty verilog compare unit test signoff clean
 
-all: requirements cells lef verilog extract
+all: requirements cells lef verilog
 
 # PYTHON PACKAGES
 requirements: build/.requirements
@@ -17,7 +21,7 @@ build/.requirements: requirements.txt
 		$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
-# VIEWS
+# LAYOUT AND LEF
 cells: $(GDS)
 
 build/gds/%.gds: brenka/*.py brenka/pcells/*.py brenka/recipes/*.py | requirements
@@ -31,13 +35,34 @@ build/lef/%.lef: build/gds/%.gds brenka/views/lef.py brenka/catalog.py
 build/lef/brenka_site.lef: brenka/views/lef.py brenka/tech.py
 	$(PYTHON) -m brenka.views.lef --gds build/gds --out build/lef --site-only
 
+# EXTRACTION AND CHARACTERISATION
+extract: build/extracted/.done
+
+build/extracted/.done: $(GDS) $(BUILD_LEF) schematics/*.cdl
+	$(call TIMED,extract) signoff extract signoff/brenka.toml
+	@touch $@
+
+char: build/char/.done
+
+build/char/.done: build/extracted/.done $(CHAR_SOURCES)
+	$(call TIMED,characterisation) $(PYTHON) -m brenka.char.run --out build/char $(CELLS)
+	@touch $@
+
+liberty: $(LIBS)
+
+$(LIBS) &: build/char/.done brenka/views/liberty.py
+	$(PYTHON) -m brenka.views.liberty --char build/char --out build/lib
+
 verilog: $(CELLS:%=build/verilog/%.v)
 
-build/verilog/%.v: brenka/catalog.py brenka/views/verilog.py
-	$(PYTHON) -m brenka.views.verilog --out build/verilog $*
+build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
+	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
 
-extract: $(GDS) $(BUILD_LEF)
-	$(call TIMED,extract) signoff extract signoff/brenka.toml
+# KIT COMPARISON
+compare: build/extracted/.done
+	signoff extract signoff/brenka.toml $(KIT_CELLS)
+	$(PYTHON) -m brenka.char.run --out build/char_compare $(CELLS) $(KIT_CELLS)
+	$(PYTHON) -m brenka.char.compare --char build/char_compare
 
 # CHECKS
 unit: requirements

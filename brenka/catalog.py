@@ -39,7 +39,21 @@ def _cell(name, inputs, outputs, function, drive, sites):
     return CellEntry(name, pins, function, drive, sites)
 
 
+def entry(name):
+    """A Brenka cell, or a kit cell kept for comparison."""
+    if name in CELLS:
+        return CELLS[name]
+    if name in KIT_CELLS:
+        return KIT_CELLS[name]
+    raise KeyError(f"{name} is neither a Brenka cell nor a kit cell of the comparison")
+
+
 CELLS = {cell.name: cell for cell in (
     _cell("brenka_inv_1", ["A"], ["Y"], {"Y": "!A"}, 1, 3),
     _cell("brenka_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 1, 4),
+)}
+
+KIT_CELLS = {cell.name: cell for cell in (
+    _cell("sg13g2_inv_1", ["A"], ["Y"], {"Y": "!A"}, 1, 3),
+    _cell("sg13g2_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 1, 4),
 )}

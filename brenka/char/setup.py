@@ -1,0 +1,92 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from brenka import tech
+
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+class SetupError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SetupError(f"{path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SetupError(f"{path}: {error}") from None
+
+
+def configuration(path="signoff/brenka.toml"):
+    """Corners of the included limits and the [spice] options of the project's sign-off file."""
+    path = Path(path)
+    project = _read_toml(path)
+    corners = []
+    spice = dict(project.get("spice", {}))
+    include = project.get("include")
+    sources = [project]
+    if include:
+        sources.append(_read_toml(path.parent.parent / include if not Path(include).is_absolute() else include))
+    for source in sources:
+        for entry in source.get("corner", []):
+            if "process" in entry:
+                corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
+        for key, value in source.get("spice", {}).items():
+            spice.setdefault(key, value)
+    if not corners:
+        raise SetupError(f"{path} and its include define no corner with a process")
+    return corners, spice
+
+
+def model_lines(corner):
+    models = tech.kit_root() / "libs.tech/ngspice/models"
+    if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SetupError(f"corner {corner.name}: unknown process {corner.process}")
+    sections = {"cornerMOSlv.lib": f"mos_{corner.process}", "cornerMOShv.lib": f"mos_{corner.process}",
+                "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}",
+                "cornerHBT.lib": f"hbt_{corner.hbt}", "cornerDIO.lib": f"dio_{corner.process}"}
+    lines = []
+    for name in MODEL_FILES:
+        path = models / name
+        if not path.is_file():
+            raise SetupError(f"kit model file missing: {path}")
+        lines.append(f".lib {path} {sections[name]}")
+    return lines
+
+
+def spiceinit():
+    osdi = tech.kit_root() / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"]
+    for name in OSDI:
+        path = osdi / name
+        if not path.is_file():
+            raise SetupError(f"kit OSDI model missing: {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def ngspice_environment():
+    environment = dict(os.environ)
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment

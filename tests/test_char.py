@@ -1,0 +1,204 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brenka.catalog import CELLS
+from brenka.char import measure, netlist, run, setup
+
+VDD = 1.2
+
+
+def ramp(start, stop, low, high, count=2001, length=10e-9):
+    time = np.linspace(0, length, count)
+    value = np.interp(time, [start, stop], [low, high])
+    return time, value
+
+
+# CROSSINGS AND EDGES
+def test_crossing_interpolates_a_rising_ramp():
+    time, value = ramp(1e-9, 2e-9, 0, VDD)
+    assert measure.crossing(time, value, 0.6, True, 0) == pytest.approx(1.5e-9, rel=1e-6)
+
+
+def test_crossing_in_the_wrong_direction_fails():
+    time, value = ramp(1e-9, 2e-9, 0, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, value, 0.6, False, 0)
+
+
+def test_crossing_outside_the_window_fails():
+    time, value = ramp(1e-9, 2e-9, 0, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, value, 0.6, True, 0, before=1.4e-9)
+
+
+def test_edge_gives_delay_and_slew():
+    time, vin = ramp(1e-9, 2e-9, 0, VDD)
+    _, vout = ramp(2e-9, 4e-9, VDD, 0)
+    delay, slew = measure.edge(time, vin, vout, VDD, 0, 10e-9, True, False)
+    assert delay == pytest.approx(1.5e-9, rel=1e-6)
+    assert slew == pytest.approx(1.2e-9, rel=1e-6)
+
+
+def test_edge_with_the_output_just_inside_its_rail_passes():
+    time, vin = ramp(1e-9, 2e-9, 0, VDD)
+    _, vout = ramp(2e-9, 4e-9, VDD, 0.0099 * VDD)
+    measure.edge(time, vin, vout, VDD, 0, 10e-9, True, False)
+
+
+def test_edge_with_the_output_just_short_of_its_rail_fails():
+    time, vin = ramp(1e-9, 2e-9, 0, VDD)
+    _, vout = ramp(2e-9, 4e-9, VDD, 0.0101 * VDD)
+    with pytest.raises(measure.MeasureError, match="from 0 V"):
+        measure.edge(time, vin, vout, VDD, 0, 10e-9, True, False)
+
+
+def test_integral_of_a_constant_over_an_interpolated_window():
+    time = np.linspace(0, 1e-9, 11)
+    assert measure.integral(time, np.full(11, 2.0), 0.05e-9, 0.95e-9) == pytest.approx(1.8e-9)
+
+
+def test_integral_outside_the_run_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(time, np.ones(11), 0, 2e-9)
+
+
+def test_internal_energy_removes_the_load_only_on_a_rising_output():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.full(11, -1e-3)
+    drawn = VDD * 1e-3 * 1e-9
+    rising = measure.internal_energy(time, current, VDD, 0, 1e-9, 0, 1e-15, True)
+    falling = measure.internal_energy(time, current, VDD, 0, 1e-9, 0, 1e-15, False)
+    assert falling == pytest.approx(drawn)
+    assert rising == pytest.approx(drawn - 1e-15 * VDD ** 2)
+
+
+# NGSPICE OUTPUT
+def test_read_table_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.txt", ["time", "v(a)"])
+
+
+def test_read_table_with_other_columns_fails(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time v(b)\n" + "\n".join(f"{i} {i}" for i in range(20)) + "\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_with_garbled_rows_fails(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time v(a)\n" + "\n".join(f"{i} x{i}" for i in range(20)) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_with_nan_fails(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time v(a)\n" + "\n".join(f"{i} {'nan' if i == 5 else i}" for i in range(20)) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "v(a)"])
+
+
+STATES = [{"when": "!A&Y", "levels": {"A": 0}}, {"when": "A&!Y", "levels": {"A": 1}}]
+
+
+def test_leakage_log_gives_supply_and_total_power():
+    log = ("i(vdd1) = -3.30849e-11\ni(vin1_a) = 1.0e-12\n"
+           "i(vdd2) = -4.97051e-11\ni(vin2_a) = -2.0e-11\n")
+    found = run.parse_leakage(log.replace("_a", "_A"), STATES, VDD)
+    assert found["!A&Y"]["watts"] == pytest.approx(3.30849e-11 * VDD)
+    assert found["A&!Y"]["supply_watts"] == pytest.approx(4.97051e-11 * VDD)
+    assert found["A&!Y"]["watts"] == pytest.approx((4.97051e-11 + 2.0e-11) * VDD)
+
+
+@pytest.mark.parametrize("log", [
+    "i(vdd1) = -3e-11\ni(vin1_A) = 0\n",
+    "i(vdd1) = -3e-11\ni(vin1_A) = 0\ni(vdd2) = garbage\ni(vin2_A) = 0\n",
+    "i(vdd1) = -3e-11\ni(vin1_A) = 0\ni(vdd2) = 4e-11\ni(vin2_A) = 0\n",
+    "i(vdd1) = -3e-11\ni(vdd1) = -3e-11\ni(vin1_A) = 0\ni(vdd2) = -1e-11\ni(vin2_A) = 0\n",
+    "i(vdd1) = -3e-11\ni(vdd2) = -1e-11\ni(vin2_A) = 0\n",
+])
+def test_leakage_log_that_is_short_garbled_reversed_or_doubled_fails(log):
+    with pytest.raises(run.CharError):
+        run.parse_leakage(log, STATES, VDD)
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(run.CharError, match="ngspice failed"):
+        run.run_ngspice(tmp_path / "bad", "* broken deck\nr1 a 0 nonsense_value_x\n.control\nop\nquit\n.endc\n.end\n")
+
+
+# NETLISTS
+def test_netlist_ports_in_order(tmp_path):
+    path = tmp_path / "inv.spice"
+    path.write_text(".subckt cell A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends cell\n")
+    assert netlist.ports(path, "cell") == ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other A Y\nX0 Y A 0 0 m\n.ends\n",
+                                  ".subckt cell A Y VDD VSS\nX0 Y A VSS VSS m\n",
+                                  ".subckt cell A Y VDD VSS\nC1 A Y 1f\n.ends\n"])
+def test_netlist_that_is_empty_foreign_open_or_without_devices_fails(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(netlist.NetlistError):
+        netlist.ports(path, "cell")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="signoff extract"):
+        netlist.ports(tmp_path / "none.spice", "cell")
+
+
+# LOGIC AND SIDE STATES
+def test_nand2_arc_from_a_needs_b_high_and_is_negative():
+    assert run.arcs_of(CELLS["brenka_nand2_1"], "A", "Y") == [({"B": 1}, "negative_unate")]
+
+
+def test_function_evaluation():
+    assert run.evaluate("!(A&B)", {"A": 1, "B": 1}) is False
+    assert run.evaluate("!(A&B)", {"A": 0, "B": 1}) is True
+    assert run.evaluate("(A1&A2)|B1", {"A1": 0, "A2": 1, "B1": 1}) is True
+
+
+def table(delay):
+    return [[{"delay": delay, "slew": delay / 2, "energy": delay * 3}]]
+
+
+def test_worst_side_state_takes_the_larger_delay_in_either_order():
+    slow, fast = table(2.0), table(1.0)
+    assert run.worst([slow, fast])[0][0]["delay"] == 2.0
+    assert run.worst([fast, slow])[0][0]["delay"] == 2.0
+    assert run.worst([fast, slow])[0][0]["slew"] == 1.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(run.CharError):
+        run.worst([])
+
+
+# CONFIGURATION
+def test_configuration_reads_the_locked_corners():
+    corners, spice = setup.configuration(Path(__file__).resolve().parents[1] / "signoff/brenka.toml")
+    assert [(c.name, c.process, c.vdd, c.temp) for c in corners] == [("tt", "tt", 1.2, 25), ("ss", "ss", 1.08, 125)]
+    assert "method=gear" in spice["options"]
+
+
+def test_configuration_without_corners_fails(tmp_path):
+    path = tmp_path / "none.toml"
+    path.write_text('name = "x"\n')
+    with pytest.raises(setup.SetupError):
+        setup.configuration(path)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(setup.SetupError):
+        setup.configuration(tmp_path / "missing.toml")
+
+
+def test_unknown_process_fails():
+    with pytest.raises(setup.SetupError):
+        setup.model_lines(setup.Corner("odd", "xx", 1.2, 25))

@@ -1,0 +1,35 @@
+import json
+
+import pytest
+
+from brenka.char import compare
+
+TABLE = [[0.1 * (i + j + 1) for j in range(7)] for i in range(7)]
+
+
+def results(cell, leakage):
+    arc = {"related": "A", "output": "Y", "cell_rise": TABLE, "cell_fall": TABLE, "rise_transition": TABLE,
+           "fall_transition": TABLE, "rise_power": TABLE, "fall_power": TABLE}
+    return {"cell": cell, "slews_ns": [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074],
+            "loads_pf": [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3], "arcs": [arc],
+            "leakage": [{"when": "!A&Y", "value_pw": leakage[0]}, {"when": "A&!Y", "value_pw": leakage[1]}]}
+
+
+def test_row_names_the_point_and_averages_leakage():
+    row = compare.rows(results("brenka_inv_1", (30.0, 50.0)), "brenka_inv_1")[0]
+    assert row[:4] == ["brenka_inv_1", "5.4432", "A to Y", "0.0966 ns, 23.4 fF"]
+    assert row[4] == "300.0 / 300.0"
+    assert row[7] == "40.0"
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(compare.CompareError):
+        compare.table(tmp_path, "tt")
+
+
+def test_garbled_results_fail(tmp_path):
+    (tmp_path / "tt").mkdir()
+    for cell in ("brenka_inv_1", "sg13g2_inv_1", "brenka_nand2_1", "sg13g2_nand2_1"):
+        (tmp_path / "tt" / f"{cell}.json").write_text(json.dumps({"cell": cell}))
+    with pytest.raises(compare.CompareError, match="lack"):
+        compare.table(tmp_path, "tt")

@@ -1,0 +1,174 @@
+import json
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from brenka.views import liberty
+from brenka.views.liberty import LibertyError
+
+CASES = Path(__file__).resolve().parent / "cases"
+CHAR = CASES / "char"
+
+
+@pytest.fixture
+def results():
+    return {path.stem: json.loads(path.read_text()) for path in sorted((CHAR / "tt").glob("*.json"))}
+
+
+def write(results):
+    cells = list(results.values())
+    return liberty.library(cells[0]["corner"], cells)
+
+
+def rounded(rows):
+    return [[float(f"{value:.6g}") for value in row] for row in rows]
+
+
+def text_of(value):
+    return str(getattr(value, "value", value))
+
+
+def timing_group(pin, kind, arc):
+    return [group for group in pin.get_groups(kind)
+            if text_of(group["related_pin"]) == arc["related"] and text_of(group.get("when", "")) == arc["when"]]
+
+
+# READ BACK
+def test_parser_reads_back_every_table(results):
+    parsed = parse_liberty(write(results))
+    for name, result in results.items():
+        cell = parsed.get_group("cell", name)
+        for arc in result["arcs"]:
+            pin = cell.get_group("pin", arc["output"])
+            [timing] = timing_group(pin, "timing", arc)
+            [power] = timing_group(pin, "internal_power", arc)
+            for key in liberty.TIMING_TABLES:
+                assert timing.get_group(key).get_array("values").tolist() == rounded(arc[key]), (name, key)
+            for key in liberty.POWER_TABLES:
+                assert power.get_group(key).get_array("values").tolist() == rounded(arc[key]), (name, key)
+
+
+def test_parser_reads_back_capacitance_and_leakage(results):
+    parsed = parse_liberty(write(results))
+    for name, result in results.items():
+        cell = parsed.get_group("cell", name)
+        for pin_name, pin in result["pins"].items():
+            group = cell.get_group("pin", pin_name)
+            assert group["rise_capacitance"] == pin["rise_capacitance"]
+            assert group["fall_capacitance"] == pin["fall_capacitance"]
+            assert group["capacitance"] == float(f"{(pin['rise_capacitance'] + pin['fall_capacitance']) / 2:.6g}")
+        states = {text_of(group["when"]): group["value"] for group in cell.get_groups("leakage_power")}
+        assert states == {state["when"]: state["value_pw"] for state in result["leakage"]}
+
+
+def test_inverter_area(results):
+    assert parse_liberty(write(results)).get_group("cell", "brenka_inv_1")["area"] == 5.4432
+
+
+def test_templates_come_from_the_results(results):
+    parsed = parse_liberty(write(results))
+    template = parsed.get_group("lu_table_template", "TIMING_DELAY_7x7")
+    assert template.get_array("index_1").tolist() == [results["brenka_inv_1"]["slews_ns"]]
+    assert template.get_array("index_2").tolist() == [results["brenka_inv_1"]["loads_pf"]]
+
+
+def test_side_input_gives_when_and_sdf_cond(results):
+    pin = parse_liberty(write(results)).get_group("cell", "brenka_nand2_1").get_group("pin", "Y")
+    timing = pin.get_groups("timing")[0]
+    assert text_of(timing["when"]) == "B"
+    assert text_of(timing["sdf_cond"]) == "B == 1'b1"
+
+
+def test_small_negative_energy_is_kept(results):
+    results["brenka_inv_1"]["arcs"][0]["fall_power"][0][6] = -0.0002
+    pin = parse_liberty(write(results)).get_group("cell", "brenka_inv_1").get_group("pin", "Y")
+    power = pin.get_group("internal_power")
+    assert power.get_group("fall_power").get_array("values")[0][6] == -0.0002
+
+
+# NAMES
+def test_library_names():
+    assert liberty.library_name({"name": "tt", "vdd": 1.2, "temp": 25}) == "brenka_tt_1p20V_25C"
+    assert liberty.library_name({"name": "ss", "vdd": 1.08, "temp": 125}) == "brenka_ss_1p08V_125C"
+
+
+def test_first_line_names_the_generator(results):
+    assert write(results).splitlines()[:2] == [liberty.HEADER, "library (brenka_tt_1p20V_25C) {"]
+
+
+# REFUSED INPUTS
+def missing_key(results):
+    del results["brenka_nand2_1"]["arcs"][1]["cell_fall"]
+
+
+def six_rows(results):
+    del results["brenka_nand2_1"]["arcs"][0]["rise_transition"][6]
+
+
+def negative_delay(results):
+    results["brenka_inv_1"]["arcs"][0]["cell_rise"][2][3] = -0.01
+
+
+def not_a_number(results):
+    results["brenka_inv_1"]["arcs"][0]["fall_power"][4][1] = math.nan
+
+
+def unknown_cell(results):
+    results["brenka_inv_1"]["cell"] = "brenka_inv_9"
+
+
+def arc_from_absent_pin(results):
+    results["brenka_nand2_1"]["arcs"][1]["related"] = "C"
+
+
+def other_slews(results):
+    results["brenka_nand2_1"]["slews_ns"][6] = 2.5
+
+
+REFUSALS = [
+    (missing_key, r"brenka_nand2_1 arcs\[1\]: missing key cell_fall"),
+    (six_rows, r"brenka_nand2_1 arcs\[0\]: rise_transition is not a 7x7 table"),
+    (negative_delay, r"brenka_inv_1 arcs\[0\]: cell_rise\[2\]\[3\] is -0.01, not above zero"),
+    (not_a_number, r"brenka_inv_1 arcs\[0\]: fall_power\[4\]\[1\] is nan, not a finite number"),
+    (unknown_cell, r"brenka_inv_9: not in the catalog"),
+    (arc_from_absent_pin, r"brenka_nand2_1 arcs\[1\]: related 'C' is not an input"),
+    (other_slews, r"brenka_nand2_1: slews_ns differ from those of brenka_inv_1"),
+]
+
+
+@pytest.mark.parametrize("change, message", REFUSALS, ids=[change.__name__ for change, _ in REFUSALS])
+def test_bad_results_raise(results, change, message):
+    change(results)
+    with pytest.raises(LibertyError, match=message):
+        write(results)
+
+
+# FILES
+def test_two_runs_are_byte_identical(tmp_path):
+    for run in ("first", "second"):
+        assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / run)]) == 0
+    first = (tmp_path / "first" / "brenka_tt_1p20V_25C.lib").read_bytes()
+    assert first == (tmp_path / "second" / "brenka_tt_1p20V_25C.lib").read_bytes()
+
+
+def test_corner_without_every_cell_fails(tmp_path):
+    (tmp_path / "char" / "tt").mkdir(parents=True)
+    (tmp_path / "char" / "tt" / "brenka_inv_1.json").write_text((CHAR / "tt" / "brenka_inv_1.json").read_text())
+    assert liberty.main(["--char", str(tmp_path / "char"), "--out", str(tmp_path / "lib")]) == 1
+    assert not (tmp_path / "lib").exists()
+
+
+# OPENSTA
+def test_opensta_reads_the_library_cleanly(results, tmp_path):
+    path = tmp_path / "brenka_tt_1p20V_25C.lib"
+    path.write_text(write(results))
+    run = subprocess.run(["sta", "-no_init", "-no_splash", str(CASES / "read_liberty.tcl")],
+                         env={**os.environ, "BRENKA_LIBERTY": str(path)}, capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert sorted(line.split()[1] for line in output.splitlines() if line.startswith("cell ")) == sorted(results)
