@@ -2,12 +2,12 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds brenka_inv_1 and brenka_nand2_1. The rest of the cell list, the Liberty views, the routed block and the studies are open items in `signoff/pending`.
+This release holds brenka_inv_1 and brenka_nand2_1 with layout, LEF, Liberty at tt and ss, and Verilog. The rest of the cell list, the routed block and the studies are open items in `signoff/pending`.
 
 ## Commands
 
 ```
-make          # cells, LEF, Verilog and extracted netlists into build/
+make          # cells, LEF, extracted netlists, Liberty and Verilog into build/
 make test     # pytest, then make, then signoff on signoff/brenka.toml and signoff/pcells.toml
 ```
 
@@ -19,6 +19,7 @@ make test     # pytest, then make, then signoff on signoff/brenka.toml and signo
 | KLayout (Python module `klayout`, and `klayout` for the PCell load test) | PCells, router, LEF writer |
 | Magic, Netgen, ngspice | run by signoff for LVS, extraction and simulation |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rules, layer map, LEF, GDS and models |
+| OpenSTA (`sta`) | a unit test reads the Liberty writer's output |
 | GNU time (`/usr/bin/time`) | step times in the make log |
 
 `signoff run signoff/brenka.toml` ends in `SIGNOFF OPEN` while `signoff/pending` holds rows, and CI prints that list and `tests/misses.txt` at the end of every run.
@@ -61,6 +62,35 @@ Each pin reaches one Metal2 track. The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625
 ## Inner-node labels
 
 The router can label an inner node as text on Metal1.text (8/25) with no pin shape. We placed such a label on the stack midpoint n1 of brenka_nand2_1, which has no Metal1 because a stack node carries no contact, and ran signoff's lvs, lef and pex on that cell. All three passed, but Magic did not attach the text to the node: its flat extraction named the node `a_154_118#`, and the `n1` in the extracted netlist comes from the schematic match. A label names a net only where the net's own Metal1 lies under it, so the router now refuses an inner label on a net without Metal1, and the shipped brenka_nand2_1 carries no inner label.
+
+## Characterisation
+
+`brenka.char.run` characterises the netlists that `signoff extract` writes to `build/extracted`, with the kit's ngspice models and the `[spice]` options of `signoff/brenka.toml`, at the corners of the locked limits (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). `brenka.views.liberty` writes `lib/brenka_tt_1p20V_25C.lib` and `lib/brenka_ss_1p08V_125C.lib`, and `brenka.views.verilog` takes the specify delays of `verilog/` from the tt Liberty at its second slew (0.0966 ns) and second load (0.0234 pF). Signoff's rebuilt check compares the committed views with the ones just built.
+
+- Tables use the kit's 7 x 7 grid (slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The input is a straight ramp whose 20 to 80% time is the index value, delay is taken at 50% and slew from 20 to 80%.
+- One ngspice run covers one arc at one corner. It holds seven copies of the cell, one per load, each on its own supply and input source, and steps through the seven slews with `alterparam` and `reset`. Each copy sees a rising and then a falling input edge, 20 ns apart. Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`.
+- Internal energy is the supply energy of an edge less the leakage over the window, and less C V^2 of the load on a rising output. Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
+- Where an arc has several side states, each point takes the slowest state, with its slew and energy.
+- `tests/test_char_crosscheck.py` runs the characteriser on the kit's sg13g2_inv_1 and a separate deck of `.meas` statements at slew 0.3294 ns and load 64.8 fF. Delay agrees within 1%, slew within 2%, internal energy within 5% (or 0.02 fJ), and pin capacitance within a factor of 1.43 of an AC small-signal run.
+
+## Comparison with the kit
+
+The table comes from one run of `make compare` at commit ec3c7a9 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our two cells use the kit's device sizes for now, so their figures lie within 3% of the kit's.
+
+| cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
+|---|---|---|---|---|---|---|---|
+| brenka_inv_1 | 5.4432 | A to Y | 0.0966 ns, 23.4 fF | 115.5 / 102.7 | 102.7 / 77.1 | 3.451 | 58.0 |
+| brenka_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.4 / 552.6 | 726.9 / 540.0 | 3.775 | 58.0 |
+| sg13g2_inv_1 | 5.4432 | A to Y | 0.0966 ns, 23.4 fF | 115.3 / 102.7 | 102.8 / 77.3 | 3.443 | 58.0 |
+| sg13g2_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.2 / 552.5 | 726.9 / 540.0 | 3.755 | 58.0 |
+| brenka_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 117.9 / 150.3 | 105.0 / 141.2 | 4.576 | 73.7 |
+| brenka_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 650.8 / 880.3 | 729.5 / 988.0 | 4.907 | 73.7 |
+| brenka_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.6 / 152.5 | 107.8 / 141.1 | 5.815 | 73.7 |
+| brenka_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.6 / 875.0 | 732.8 / 987.9 | 6.038 | 73.7 |
+| sg13g2_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 118.2 / 150.7 | 105.4 / 141.6 | 4.698 | 73.7 |
+| sg13g2_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 651.1 / 880.7 | 729.7 / 988.3 | 5.032 | 73.7 |
+| sg13g2_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.8 / 152.7 | 108.3 / 141.5 | 5.905 | 73.7 |
+| sg13g2_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.7 / 875.2 | 733.1 / 988.3 | 6.125 | 73.7 |
 
 ## CI time
 
