@@ -1,9 +1,12 @@
 PYTHON ?= python3
 TIMED = /usr/bin/time -f "time $(1): %e s"
-CELLS := brenka_inv_1 brenka_nand2_1
-KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
-GDS := $(CELLS:%=build/gds/%.gds)
-BUILD_LEF := $(CELLS:%=build/lef/%.lef) build/lef/brenka_site.lef
+CELLS := brenka_inv_1 brenka_inv_2 brenka_buf_1 brenka_buf_2 brenka_nand2_1 brenka_nand2_2 \
+	brenka_nor2_1 brenka_nor2_2 brenka_a21oi_1 brenka_tiehi brenka_tielo
+FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
+KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
+	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2
+GDS := $(CELLS:%=build/gds/%.gds) $(FILL:%=build/gds/%.gds)
+BUILD_LEF := $(CELLS:%=build/lef/%.lef) $(FILL:%=build/lef/%.lef) build/lef/brenka_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
@@ -53,7 +56,7 @@ liberty: $(LIBS)
 $(LIBS) &: build/char/.done brenka/views/liberty.py
 	$(PYTHON) -m brenka.views.liberty --char build/char --out build/lib
 
-verilog: $(CELLS:%=build/verilog/%.v)
+verilog: $(CELLS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
@@ -61,7 +64,7 @@ build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/vi
 # KIT COMPARISON
 compare: build/extracted/.done
 	signoff extract signoff/brenka.toml $(KIT_CELLS)
-	$(PYTHON) -m brenka.char.run --out build/char_compare $(CELLS) $(KIT_CELLS)
+	$(PYTHON) -m brenka.char.run --out build/char_compare $(filter-out brenka_tie%,$(CELLS)) $(KIT_CELLS)
 	$(PYTHON) -m brenka.char.compare --char build/char_compare
 
 # CHECKS

@@ -15,6 +15,7 @@ class CellEntry:
     function: dict       # output pin -> Liberty function
     drive: int
     sites: int           # footprint in CoreSite widths
+    kind: str = "logic"  # logic, tie or fill
 
     @property
     def inputs(self):
@@ -34,9 +35,9 @@ class CellEntry:
 SUPPLIES = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
 
 
-def _cell(name, inputs, outputs, function, drive, sites):
+def _cell(name, inputs, outputs, function, drive, sites, kind="logic"):
     pins = tuple(Pin(n, "input") for n in inputs) + tuple(Pin(n, "output") for n in outputs) + SUPPLIES
-    return CellEntry(name, pins, function, drive, sites)
+    return CellEntry(name, pins, function, drive, sites, kind)
 
 
 def entry(name):
@@ -50,10 +51,30 @@ def entry(name):
 
 CELLS = {cell.name: cell for cell in (
     _cell("brenka_inv_1", ["A"], ["Y"], {"Y": "!A"}, 1, 3),
+    _cell("brenka_inv_2", ["A"], ["Y"], {"Y": "!A"}, 2, 4),
+    _cell("brenka_buf_1", ["A"], ["X"], {"X": "A"}, 1, 4),
+    _cell("brenka_buf_2", ["A"], ["X"], {"X": "A"}, 2, 5),
     _cell("brenka_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 1, 4),
+    _cell("brenka_nand2_2", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 2, 6),
+    _cell("brenka_nor2_1", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 1, 4),
+    _cell("brenka_nor2_2", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 2, 6),
+    _cell("brenka_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 1, 5),
+    _cell("brenka_tiehi", [], ["L_HI"], {"L_HI": "1"}, 1, 3, "tie"),
+    _cell("brenka_tielo", [], ["L_LO"], {"L_LO": "0"}, 1, 3, "tie"),
+    _cell("brenka_fill_1", [], [], {}, 0, 1, "fill"),
+    _cell("brenka_fill_2", [], [], {}, 0, 2, "fill"),
+    _cell("brenka_fill_4", [], [], {}, 0, 4, "fill"),
 )}
 
 KIT_CELLS = {cell.name: cell for cell in (
     _cell("sg13g2_inv_1", ["A"], ["Y"], {"Y": "!A"}, 1, 3),
+    _cell("sg13g2_inv_2", ["A"], ["Y"], {"Y": "!A"}, 2, 4),
+    _cell("sg13g2_buf_1", ["A"], ["X"], {"X": "A"}, 1, 4),
+    _cell("sg13g2_buf_2", ["A"], ["X"], {"X": "A"}, 2, 5),
     _cell("sg13g2_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 1, 4),
+    _cell("sg13g2_nand2_2", ["A", "B"], ["Y"], {"Y": "!(A&B)"}, 2, 6),
+    _cell("sg13g2_nor2_1", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 1, 4),
+    _cell("sg13g2_nor2_2", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 2, 6),
+    _cell("sg13g2_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 1, 5),
+    _cell("sg13g2_a21oi_2", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 2, 8),
 )}

@@ -7,9 +7,10 @@ from brenka.pcells.geometry import Drawing
 N_BOTTOM = 0.59              # nMOS Activ bottom
 P_TOP = 3.195                # pMOS Activ top
 FIRST_COLUMN = 0.45          # first source/drain column
-PIN_BOTTOM = 1.115           # input pin strips: two Via1 points at y = 1.26 and 1.68
+PIN_BOTTOM = 1.115           # lower channel strip: two Via1 points at y = 1.26 and 1.68
 PIN_TOP = 1.825
-GATE_CONTACT_Y = 1.58        # poly contact under an input pin
+PIN_WINDOWS = ((PIN_BOTTOM, PIN_TOP), (1.535, 2.245))   # the upper strip has its points at 1.68 and 2.10
+GATE_CONTACT_Y = 1.615       # poly contact under an input pin, inside either strip
 M1_WIDTH = 0.21              # routed Metal1
 RAIL_STRAP = 0.26
 

@@ -33,7 +33,7 @@ class Strip:
     l: float
     gates: int
     contacted: list          # per diffusion column: True where it carries contacts
-    cuts: list = field(default_factory=list)   # per column, counted from the rail side; 0 means as many as fit
+    cuts: list = field(default_factory=list)   # per column from the rail side, negative from the far side; 0: all
 
     @property
     def narrow(self):
@@ -59,14 +59,14 @@ class Strip:
         pitch = k["cont"] + k["cont_space"]
         fit = int(math.floor((span - 2 * k["activ_over_cont"] - k["cont"]) / pitch + 1e-9)) + 1
         wanted = self.cuts[column] if self.cuts and self.cuts[column] else fit
-        count = min(fit, wanted)
+        count = min(fit, abs(wanted))
         offset = (self.w - span) / 2
         edge = k["activ_over_cont"]
-        if self.kind == "nmos":
-            rows = [offset + edge + i * pitch for i in range(count)]
-        else:
-            rows = [offset + span - edge - k["cont"] - i * pitch for i in range(count)]
-        return sorted(round(y, 6) for y in rows)
+        from_bottom = [offset + edge + i * pitch for i in range(count)]
+        from_top = [offset + span - edge - k["cont"] - i * pitch for i in range(count)]
+        rail_side = from_bottom if self.kind == "nmos" else from_top
+        far_side = from_top if self.kind == "nmos" else from_bottom
+        return sorted(round(y, 6) for y in (rail_side if wanted > 0 else far_side))
 
 
 def box(x1, y1, x2, y2):

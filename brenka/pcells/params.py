@@ -75,12 +75,12 @@ def net_name(name, value):
 
 
 def contact_list(name, value, columns):
-    """Cuts per diffusion column counted from the rail side; empty or 0 means as many as fit."""
+    """Cuts per diffusion column counted from the rail side, or from the far side when negative; 0 means all."""
     text = str(value if value is not None else "").strip()
     if not text:
         return [0] * columns
     parts = [part.strip() for part in text.split(",")]
-    if len(parts) != columns or not all(re.fullmatch(r"\d+", part) for part in parts):
+    if len(parts) != columns or not all(re.fullmatch(r"-?\d+", part) for part in parts):
         raise ParameterError(f"{name} = {value!r} must give {columns} whole numbers separated by commas")
     return [int(part) for part in parts]
 

@@ -67,12 +67,20 @@ def abstract(layout, cell, entry):
     return box, pins, obstruction
 
 
+def macro_class(entry):
+    if entry.kind == "fill":
+        return "CORE SPACER"
+    if entry.kind == "tie":
+        return "CORE TIEHIGH" if "1" in entry.function.values() else "CORE TIELOW"
+    return "CORE"
+
+
 def macro(layout, cell, entry):
     box, pins, obstruction = abstract(layout, cell, entry)
     width, height = box.width() * tech.DBU, box.height() * tech.DBU
     if abs(height - tech.ROW_HEIGHT) > 1e-6 or abs(width / tech.SITE_WIDTH - round(width / tech.SITE_WIDTH)) > 1e-6:
         raise LefError(f"{entry.name}: {width:g} x {height:g} um is not a whole number of sites")
-    lines = [f"MACRO {entry.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {entry.name} 0 0 ;",
+    lines = [f"MACRO {entry.name}", f"  CLASS {macro_class(entry)} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {entry.name} 0 0 ;",
              f"  SIZE {_um(box.width())} BY {_um(box.height())} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     for pin in entry.pins:
         lines += [f"  PIN {pin.name}", f"    DIRECTION {DIRECTIONS[pin.direction]} ;", f"    USE {USES[pin.use]} ;"]

@@ -170,8 +170,8 @@ def _leakage(result, entry):
 def check(result, corner):
     """One cell's results, checked against the catalog and the corner."""
     cell = _field(result, "cell", "result")
-    if cell not in CELLS:
-        raise LibertyError(f"{cell}: not in the catalog")
+    if cell not in CELLS or CELLS[cell].kind == "fill":
+        raise LibertyError(f"{cell}: not a characterised cell of the catalog")
     entry = CELLS[cell]
     if _corner(_field(result, "corner", cell), cell) != corner:
         raise LibertyError(f"{cell}: corner {result['corner']} is not {corner}")
@@ -234,6 +234,18 @@ def _header(name, corner, slews, loads):
                   f'    index_2 ("{", ".join(number(v) for v in loads)}");',
                   "  }"]
     return lines
+
+
+def _filler(entry):
+    area = round(entry.sites * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)
+    return [f"  cell ({entry.name}) {{",
+            f"    area : {area:.4f}".rstrip("0").rstrip(".") + ";",
+            f'    cell_footprint : "{footprint(entry.name)}";',
+            "    cell_leakage_power : 0;",
+            "    dont_touch : true;",
+            "    dont_use : true;",
+            "    is_filler_cell : true;",
+            "  }"]
 
 
 def _cell(cell):
@@ -307,8 +319,9 @@ def library(corner, results):
 
     name = library_name(corner)
     lines = _header(name, corner, first["slews"], first["loads"])
-    for cell in sorted(cells, key=lambda cell: cell["entry"].name):
-        lines += _cell(cell)
+    fillers = [entry for entry in CELLS.values() if entry.kind == "fill"]
+    for item in sorted(cells + fillers, key=lambda item: item["entry"].name if isinstance(item, dict) else item.name):
+        lines += _cell(item) if isinstance(item, dict) else _filler(item)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -318,11 +331,12 @@ def load(folder, corner):
     """Every catalog cell's results for one corner folder."""
     # Read only catalog cells, so results kept for comparison in the same folder stay out of the library.
     folder = Path(folder) / corner
-    missing = sorted(name for name in CELLS if not (folder / f"{name}.json").is_file())
+    characterised = sorted(name for name, entry in CELLS.items() if entry.kind != "fill")
+    missing = sorted(name for name in characterised if not (folder / f"{name}.json").is_file())
     if missing:
         raise LibertyError(f"{folder}: no results for {', '.join(missing)}")
     results = []
-    for name in sorted(CELLS):
+    for name in characterised:
         path = folder / f"{name}.json"
         try:
             result = json.loads(path.read_text())

@@ -19,6 +19,8 @@ class VerilogError(RuntimeError):
 
 def expression(function):
     """Liberty function syntax to a Verilog expression."""
+    if function.strip() in ("0", "1"):
+        return f"1'b{function.strip()}"
     text = function.replace("!", "~")
     text = re.sub(r"\s*([&|^])\s*", r" \1 ", text)
     return text
@@ -56,14 +58,15 @@ def module(cell, arcs):
     lines += [f"  input {name};" for name in cell.inputs]
     lines += [f"  assign {name} = {expression(cell.function[name])};" for name in cell.outputs]
 
-    lines.append("  specify")
-    for output in cell.outputs:
-        for name in cell.inputs:
-            if (name, output) not in arcs:
-                raise VerilogError(f"{cell.name}: the Liberty has no arc from {name} to {output}")
-            rise, fall = arcs[(name, output)]
-            lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
-    lines.append("  endspecify")
+    if cell.inputs and cell.outputs:
+        lines.append("  specify")
+        for output in cell.outputs:
+            for name in cell.inputs:
+                if (name, output) not in arcs:
+                    raise VerilogError(f"{cell.name}: the Liberty has no arc from {name} to {output}")
+                rise, fall = arcs[(name, output)]
+                lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
 
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -1,0 +1,8 @@
+* brenka_buf_1: X = A
+.SUBCKT brenka_buf_1 A X VDD VSS
+*.PININFO A:I X:O VDD:B VSS:B
+MN0 n1 A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN1 X n1 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP1 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

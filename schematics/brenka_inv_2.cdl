@@ -1,0 +1,8 @@
+* brenka_inv_2: Y = !A
+.SUBCKT brenka_inv_2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,12 @@
+* brenka_nand2_2: Y = !(A & B)
+.SUBCKT brenka_nand2_2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A n1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN2 Y A n2 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN3 n2 B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP2 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MP3 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS
