@@ -1,5 +1,6 @@
 import heapq
 import itertools
+import math
 from dataclasses import dataclass, field
 from itertools import permutations
 
@@ -368,7 +369,8 @@ class Router:
     def output_windows(self, net):
         """Pin strips over the output's own contacted columns in a row, then channel slots."""
         found = []
-        for kind in ("pmos", "nmos"):
+        reach = tech.VIA1_SIZE / 2 + tech.VIA1_ENCLOSURE[1]
+        for rank, kind in enumerate(("pmos", "nmos")):
             for column in self.columns[kind]:
                 if column.net != net or not column.contacted:
                     continue
@@ -376,16 +378,15 @@ class Router:
                 if abs(x - column.x) > row.M1_WIDTH / 2:
                     continue
                 y1, y2 = self.stub_span(kind, len(self.contact_rows(kind, 0)))
-                if kind == "nmos":
-                    y2 = max(y2, y1 + row.PIN_TOP - row.PIN_BOTTOM)
-                if y2 - y1 >= row.PIN_TOP - row.PIN_BOTTOM - 1e-9:
-                    found.append((abs(x - column.x), x, y1, y2))
-        channel = [(abs(x - c.x) + 1 + index, x, y1, y2)
+                first = math.ceil((y1 + reach) / tech.TRACK_PITCH_Y - 1e-9) * tech.TRACK_PITCH_Y
+                y2 = max(y2, first + tech.TRACK_PITCH_Y + reach)
+                found.append((abs(x - column.x), rank, x, y1, y2))
+        channel = [(abs(x - c.x) + 1 + index, 2, x, y1, y2)
                    for x in self.grid() for kind in self.columns for c in self.columns[kind]
                    if c.net == net and c.contacted for index, (y1, y2) in enumerate(row.PIN_WINDOWS)]
         seen = set()
         ordered = []
-        for _, x, y1, y2 in sorted(found) + sorted(channel):
+        for _, _, x, y1, y2 in sorted(found) + sorted(channel):
             if (x, y1) not in seen:
                 seen.add((x, y1))
                 ordered.append((x, round(y1, 6), round(y2, 6)))

@@ -6,7 +6,7 @@ import pytest
 from brenka import tech
 
 REPO = Path(__file__).resolve().parents[1]
-LEF_CELLS = ("brenka_inv_1", "brenka_nand2_1")
+LEF_CELLS = tuple(sorted(path.stem for path in (REPO / "lef").glob("brenka_*.lef") if path.stem != "brenka_site"))
 
 
 # ACCESS POINTS FROM LEF
@@ -36,19 +36,24 @@ def pins(macro):
 
 
 def access_points(rects):
-    """Via1 centres on the track grid whose cut and Metal1 enclosure fit inside one rectangle."""
+    """Via1 centres on the track grid whose cut and Metal1 enclosure fit inside the pin's rectangles taken together."""
+    import klayout.db as db
+
+    metal = db.Region()
+    for left, bottom, right, top in rects:
+        metal.insert(db.Box(left, bottom, right, top))
+    metal.merge()
     cut = nm(tech.VIA1_SIZE) // 2
     side, end = (nm(value) for value in tech.VIA1_ENCLOSURE)
     reaches = ((cut + side, cut + end), (cut + end, cut + side))
     pitch_x, pitch_y = nm(tech.TRACK_PITCH_X), nm(tech.TRACK_PITCH_Y)
+    box = metal.bbox()
     points = set()
-    for left, bottom, right, top in rects:
-        for i in range(-(-left // pitch_x), right // pitch_x + 1):
-            for j in range(-(-bottom // pitch_y), top // pitch_y + 1):
-                x, y = i * pitch_x, j * pitch_y
-                if any(left <= x - rx and x + rx <= right and bottom <= y - ry and y + ry <= top
-                       for rx, ry in reaches):
-                    points.add((x, y))
+    for i in range(-(-box.left // pitch_x), box.right // pitch_x + 1):
+        for j in range(-(-box.bottom // pitch_y), box.top // pitch_y + 1):
+            x, y = i * pitch_x, j * pitch_y
+            if any((db.Region(db.Box(x - rx, y - ry, x + rx, y + ry)) - metal).is_empty() for rx, ry in reaches):
+                points.add((x, y))
     return points
 
 
@@ -71,19 +76,21 @@ def kit_inverter():
 
 
 # BRENKA PINS
-def test_every_cell_has_signal_pins():
-    assert {cell for cell, _, _ in SIGNAL_PINS} == set(LEF_CELLS)
+def test_every_cell_but_fill_has_signal_pins():
+    from brenka.catalog import CELLS
+
+    assert {cell for cell, _, _ in SIGNAL_PINS} == {cell for cell in LEF_CELLS if CELLS[cell].kind != "fill"}
 
 
 @pytest.mark.parametrize("cell, name, rects", SIGNAL_PINS, ids=[f"{cell}-{name}" for cell, name, _ in SIGNAL_PINS])
-def test_signal_pin_has_two_points_inside_one_rectangle(cell, name, rects):
+def test_signal_pin_has_two_points_inside_the_pin(cell, name, rects):
     assert len(access_points(rects)) >= 2
 
 
-def test_inverter_points_inside_one_rectangle():
+def test_inverter_points_inside_the_pin():
     found = {name: access_points(rects) for cell, name, rects in SIGNAL_PINS if cell == "brenka_inv_1"}
     assert found["A"] == {(480, 1260), (480, 1680)}
-    assert found["Y"] == {(960, 420 * j) for j in range(2, 8)}
+    assert found["Y"] == {(960, 2520), (960, 2940)}
 
 
 # KIT REFERENCE
@@ -91,7 +98,7 @@ def test_kit_inverter_pin_a_rectangle(kit_inverter):
     assert kit_inverter["A"] == ("SIGNAL", [(310, 1520, 625, 1850)])
 
 
-def test_kit_inverter_pin_a_has_one_point_inside_one_rectangle(kit_inverter):
+def test_kit_inverter_pin_a_has_one_point_inside_the_pin(kit_inverter):
     assert access_points(kit_inverter["A"][1]) == {(480, 1680)}
 
 

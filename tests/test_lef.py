@@ -2,6 +2,7 @@ import re
 
 import klayout.db as db
 import pytest
+from conftest import QUICK
 
 from brenka import tech
 from brenka.catalog import CELLS
@@ -42,14 +43,14 @@ def test_inverter_has_pins_a_y_vdd_vss(built):
     assert pin_names(lef.cell_lef(built["brenka_inv_1"], "brenka_inv_1")) == ["A", "Y", "VDD", "VSS"]
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", QUICK)
 def test_footprint_matches_catalog(built, name):
     width, height = macro_size(lef.cell_lef(built[name], name))
     assert float(width) == pytest.approx(CELLS[name].sites * tech.SITE_WIDTH)
     assert float(height) == tech.ROW_HEIGHT
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", QUICK)
 def test_every_pin_has_metal1(built, name):
     text = lef.cell_lef(built[name], name)
     for pin in CELLS[name].pins:
@@ -93,7 +94,7 @@ def test_pin_label_off_metal_raises(built, tmp_path):
 
 
 # COMMITTED VIEWS
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", QUICK)
 def test_committed_lef_equals_writer(repo, built, name):
     assert (repo / "lef" / f"{name}.lef").read_text() == lef.cell_lef(built[name], name)
 

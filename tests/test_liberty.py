@@ -134,7 +134,7 @@ REFUSALS = [
     (six_rows, r"brenka_nand2_1 arcs\[0\]: rise_transition is not a 7x7 table"),
     (negative_delay, r"brenka_inv_1 arcs\[0\]: cell_rise\[2\]\[3\] is -0.01, not above zero"),
     (not_a_number, r"brenka_inv_1 arcs\[0\]: fall_power\[4\]\[1\] is nan, not a finite number"),
-    (unknown_cell, r"brenka_inv_9: not in the catalog"),
+    (unknown_cell, r"brenka_inv_9: not a characterised cell of the catalog"),
     (arc_from_absent_pin, r"brenka_nand2_1 arcs\[1\]: related 'C' is not an input"),
     (other_slews, r"brenka_nand2_1: slews_ns differ from those of brenka_inv_1"),
 ]
@@ -148,7 +148,17 @@ def test_bad_results_raise(results, change, message):
 
 
 # FILES
-def test_two_runs_are_byte_identical(tmp_path):
+FILLERS = sorted(name for name, entry in liberty.CELLS.items() if entry.kind == "fill")
+
+
+@pytest.fixture
+def fixture_catalog(monkeypatch):
+    """The catalog cut down to the cells that tests/cases/char holds, and the fill cells."""
+    kept = {path.stem for path in (CHAR / "tt").glob("*.json")} | set(FILLERS)
+    monkeypatch.setattr(liberty, "CELLS", {name: entry for name, entry in liberty.CELLS.items() if name in kept})
+
+
+def test_two_runs_are_byte_identical(tmp_path, fixture_catalog):
     for run in ("first", "second"):
         assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / run)]) == 0
     first = (tmp_path / "first" / "brenka_tt_1p20V_25C.lib").read_bytes()
@@ -171,4 +181,5 @@ def test_opensta_reads_the_library_cleanly(results, tmp_path):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output
-    assert sorted(line.split()[1] for line in output.splitlines() if line.startswith("cell ")) == sorted(results)
+    assert sorted(line.split()[1] for line in output.splitlines() if line.startswith("cell ")) == sorted(
+        list(results) + FILLERS)

@@ -62,7 +62,7 @@ REFUSED = {
     "stacked_contacts_too_many": ("StackedMOS", {"contacts": "1,2,3"},
         "contacts = '1,2,3' must give 2 whole numbers"),
     "inverter_pair_wn_above_row": ("InverterPair", {"wn": "0.9u"},
-        "wn = 0.9u is above the 0.85 um that the row holds"),
+        "wn = 0.9u is above the 0.885 um that the row holds"),
     "inverter_pair_wp_above_row": ("InverterPair", {"wp": "1.14u"},
         "wp = 1.14u is above the 1.135 um that the row holds"),
     "inverter_pair_mixed_pitch": ("InverterPair", {"wn": "0.15u", "wp": "1.12u"},

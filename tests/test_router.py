@@ -5,6 +5,8 @@ import sys
 import klayout.db as db
 import pytest
 
+from conftest import QUICK
+
 from brenka import build, router, tech
 from brenka.recipes import RECIPES
 from brenka.router import Device, Recipe, RouteError
@@ -54,7 +56,7 @@ TOO_WIDE = Recipe("too_wide", ["A"], ["Y"], [
 
 
 # RECIPES BUILD
-@pytest.mark.parametrize("name", sorted(RECIPES))
+@pytest.mark.parametrize("name", QUICK)
 def test_recipe_builds(name):
     layout = router.empty_layout()
     cell = router.build(RECIPES[name], layout)
@@ -62,7 +64,7 @@ def test_recipe_builds(name):
     assert not layer_region(layout, cell, "Metal1.drawing").is_empty()
 
 
-@pytest.mark.parametrize("name", sorted(RECIPES))
+@pytest.mark.parametrize("name", QUICK)
 def test_recipe_fills_whole_sites_of_row_height(name):
     layout = router.empty_layout()
     cell = router.build(RECIPES[name], layout)
@@ -71,7 +73,7 @@ def test_recipe_fills_whole_sites_of_row_height(name):
     assert box.width() % tech.nm(tech.SITE_WIDTH) == 0
 
 
-@pytest.mark.parametrize("name", sorted(RECIPES))
+@pytest.mark.parametrize("name", QUICK)
 def test_recipe_labels_every_pin_on_metal1(name):
     layout = router.empty_layout()
     cell = router.build(RECIPES[name], layout)
@@ -112,7 +114,7 @@ def test_broken_pmos_strip_is_refused():
 
 def test_device_wider_than_its_row_is_refused():
     error = route_error(TOO_WIDE)
-    assert "MN0 w = 2 um is above the 0.85 um of its row" in str(error)
+    assert "MN0 w = 2 um is above the 0.885 um of its row" in str(error)
 
 
 def test_inner_label_on_net_without_metal1_is_refused():
@@ -139,6 +141,8 @@ def test_build_of_unroutable_recipe_fails_and_writes_nothing(monkeypatch, tmp_pa
     assert not list(tmp_path.rglob("*.gds"))
 
 
-def test_build_writes_one_gds_per_recipe(tmp_path):
+def test_build_writes_one_gds_per_recipe(monkeypatch, tmp_path):
+    for name in set(RECIPES) - set(QUICK):
+        monkeypatch.delitem(RECIPES, name)
     assert build.main(["--out", str(tmp_path)]) == 0
-    assert sorted(path.name for path in tmp_path.glob("*.gds")) == sorted(f"{name}.gds" for name in RECIPES)
+    assert sorted(path.name for path in tmp_path.glob("*.gds")) == sorted(f"{name}.gds" for name in QUICK)

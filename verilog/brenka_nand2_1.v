@@ -8,7 +8,7 @@ module brenka_nand2_1 (Y, A, B);
   assign Y = ~(A & B);
   specify
     (A => Y) = (0.118, 0.150);
-    (B => Y) = (0.121, 0.153);
+    (B => Y) = (0.120, 0.152);
   endspecify
 endmodule
 `endcelldefine
