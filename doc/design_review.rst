@@ -44,7 +44,7 @@ First review
      - The block stopped at floorplan: no site without the kit's cell LEF, no tie cells, and the flow removed structural buffers.
      - high
      - lef/brenka_site.lef, brenka_tiehi and brenka_tielo, and dont_touch on structural instances.
-     - Partly built. ``lef/brenka_site.lef`` is written by ``brenka.views.lef`` and checked by signoff's lef and rebuilt checks. Tie cells and the block are open (``plan:cell:brenka_tiehi``, ``plan:cell:brenka_tielo``, ``brenka:routed``).
+     - Partly built. ``lef/brenka_site.lef`` is written by ``brenka.views.lef`` and checked by signoff's lef and rebuilt checks, and brenka_tiehi and brenka_tielo pass signoff's drawn and model checks. The block is open (``brenka:routed``, ``brenka:spec:block_pin_access``).
    * - 7
      - Under a layout fault the benches and the spacing script could not find m1 and m2 by name.
      - medium

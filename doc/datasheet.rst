@@ -1,0 +1,117 @@
+Brenka datasheet (draft)
+========================
+
+Brenka cells sit on the kit's CoreSite row (0.48 um by 3.78 um) and abut sg13g2_stdcell. Every cell is built by the in-cell router from a recipe of sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um, wired on poly and Metal1 only. Timing, power and leakage are in ``lib/`` at tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Sites
+     - Area (um2)
+     - Devices (width per device)
+   * - brenka_inv_1
+     - Y = !A
+     - 3
+     - 5.4432
+     - 1 nMOS 0.74 um, 1 pMOS 1.12 um
+   * - brenka_inv_2
+     - Y = !A
+     - 4
+     - 7.2576
+     - 2 nMOS 0.74 um, 2 pMOS 1.12 um in parallel
+   * - brenka_buf_1
+     - X = A
+     - 4
+     - 7.2576
+     - two inverter stages, each 1 nMOS 0.74 um and 1 pMOS 1.12 um
+   * - brenka_buf_2
+     - X = A
+     - 5
+     - 9.072
+     - input stage as brenka_inv_1, output stage as brenka_inv_2
+   * - brenka_nand2_1
+     - Y = !(A & B)
+     - 4
+     - 7.2576
+     - 2 nMOS 0.74 um in series, 2 pMOS 1.12 um in parallel
+   * - brenka_nand2_2
+     - Y = !(A & B)
+     - 6
+     - 10.8864
+     - two brenka_nand2_1 networks in parallel
+   * - brenka_nor2_1
+     - Y = !(A | B)
+     - 4
+     - 7.2576
+     - 2 nMOS 0.74 um in parallel, 2 pMOS 1.12 um in series
+   * - brenka_nor2_2
+     - Y = !(A | B)
+     - 6
+     - 10.8864
+     - two brenka_nor2_1 networks in parallel
+   * - brenka_a21oi_1
+     - Y = !((A1 & A2) | B1)
+     - 5
+     - 9.072
+     - nMOS 0.74 um (A1 and A2 in series, B1 across), pMOS 1.12 um (A1 and A2 in parallel, B1 in series)
+   * - brenka_tiehi
+     - L_HI = 1
+     - 3
+     - 5.4432
+     - pMOS 0.84 um driving L_HI, its gate held low by a diode-connected nMOS 0.42 um
+   * - brenka_tielo
+     - L_LO = 0
+     - 3
+     - 5.4432
+     - nMOS 0.42 um driving L_LO, its gate held high by a diode-connected pMOS 0.84 um
+   * - brenka_fill_1, _2, _4
+     - none
+     - 1, 2, 4
+     - 1.8144, 3.6288, 7.2576
+     - rails, taps and wells only
+
+brenka_a21oi_2 is not built yet. The tie cells drive their output through a device, so a block never ties a gate straight to a rail.
+
+Sizing for low supply
+---------------------
+
+We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um per device in the logic cells). At 0.7 V on typical devices every cell holds its outputs at the rails in every input state, and each input switches its output within 2% of mid-supply, so a narrower or wider pMOS would not improve the balance. The table comes from ``python3 -m brenka.study.lowv_dc --vdd 0.7 --vdd 1.2`` on the extracted netlists of commit f28b0e1. Output levels are the worst distance from the rail over all input states, and switching points are taken with the other inputs in their first sensitising state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 0.7 V
+     - 1.2 V
+   * - brenka_inv_1, brenka_inv_2
+     - at the rails, A switches at 0.52 vdd
+     - at the rails, A switches at 0.50 vdd
+   * - brenka_buf_1, brenka_buf_2
+     - at the rails, A switches at 0.52 vdd
+     - at the rails, A switches at 0.50 vdd
+   * - brenka_nand2_1, brenka_nand2_2
+     - at the rails, A and B switch at 0.52 vdd
+     - at the rails, A and B switch at 0.51 vdd
+   * - brenka_nor2_1, brenka_nor2_2
+     - at the rails, A at 0.51 vdd, B at 0.52 vdd
+     - at the rails, A at 0.50 vdd, B at 0.49 vdd
+   * - brenka_a21oi_1
+     - at the rails, A1, A2 and B1 at 0.52 vdd
+     - at the rails, A1 at 0.51 vdd, A2 and B1 at 0.50 vdd
+   * - brenka_tiehi, brenka_tielo
+     - at the rails
+     - at the rails
+
+The low-voltage function bench of the specification (0.9, 0.8 and 0.7 V with the kit's cells beside ours) is not written yet and stands in ``signoff/pending``.
+
+Layout notes
+------------
+
+- Input pins are vertical Metal1 strips 0.21 um wide on x = 0.48 i in the channel between the nMOS and pMOS rows, either from y = 1.115 to 1.825 or from 1.535 to 2.245, each with two Via1 points on one Metal2 track. Output pins are strips of the same width over an output column in a row.
+- Where the router needs room for Metal1 over the diffusion, it keeps fewer contacts on a column (down to one), starting with the rail columns. brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_1 have one contact on every source and drain column, and the other cells keep one to three.
+- Threshold flavours are not used by any cell yet, so this draft lists no substitution.

@@ -2,7 +2,7 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds brenka_inv_1 and brenka_nand2_1 with layout, LEF, Liberty at tt and ss, and Verilog. The rest of the cell list, the routed block and the studies are open items in `signoff/pending`.
+This release holds the combinational central cells (brenka_inv, buf, nand2 and nor2 at _1 and _2, and brenka_a21oi_1), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. brenka_a21oi_2, the flip-flops, the routed block and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
@@ -43,21 +43,44 @@ The template is read from the kit. `python3 -m brenka.measure_template` prints t
 
 W is the cell width, a whole number of sites. Design rules come from the kit's rule table (`sg13g2_tech.json`, key `techParams`) and layer numbers from its layer map (`sg13g2.lyp`), both read at run time.
 
-Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195. Input pins are vertical Metal1 strips 0.21 um wide from y = 1.115 to 1.825 on x = 0.48 i, with the poly contact under the strip.
+Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. It reports a net that it still cannot route by name and writes no GDS.
 
 ## Pin access
 
-A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. Neither cell has Metal2, so the landing condition always holds. The counts below are worked out from the pin rectangles of `lef/`. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
+A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure (0.01 um on two opposite sides, 0.05 um on the other two) fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. No cell has Metal2, so the landing condition always holds. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
 
-| cell | pin | Metal1 (um) | points (x, y) | count |
-|---|---|---|---|---|
-| brenka_inv_1 | A | x 0.375 to 0.585, y 1.115 to 1.825 | (0.48, 1.26), (0.48, 1.68) | 2 |
-| brenka_inv_1 | Y | x 0.855 to 1.065, y 0.61 to 3.175 | x = 0.96, y = 0.84 to 2.94 | 6 |
-| brenka_nand2_1 | A | x 1.335 to 1.545, y 1.115 to 1.825 | (1.44, 1.26), (1.44, 1.68) | 2 |
-| brenka_nand2_1 | B | x 0.375 to 0.585, y 1.115 to 1.825 | (0.48, 1.26), (0.48, 1.68) | 2 |
-| brenka_nand2_1 | Y | x 0.855 to 1.065, y 0.87 to 3.175, and a bar at y 0.61 to 0.87 | x = 0.96, y = 1.26 to 2.94, and y = 0.84 on the joined metal | 6 |
+Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 1.535 to 2.245 (points at 1.68 and 2.10) in the channel. Output pins are strips over an output column, in the pMOS row (points at 2.52 and 2.94) or in the nMOS row (points at 0.84 and 1.26). The points below are worked out from the pin rectangles of `lef/` by the helper of `tests/test_access.py`, which asserts at least two for every signal pin. Every pin reaches one Metal2 track.
 
-Each pin reaches one Metal2 track. The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, at (0.48, 1.68).
+| cell | pin | points (x, y) in um | count |
+|---|---|---|---|
+| brenka_a21oi_1 | A1 | (1.44, 1.26), (1.44, 1.68) | 2 |
+| brenka_a21oi_1 | A2 | (1.92, 1.26), (1.92, 1.68) | 2 |
+| brenka_a21oi_1 | B1 | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_a21oi_1 | Y | (0.48, 2.52), (0.48, 2.94) | 2 |
+| brenka_buf_1 | A | (0.48, 1.68), (0.48, 2.1) | 2 |
+| brenka_buf_1 | X | (1.44, 2.52), (1.44, 2.94) | 2 |
+| brenka_buf_2 | A | (0.48, 1.68), (0.48, 2.1) | 2 |
+| brenka_buf_2 | X | (1.44, 2.52), (1.44, 2.94) | 2 |
+| brenka_inv_1 | A | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_inv_1 | Y | (0.96, 2.52), (0.96, 2.94) | 2 |
+| brenka_inv_2 | A | (1.44, 1.26), (1.44, 1.68) | 2 |
+| brenka_inv_2 | Y | (0.96, 2.52), (0.96, 2.94) | 2 |
+| brenka_nand2_1 | A | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_nand2_1 | B | (1.44, 1.26), (1.44, 1.68) | 2 |
+| brenka_nand2_1 | Y | (0.96, 2.52), (0.96, 2.94) | 2 |
+| brenka_nand2_2 | A | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_nand2_2 | B | (2.4, 1.68), (2.4, 2.1) | 2 |
+| brenka_nand2_2 | Y | (0.96, 2.52), (0.96, 2.94) | 2 |
+| brenka_nor2_1 | A | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_nor2_1 | B | (1.44, 1.26), (1.44, 1.68) | 2 |
+| brenka_nor2_1 | Y | (0.96, 0.84), (0.96, 1.26) | 2 |
+| brenka_nor2_2 | A | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_nor2_2 | B | (2.4, 1.26), (2.4, 1.68) | 2 |
+| brenka_nor2_2 | Y | (0.96, 0.84), (0.96, 1.26) | 2 |
+| brenka_tiehi | L_HI | (0.96, 1.26), (0.96, 1.68) | 2 |
+| brenka_tielo | L_LO | (0.96, 0.84), (0.96, 1.26) | 2 |
+
+The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, at (0.48, 1.68).
 
 ## Inner-node labels
 
@@ -75,22 +98,70 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 
 ## Comparison with the kit
 
-The table comes from one run of `make compare` at commit ec3c7a9 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our two cells use the kit's device sizes for now, so their figures lie within 3% of the kit's.
+The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 6 to 8% faster at these points. The kit's sg13g2_a21oi_2 was characterised too but has no Brenka counterpart yet.
 
 | cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|
-| brenka_inv_1 | 5.4432 | A to Y | 0.0966 ns, 23.4 fF | 115.5 / 102.7 | 102.7 / 77.1 | 3.451 | 58.0 |
-| brenka_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.4 / 552.6 | 726.9 / 540.0 | 3.775 | 58.0 |
+| brenka_inv_1 | 5.4432 | A to Y | 0.0966 ns, 23.4 fF | 115.3 / 102.6 | 102.5 / 77.1 | 3.414 | 58.0 |
+| brenka_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.3 / 552.5 | 726.8 / 539.9 | 3.740 | 58.0 |
 | sg13g2_inv_1 | 5.4432 | A to Y | 0.0966 ns, 23.4 fF | 115.3 / 102.7 | 102.8 / 77.3 | 3.443 | 58.0 |
 | sg13g2_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.2 / 552.5 | 726.9 / 540.0 | 3.755 | 58.0 |
-| brenka_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 117.9 / 150.3 | 105.0 / 141.2 | 4.576 | 73.7 |
-| brenka_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 650.8 / 880.3 | 729.5 / 988.0 | 4.907 | 73.7 |
-| brenka_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.6 / 152.5 | 107.8 / 141.1 | 5.815 | 73.7 |
-| brenka_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.6 / 875.0 | 732.8 / 987.9 | 6.038 | 73.7 |
+| brenka_inv_2 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 81.6 / 75.6 | 59.8 / 47.3 | 5.264 | 116.0 |
+| brenka_inv_2 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 399.4 / 354.5 | 368.7 / 277.7 | 6.088 | 116.0 |
+| sg13g2_inv_2 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 81.8 / 75.8 | 60.0 / 47.5 | 5.510 | 116.0 |
+| sg13g2_inv_2 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 399.5 / 354.6 | 369.2 / 277.9 | 6.323 | 116.0 |
+| brenka_buf_1 | 7.2576 | A to X | 0.0966 ns, 23.4 fF | 133.9 / 126.1 | 102.6 / 78.0 | 11.695 | 116.0 |
+| brenka_buf_1 | 7.2576 | A to X | 0.3294 ns, 180 fF | 614.8 / 517.8 | 728.0 / 542.6 | 13.116 | 116.0 |
+| sg13g2_buf_1 | 7.2576 | A to X | 0.0966 ns, 23.4 fF | 141.7 / 134.0 | 104.1 / 79.6 | 11.503 | 100.9 |
+| sg13g2_buf_1 | 7.2576 | A to X | 0.3294 ns, 180 fF | 630.5 / 533.2 | 729.3 / 543.9 | 12.511 | 100.9 |
+| brenka_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 111.2 / 112.5 | 55.4 / 45.6 | 17.620 | 174.0 |
+| brenka_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 388.7 / 347.0 | 368.1 / 276.8 | 19.280 | 174.0 |
+| sg13g2_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 120.2 / 121.2 | 57.2 / 48.0 | 19.265 | 166.8 |
+| sg13g2_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 406.1 / 363.0 | 369.5 / 278.5 | 20.828 | 166.8 |
+| brenka_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 117.8 / 150.1 | 104.8 / 140.9 | 4.509 | 73.7 |
+| brenka_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 650.7 / 880.1 | 729.3 / 987.7 | 4.840 | 73.7 |
+| brenka_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.3 / 152.2 | 107.5 / 140.9 | 5.728 | 73.7 |
+| brenka_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.4 / 874.7 | 732.7 / 987.6 | 5.951 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 118.2 / 150.7 | 105.4 / 141.6 | 4.698 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 651.1 / 880.7 | 729.7 / 988.3 | 5.032 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.8 / 152.7 | 108.3 / 141.5 | 5.905 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.7 / 875.2 | 733.1 / 988.3 | 6.125 | 73.7 |
+| brenka_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 83.4 / 99.6 | 61.0 / 77.2 | 6.995 | 147.3 |
+| brenka_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 401.2 / 511.8 | 370.5 / 498.1 | 7.842 | 147.3 |
+| brenka_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 86.8 / 103.2 | 63.7 / 75.8 | 10.154 | 147.3 |
+| brenka_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 404.8 / 507.7 | 374.3 / 498.1 | 10.749 | 147.3 |
+| sg13g2_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 84.3 / 102.8 | 62.0 / 80.3 | 7.834 | 145.4 |
+| sg13g2_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 402.2 / 524.8 | 371.6 / 514.8 | 8.697 | 145.4 |
+| sg13g2_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 87.6 / 106.7 | 64.5 / 79.2 | 11.008 | 145.4 |
+| sg13g2_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 405.7 / 521.2 | 375.3 / 514.7 | 11.583 | 145.4 |
+| brenka_nor2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 193.3 / 106.4 | 207.4 / 80.9 | 5.796 | 75.9 |
+| brenka_nor2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 1165.7 / 556.5 | 1460.9 / 544.2 | 5.996 | 75.9 |
+| brenka_nor2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 191.4 / 104.2 | 207.4 / 78.3 | 4.381 | 75.9 |
+| brenka_nor2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 1175.8 / 554.2 | 1460.9 / 541.3 | 4.684 | 75.9 |
+| sg13g2_nor2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 193.2 / 106.3 | 208.3 / 81.0 | 5.815 | 75.9 |
+| sg13g2_nor2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 1165.5 / 556.4 | 1461.8 / 544.4 | 6.010 | 75.9 |
+| sg13g2_nor2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 192.1 / 104.5 | 208.4 / 78.7 | 4.550 | 75.9 |
+| sg13g2_nor2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 1176.4 / 554.4 | 1461.8 / 541.7 | 4.847 | 75.9 |
+| brenka_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 124.5 / 80.0 | 111.1 / 50.2 | 10.661 | 151.7 |
+| brenka_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 648.2 / 359.0 | 737.2 / 281.9 | 11.173 | 151.7 |
+| brenka_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 120.8 / 77.2 | 111.8 / 48.0 | 7.063 | 151.7 |
+| brenka_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 656.6 / 356.0 | 737.2 / 278.9 | 7.855 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 125.8 / 80.5 | 112.7 / 50.6 | 11.261 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 649.7 / 359.5 | 738.6 / 282.5 | 11.786 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 121.9 / 77.7 | 113.2 / 48.5 | 7.713 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 657.7 / 356.5 | 738.5 / 279.5 | 8.499 | 151.7 |
+| brenka_a21oi_1 | 9.0720 | A1 to Y | 0.0966 ns, 23.4 fF | 199.0 / 158.0 | 208.3 / 148.2 | 6.967 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A1 to Y | 0.3294 ns, 180 fF | 1172.2 / 888.7 | 1461.8 / 995.8 | 7.187 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A2 to Y | 0.0966 ns, 23.4 fF | 204.6 / 160.0 | 214.9 / 148.3 | 8.163 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1177.5 / 883.1 | 1468.9 / 995.9 | 8.267 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 199.1 / 104.8 | 214.8 / 82.5 | 5.966 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.8 / 555.4 | 1468.9 / 545.5 | 6.268 | 104.7 |
+| sg13g2_a21oi_1 | 9.0720 | A1 to Y | 0.0966 ns, 23.4 fF | 199.2 / 158.1 | 208.3 / 148.4 | 6.997 | 104.7 |
+| sg13g2_a21oi_1 | 9.0720 | A1 to Y | 0.3294 ns, 180 fF | 1172.5 / 888.9 | 1461.8 / 996.0 | 7.226 | 104.7 |
+| sg13g2_a21oi_1 | 9.0720 | A2 to Y | 0.0966 ns, 23.4 fF | 205.1 / 160.4 | 214.7 / 148.4 | 8.248 | 104.7 |
+| sg13g2_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1178.2 / 883.6 | 1468.9 / 996.0 | 8.358 | 104.7 |
+| sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 198.8 / 104.7 | 214.7 / 82.5 | 5.970 | 104.7 |
+| sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.5 / 555.3 | 1468.9 / 545.6 | 6.267 | 104.7 |
 
 ## CI time
 
