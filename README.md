@@ -98,7 +98,7 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 
 ## Comparison with the kit
 
-The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 6 to 8% faster at these points. The kit's sg13g2_a21oi_2 was characterised too but has no Brenka counterpart yet.
+The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. The kit's sg13g2_a21oi_2 was characterised too but has no Brenka counterpart yet.
 
 | cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|
