@@ -80,7 +80,7 @@ brenka_a21oi_2 is not built yet. The tie cells drive their output through a devi
 Sizing for low supply
 ---------------------
 
-We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um per device in the logic cells). At 0.7 V on typical devices every cell holds its outputs at the rails in every input state, and each input switches its output within 2% of mid-supply, so a narrower or wider pMOS would not improve the balance. The table comes from ``python3 -m brenka.study.lowv_dc --vdd 0.7 --vdd 1.2`` on the extracted netlists of commit f28b0e1. Output levels are the worst distance from the rail over all input states, and switching points are taken with the other inputs in their first sensitising state.
+We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um per device in the logic cells). At 0.7 V on typical devices every cell holds its outputs at the rails in every input state, and each input switches its output within 2% of mid-supply, so a narrower or wider pMOS would not improve the balance. The table comes from ``python3 -m brenka.study.lowv_dc --vdd 0.7 --vdd 1.2`` on the extracted netlists of commit dda7942. Output levels are the worst distance from the rail over all input states, and switching points are taken with the other inputs in their first sensitising state.
 
 .. list-table::
    :header-rows: 1
