@@ -167,14 +167,14 @@ The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8a57e33, pinned to two cores with `taskset -c 0,1`. The budget column is the plan's two-core budget for the full library.
+The figures below come from one run of `.ci/run` on a clean clone of commit 23cad01, pinned to two cores with `taskset -c 0,1`. The budget column is the plan's two-core budget for the full library. The router takes most of the layout step: brenka_nand2_2 and brenka_nor2_2 took 35 s and 31 s.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (278 tests) | 16 s | 3 min |
-| cells, LEF, extract | 3 s | 3 min |
-| characterisation, tt and ss (2 cells, 6 arc runs, 4 leakage runs) | 38 s | 15 min |
+| install and pytest (326 tests) | 29 s | 3 min |
+| cells, LEF, extract (14 cells) | 116 s | 3 min |
+| characterisation, tt and ss (11 cells, 32 arc runs, 22 leakage runs) | 293 s | 15 min |
 | block | not built yet | 8 min |
-| signoff brenka | 26 s | 25 min |
+| signoff brenka (with one fault) | 43 s | 25 min |
 | signoff pcells | 1 s | 3 min |
-| whole `.ci/run` | 87 s | 60 min |
+| whole `.ci/run` | 482 s | 60 min |
