@@ -173,7 +173,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 23ca
 |---|---|---|
 | install and pytest (326 tests) | 29 s | 3 min |
 | cells, LEF, extract (14 cells) | 116 s | 3 min |
-| characterisation, tt and ss (11 cells, 32 arc runs, 22 leakage runs) | 293 s | 15 min |
+| characterisation, tt and ss (11 cells, 34 arc runs, 22 leakage runs) | 293 s | 15 min |
 | block | not built yet | 8 min |
 | signoff brenka (with one fault) | 43 s | 25 min |
 | signoff pcells | 1 s | 3 min |
