@@ -612,7 +612,10 @@ class Router:
         heights = sorted((round(low + step * 0.01, 4) for step in range(int((high - low) / 0.01) + 1)),
                          key=lambda y: abs(y - row.GATE_CONTACT_Y))
         space = nm(tech.rule("Gat_b"))
-        for x in own + gates[:1] + spare:
+        anchor = self.pins[net][0] if net in self.pins else gates[0]
+        sliding = sorted((round(gates[0] + step * tech.GRID, 6) for step in range(-60, 61)),
+                         key=lambda x: (abs(x - anchor), x))
+        for x in own + gates[:1] + spare + sliding:
             left, right = self._pad_span(x, group)
             if not self._span_clear(left, right, group):
                 continue
