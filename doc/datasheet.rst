@@ -113,5 +113,5 @@ Layout notes
 ------------
 
 - Input pins are vertical Metal1 strips 0.21 um wide on x = 0.48 i in the channel between the nMOS and pMOS rows, either from y = 1.115 to 1.825 or from 1.535 to 2.245, each with two Via1 points on one Metal2 track. Output pins are strips of the same width over an output column in a row.
-- Where the router needs room for Metal1 over the diffusion, it keeps fewer contacts on a column (down to one), starting with the rail columns. brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_1 have one contact on every source and drain column, and the other cells keep one to three.
+- Where the router needs room for Metal1 over the diffusion, it keeps fewer contacts on a column (down to one), starting with the rail columns. brenka_nand2_2 and brenka_nor2_2 have one contact on every source and drain column, and the other cells keep one to three.
 - Threshold flavours are not used by any cell yet, so this draft lists no substitution.
