@@ -11,9 +11,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef extract char liberty verilog compare unit test signoff clean
+.PHONY: all requirements cells lef extract char liberty verilog block compare unit test signoff checks clean
 
-all: requirements cells lef verilog
+all: requirements cells lef verilog block
 
 # PYTHON PACKAGES
 requirements: build/.requirements
@@ -61,6 +61,21 @@ verilog: $(CELLS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
 build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
 
+# ROUTED BLOCK
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/brenka_block/base
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(BUILD_LEF) $(LIBS) block/*
+	rm -rf build/platform build/block
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 build/platform
+	cp block/platform.mk build/platform/config.mk
+	mkdir -p build/block
+	$(call TIMED,block) $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		BRENKA=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$$(nproc) > build/block.log 2>&1 || \
+		{ tail -40 build/block.log; exit 1; }
+	test -s $@
+
 # KIT COMPARISON
 compare: build/extracted/.done
 	signoff extract signoff/brenka.toml $(KIT_CELLS)
@@ -75,7 +90,12 @@ signoff: all
 	$(call TIMED,signoff brenka) signoff run signoff/brenka.toml
 	$(call TIMED,signoff pcells) signoff run signoff/pcells.toml
 
-test: unit signoff
+# Spec rows pin_access and block_pin_access, which signoff cannot judge yet (signoff/pending)
+checks: all
+	$(PYTHON) -m brenka.access --lef-dir build/lef --limits signoff/brenka.limits.toml
+	$(PYTHON) -m brenka.route_log --limits signoff/brenka.limits.toml
+
+test: unit signoff checks
 
 clean:
 	rm -rf build

@@ -705,8 +705,12 @@ class Router:
         self.drawing = row.draw_template(layout, cell, self.width)
         self.place_devices()
         self.draw_gates()
+        strips = db.Region()
+        for x, y1, y2 in self.pins.values():
+            strips += _box(x - row.M1_WIDTH / 2, y1, x + row.M1_WIDTH / 2, y2)
         for metal in self.metal.values():
-            cell.shapes(self.drawing.index("Metal1.drawing")).insert(metal)
+            # The Pin PCell alone draws the pin strips, so a change to it reaches the cell and its LEF.
+            cell.shapes(self.drawing.index("Metal1.drawing")).insert(metal - strips)
         self.draw_pins()
         self.draw_inner_labels()
         cell.flatten(True)

@@ -1,0 +1,43 @@
+// CRC-8 and LFSR-16 update logic on Brenka cells, with one instance of every row cell kept as drawn.
+module brenka_block (
+    input  wire [7:0]  data,
+    input  wire [7:0]  crc_in,
+    output wire [7:0]  crc_out,
+    input  wire [15:0] lfsr_in,
+    output wire [15:0] lfsr_out,
+    input  wire [2:0]  probe_in,
+    output wire [10:0] probe_out
+);
+
+    // CRC-8, polynomial x^8 + x^2 + x + 1, one byte per step
+    function [7:0] crc8_step(input [7:0] crc, input [7:0] byte_in);
+        integer bit_index;
+        reg [7:0] value;
+        begin
+            value = crc ^ byte_in;
+            for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1)
+                value = value[7] ? ((value << 1) ^ 8'h07) : (value << 1);
+            crc8_step = value;
+        end
+    endfunction
+
+    assign crc_out = crc8_step(crc_in, data);
+
+    // Fibonacci LFSR, taps 16, 14, 13, 11, two steps
+    wire [15:0] lfsr_once = {lfsr_in[14:0], lfsr_in[15] ^ lfsr_in[13] ^ lfsr_in[12] ^ lfsr_in[10]};
+    assign lfsr_out = {lfsr_once[14:0], lfsr_once[15] ^ lfsr_once[13] ^ lfsr_once[12] ^ lfsr_once[10]};
+
+    // ONE OF EVERY ROW CELL
+    brenka_inv_1    keep_inv_1    (.A(probe_in[0]), .Y(probe_out[0]));
+    brenka_inv_2    keep_inv_2    (.A(probe_in[1]), .Y(probe_out[1]));
+    brenka_buf_1    keep_buf_1    (.A(probe_in[2]), .X(probe_out[2]));
+    brenka_buf_2    keep_buf_2    (.A(probe_in[0]), .X(probe_out[3]));
+    brenka_nand2_1  keep_nand2_1  (.A(probe_in[0]), .B(probe_in[1]), .Y(probe_out[4]));
+    brenka_nand2_2  keep_nand2_2  (.A(probe_in[1]), .B(probe_in[2]), .Y(probe_out[5]));
+    brenka_nor2_1   keep_nor2_1   (.A(probe_in[0]), .B(probe_in[2]), .Y(probe_out[6]));
+    brenka_nor2_2   keep_nor2_2   (.A(probe_in[1]), .B(probe_in[0]), .Y(probe_out[7]));
+    brenka_a21oi_1  keep_a21oi_1  (.A1(probe_in[0]), .A2(probe_in[1]), .B1(probe_in[2]), .Y(probe_out[8]));
+    brenka_tiehi    keep_tiehi    (.L_HI(probe_out[9]));
+    brenka_tielo    keep_tielo    (.L_LO(probe_out[10]));
+
+endmodule

@@ -1,0 +1,11 @@
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# Followpins on Metal1 under vertical Metal4 straps; the block is too small for the platform's TopMetal ring
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal4}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.44} -pitch {19.2} -offset {4.8}
+add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
