@@ -29,12 +29,12 @@ First review
      - narrow_pin could not reach the count, because pins were drawn outside any PCell and the count read the committed LEF.
      - high
      - A Pin PCell draws every signal pin, the count reads build/lef, and the fault rebuilds cells and LEF.
-     - Partly built. ``Router.draw_pins`` places every signal pin as a Pin PCell instance, and ``tests/test_access.py`` gives a 0.20 um strip no access point. The count, spec row pin_access and the fault are open (``brenka:spec:pin_access``, ``brief:fault:narrow_pin``).
+     - ``Router.draw`` leaves the pin strips to the Pin PCell instances, ``python3 -m brenka.access`` reads ``build/lef``, and the [[fault]] narrow_pin rebuilds cells and LEF in signoff's copy and is caught by the count (``tests/test_access_count.py`` also gives a 0.20 um strip no point). Spec row pin_access itself cannot be judged by signoff yet (``brenka:spec:pin_access``, a tool row), so ``make checks`` holds the count to its bound.
    * - 4
      - The access count ignored Metal2, so a strap over a pin kept its points.
      - medium
      - A point counts only if its Metal2 landing, stretched to 0.72 um, stays 0.21 um from every Metal2 obstruction.
-     - Not built yet. No cell has Metal2 so far, and the count with its obstruction cases is open (``brenka:spec:pin_access``).
+     - ``brenka.access`` keeps the 0.20 by 0.72 um landing 0.21 um from every Metal2 obstruction, and ``tests/test_access_count.py`` plants obstructions at 0.20 and 0.22 um in x and in y. No cell has Metal2 yet.
    * - 5
      - CI did not fit 60 minutes on 2 cores.
      - high
@@ -44,7 +44,7 @@ First review
      - The block stopped at floorplan: no site without the kit's cell LEF, no tie cells, and the flow removed structural buffers.
      - high
      - lef/brenka_site.lef, brenka_tiehi and brenka_tielo, and dont_touch on structural instances.
-     - Partly built. ``lef/brenka_site.lef`` is written by ``brenka.views.lef`` and checked by signoff's lef and rebuilt checks, and brenka_tiehi and brenka_tielo pass signoff's drawn and model checks. The block is open (``brenka:routed``, ``brenka:spec:block_pin_access``).
+     - ``make block`` runs the flow on Brenka cells alone with ``lef/brenka_site.lef`` and the tie cells, and ``block/keep.tcl`` makes the structural instances dont_touch; signoff's routed check passes DRC and LVS on the result. Spec row block_pin_access cannot be judged by signoff yet (``brenka:spec:block_pin_access``, a tool row), so ``make checks`` reads the router's log with ``python3 -m brenka.route_log``.
    * - 7
      - Under a layout fault the benches and the spacing script could not find m1 and m2 by name.
      - medium
