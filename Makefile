@@ -74,6 +74,7 @@ $(BLOCK_RESULTS)/6_final.gds: $(GDS) $(BUILD_LEF) $(LIBS) block/*
 	$(call TIMED,block) $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		BRENKA=$(CURDIR) WORK_HOME=$(CURDIR)/build/block NUM_CORES=$$(nproc) > build/block.log 2>&1 || \
 		{ tail -40 build/block.log; exit 1; }
+	@grep "^time block" build/block.log
 	test -s $@
 
 # KIT COMPARISON

@@ -87,7 +87,7 @@ The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, 
 
 `block/` holds a small design in `brenka_block.v`: a CRC-8 update of one byte, two steps of a 16-bit LFSR, and a structural section with one instance of every row cell. `make block` copies the ihp-sg13g2 platform of OpenROAD-flow-scripts into `build/platform`, replaces its `config.mk` with `block/platform.mk` (our site LEF, cell LEFs, tt Liberty, GDS, fill and tie cells, tracks as in the technology LEF) and runs the flow from Yosys to the final GDS. The core starts at (4.8, 4.2) um on the 0.48 by 0.42 um grid, `block/keep.tcl` makes the structural instances dont_touch, and `block/pdn.tcl` uses Metal1 followpins under Metal4 straps because the block is too small for the platform's TopMetal ring.
 
-Yosys mapped the design onto 167 Brenka cells, 11 of them the structural instances. After placement and timing repair the netlist holds 191 cells, and 395 instances with the fill cells. In the run of the next commit's CI (the CI time table names it) signoff's routed check found no DRC violation and matched all 868 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
+Yosys mapped the design onto 167 Brenka cells, 11 of them the structural instances. After placement and timing repair the netlist holds 191 cells, and 395 instances with the fill cells. In the CI run of commit c9a37fa signoff's routed check found no DRC violation and matched all 868 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
 
 ![routed block](doc/brenka_block.png)
 
@@ -176,14 +176,14 @@ The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 23cad01, pinned to two cores with `taskset -c 0,1`. The budget column is the plan's two-core budget for the full library. The router takes most of the layout step: brenka_nand2_2 and brenka_nor2_2 took 35 s and 31 s.
+The figures below come from one run of `.ci/run` on a clean clone of commit c9a37fa, pinned to two cores with `taskset -c 0,1`. The budget column is the plan's two-core budget for the full library. The router takes most of the layout step (brenka_nand2_2 and brenka_nor2_2 took 29 s and 24 s), and the two faults take most of the sign-off step (96 s), because each rebuilds in signoff's copy.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (326 tests) | 29 s | 3 min |
-| cells, LEF, extract (14 cells) | 116 s | 3 min |
-| characterisation, tt and ss (11 cells, 34 arc runs, 22 leakage runs) | 293 s | 15 min |
-| block | not built yet | 8 min |
-| signoff brenka (with one fault) | 43 s | 25 min |
+| install and pytest (358 tests) | 47 s | 3 min |
+| cells, LEF, extract (14 cells) | about 105 s | 3 min |
+| characterisation, tt and ss (11 cells, 34 arc runs, 22 leakage runs) | 247 s | 15 min |
+| block, synthesis to route | 31 s | 8 min |
+| signoff brenka (with two faults) | 139 s | 25 min |
 | signoff pcells | 1 s | 3 min |
-| whole `.ci/run` | 482 s | 60 min |
+| whole `.ci/run` | 582 s | 60 min |
