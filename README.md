@@ -107,7 +107,7 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 
 ## Comparison with the kit
 
-The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. The kit's sg13g2_a21oi_2 was characterised too but has no Brenka counterpart yet.
+The table comes from one run of `make compare` at commit d0f09f3 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. The kit's sg13g2_a21oi_2 was characterised too but has no Brenka counterpart yet.
 
 | cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|
@@ -159,12 +159,12 @@ The table comes from one run of `make compare` at commit f28b0e1 (tt, 1.20 V, 25
 | sg13g2_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 649.7 / 359.5 | 738.6 / 282.5 | 11.786 | 151.7 |
 | sg13g2_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 121.9 / 77.7 | 113.2 / 48.5 | 7.713 | 151.7 |
 | sg13g2_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 657.7 / 356.5 | 738.5 / 279.5 | 8.499 | 151.7 |
-| brenka_a21oi_1 | 9.0720 | A1 to Y | 0.0966 ns, 23.4 fF | 199.0 / 158.0 | 208.3 / 148.2 | 6.967 | 104.7 |
-| brenka_a21oi_1 | 9.0720 | A1 to Y | 0.3294 ns, 180 fF | 1172.2 / 888.7 | 1461.8 / 995.8 | 7.187 | 104.7 |
-| brenka_a21oi_1 | 9.0720 | A2 to Y | 0.0966 ns, 23.4 fF | 204.6 / 160.0 | 214.9 / 148.3 | 8.163 | 104.7 |
-| brenka_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1177.5 / 883.1 | 1468.9 / 995.9 | 8.267 | 104.7 |
-| brenka_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 199.1 / 104.8 | 214.8 / 82.5 | 5.966 | 104.7 |
-| brenka_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.8 / 555.4 | 1468.9 / 545.5 | 6.268 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A1 to Y | 0.0966 ns, 23.4 fF | 198.3 / 157.5 | 208.0 / 148.2 | 6.879 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A1 to Y | 0.3294 ns, 180 fF | 1171.5 / 888.2 | 1461.5 / 995.7 | 7.091 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A2 to Y | 0.0966 ns, 23.4 fF | 204.6 / 160.0 | 214.5 / 148.2 | 8.160 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1177.6 / 883.1 | 1468.5 / 995.8 | 8.264 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 198.5 / 104.6 | 214.5 / 82.3 | 5.854 | 104.7 |
+| brenka_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.2 / 555.1 | 1468.6 / 545.3 | 6.152 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | A1 to Y | 0.0966 ns, 23.4 fF | 199.2 / 158.1 | 208.3 / 148.4 | 6.997 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | A1 to Y | 0.3294 ns, 180 fF | 1172.5 / 888.9 | 1461.8 / 996.0 | 7.226 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | A2 to Y | 0.0966 ns, 23.4 fF | 205.1 / 160.4 | 214.7 / 148.4 | 8.248 | 104.7 |
