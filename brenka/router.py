@@ -431,16 +431,7 @@ class Router:
 
     def _pad_clear(self, x, index):
         group = self.group_of(index)
-        left, right = self._pad_span(x, group)
-        space = tech.rule("Gat_b")
-        for other, gate in enumerate(self.gates):
-            if other in group:
-                continue
-            g = self.gate_x(other)
-            if left - space < g + self.length / 2 and right + space > g - self.length / 2:
-                return False
-        half = self.k["cont"] / 2 + self.k["poly_over_cont"]
-        return x - half >= 0 and x + half <= self.width
+        return self._span_clear(*self._pad_span(x, group), group)
 
     def group_of(self, index):
         """Adjacent gate columns of one net, joined by a poly bar."""

@@ -90,7 +90,8 @@ def arc_deck(cell, corner, pin, output, side, ports, netlist_path, options):
     return text, plan, fall_at, stop
 
 
-def leakage_deck(cell, corner, ports, netlist_path, options):
+def static_states(cell, ports):
+    """Every input state of a cell, each copy on its own supply and input sources, with its outputs' levels."""
     entry = catalog_entry(cell)
     states = []
     for values in itertools.product((0, 1), repeat=len(entry.inputs)):
@@ -108,8 +109,15 @@ def leakage_deck(cell, corner, ports, netlist_path, options):
                 nodes[port] = f"out{k}_{port}"
             else:
                 raise CharError(f"{cell}: port {port} of the netlist is not in the catalog")
-        outputs = {name: evaluate(entry.function[name], levels) for name in entry.outputs}
-        states.append({"levels": levels, "nodes": nodes, "when": when({**levels, **outputs})})
+        expected = {name: evaluate(entry.function[name], levels) for name in entry.outputs}
+        states.append({"levels": levels, "nodes": nodes, "expected": expected})
+    return states
+
+
+def leakage_deck(cell, corner, ports, netlist_path, options):
+    states = static_states(cell, ports)
+    for state in states:
+        state["when"] = when({**state["levels"], **state["expected"]})
     text = TEMPLATES.get_template("leakage.sp.j2").render(
         cell=cell, corner=corner, models=setup.model_lines(corner), options=options,
         netlist=netlist_path, ports=ports, states=states)

@@ -1,5 +1,4 @@
 import argparse
-import itertools
 import re
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from brenka.catalog import CELLS
 import numpy as np
 
 from brenka.char import netlist, setup
-from brenka.char.run import TEMPLATES, CharError, arcs_of, evaluate, run_ngspice, when
+from brenka.char.run import TEMPLATES, CharError, arcs_of, run_ngspice, static_states, when
 
 MARGIN = 0.10                # share of vdd an output may lie from its rail
 
@@ -21,24 +20,9 @@ def verdict(level, expected, vdd):
 
 def deck(cell, corner, vdd, ports, netlist_path, options):
     entry = CELLS[cell]
-    states = []
-    for values in itertools.product((0, 1), repeat=len(entry.inputs)):
-        levels = dict(zip(entry.inputs, values))
-        k = len(states) + 1
-        nodes = {}
-        for port in ports:
-            if port in levels:
-                nodes[port] = f"in{k}_{port}"
-            elif port == "VDD":
-                nodes[port] = f"vdd{k}"
-            elif port == "VSS":
-                nodes[port] = "0"
-            elif port in entry.outputs:
-                nodes[port] = f"out{k}_{port}"
-            else:
-                raise CharError(f"{cell}: port {port} of the netlist is not in the catalog")
-        expected = {name: evaluate(entry.function[name], levels) for name in entry.outputs}
-        states.append({"levels": levels, "nodes": nodes, "expected": expected, "when": when(levels)})
+    states = static_states(cell, ports)
+    for state in states:
+        state["when"] = when(state["levels"])
     text = TEMPLATES.get_template("levels.sp.j2").render(
         cell=cell, corner=corner, vdd=vdd, models=setup.model_lines(corner), options=options,
         netlist=netlist_path, ports=ports, states=states, outputs=entry.outputs)
