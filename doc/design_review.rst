@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. The first table keeps their eight findings with the fix and the test or run of this project that covers each. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The design review of the architecture, held before design work, found eight faults. The first table keeps them with the fix and the test or run of this project that covers each. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification gave five cases about the flip-flops and their benches. Nothing of these parts is built yet, so none could be simulated. Each rule below is part of the part's description from now on, and each case is named in the reason of the pending row of its part.
+A second reading of the architecture and the specification gave five cases about the flip-flops and their benches. Nothing of these parts is built yet, so none could be simulated. Each rule below is part of the part's description from now on, and each case is named in the reason of the pending row of its part.
 
 .. list-table::
    :header-rows: 1

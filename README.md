@@ -176,7 +176,7 @@ The table comes from one run of `make compare` at commit d0f09f3 (tt, 1.20 V, 25
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c9a37fa, pinned to two cores with `taskset -c 0,1`. The budget column is the plan's two-core budget for the full library. The router takes most of the layout step (brenka_nand2_2 and brenka_nor2_2 took 29 s and 24 s), and the two faults take most of the sign-off step (96 s), because each rebuilds in signoff's copy.
+The figures below come from one run of `.ci/run` on a clean clone of commit c9a37fa, pinned to two cores with `taskset -c 0,1`. The budget column is the two-core budget for the full library. The router takes most of the layout step (brenka_nand2_2 and brenka_nor2_2 took 29 s and 24 s), and the two faults take most of the sign-off step (96 s), because each rebuilds in signoff's copy.
 
 | step | time on 2 cores | budget |
 |---|---|---|
