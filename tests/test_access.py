@@ -36,25 +36,10 @@ def pins(macro):
 
 
 def access_points(rects):
-    """Via1 centres on the track grid whose cut and Metal1 enclosure fit inside the pin's rectangles taken together."""
-    import klayout.db as db
+    """Points of a pin with no Metal2 around it, by the project's count."""
+    from brenka.access import pin_access
 
-    metal = db.Region()
-    for left, bottom, right, top in rects:
-        metal.insert(db.Box(left, bottom, right, top))
-    metal.merge()
-    cut = nm(tech.VIA1_SIZE) // 2
-    side, end = (nm(value) for value in tech.VIA1_ENCLOSURE)
-    reaches = ((cut + side, cut + end), (cut + end, cut + side))
-    pitch_x, pitch_y = nm(tech.TRACK_PITCH_X), nm(tech.TRACK_PITCH_Y)
-    box = metal.bbox()
-    points = set()
-    for i in range(-(-box.left // pitch_x), box.right // pitch_x + 1):
-        for j in range(-(-box.bottom // pitch_y), box.top // pitch_y + 1):
-            x, y = i * pitch_x, j * pitch_y
-            if any((db.Region(db.Box(x - rx, y - ry, x + rx, y + ry)) - metal).is_empty() for rx, ry in reaches):
-                points.add((x, y))
-    return points
+    return set(pin_access(rects, []).points)
 
 
 def signal_pins():
