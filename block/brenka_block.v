@@ -6,7 +6,7 @@ module brenka_block (
     input  wire [15:0] lfsr_in,
     output wire [15:0] lfsr_out,
     input  wire [2:0]  probe_in,
-    output wire [10:0] probe_out
+    output wire [11:0] probe_out
 );
 
     // CRC-8, polynomial x^8 + x^2 + x + 1, one byte per step
@@ -37,6 +37,7 @@ module brenka_block (
     brenka_nor2_1   keep_nor2_1   (.A(probe_in[0]), .B(probe_in[2]), .Y(probe_out[6]));
     brenka_nor2_2   keep_nor2_2   (.A(probe_in[1]), .B(probe_in[0]), .Y(probe_out[7]));
     brenka_a21oi_1  keep_a21oi_1  (.A1(probe_in[0]), .A2(probe_in[1]), .B1(probe_in[2]), .Y(probe_out[8]));
+    brenka_a21oi_2  keep_a21oi_2  (.A1(probe_in[2]), .A2(probe_in[0]), .B1(probe_in[1]), .Y(probe_out[11]));
     brenka_tiehi    keep_tiehi    (.L_HI(probe_out[9]));
     brenka_tielo    keep_tielo    (.L_LO(probe_out[10]));
 

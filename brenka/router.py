@@ -101,27 +101,60 @@ def _trails(devices):
     return found
 
 
+def _broken_trails(devices):
+    """Orderings of a row's devices into two strips, the break marked by None in the device list."""
+    found = []
+    seen = set()
+    for mask in range(1, (1 << len(devices)) - 1):
+        first = [d for i, d in enumerate(devices) if mask >> i & 1]
+        second = [d for i, d in enumerate(devices) if not mask >> i & 1]
+        for nets_1, order_1 in _trails(first):
+            for nets_2, order_2 in _trails(second):
+                nets, order = nets_1 + nets_2, order_1 + [None] + order_2
+                key = (tuple(nets), tuple(_gate(d) for d in order))
+                if key not in seen:
+                    seen.add(key)
+                    found.append((nets, order))
+    return found
+
+
+def _gate(device):
+    return device.gate if device is not None else None
+
+
+def _name(device):
+    return device.name if device is not None else "|"
+
+
 def euler_orders(recipe):
-    """Common gate orders of the nMOS and pMOS strips, rails at the strip ends first."""
+    """Common gate orders of the nMOS and pMOS strips, rails at the strip ends first.
+
+    Where no order gives two unbroken strips, both strips break once at the same place.
+    """
     n_devices = [d for d in recipe.devices if d.kind == "nmos"]
     p_devices = [d for d in recipe.devices if d.kind == "pmos"]
     found = []
-    for n_nets, n_order in _trails(n_devices):
-        for p_nets, p_order in _trails(p_devices):
-            if [d.gate for d in n_order] != [d.gate for d in p_order]:
-                continue
-            ends = [n_nets[0], n_nets[-1], p_nets[0], p_nets[-1]] if n_nets else []
-            score = sum(net not in RAILS for net in ends)
-            aligned = sum(a == b for a, b in zip(n_nets, p_nets))
-            key = (_connections(recipe, n_nets, p_nets, [d.gate for d in n_order]), score, -aligned,
-                   [d.name for d in n_order], [d.name for d in p_order])
-            found.append((key, n_nets, n_order, p_nets, p_order))
+    for trails in (_trails, _broken_trails):
+        by_gates = {}
+        for p_nets, p_order in trails(p_devices):
+            by_gates.setdefault(tuple(_gate(d) for d in p_order), []).append((p_nets, p_order))
+        for n_nets, n_order in trails(n_devices):
+            gates = tuple(_gate(d) for d in n_order)
+            for p_nets, p_order in by_gates.get(gates, []):
+                ends = [n_nets[0], n_nets[-1], p_nets[0], p_nets[-1]] if n_nets else []
+                score = sum(net not in RAILS for net in ends)
+                aligned = sum(a == b for a, b in zip(n_nets, p_nets))
+                key = (_connections(recipe, n_nets, p_nets, list(gates)), score, -aligned,
+                       [_name(d) for d in n_order], [_name(d) for d in p_order])
+                found.append((key, n_nets, n_order, p_nets, p_order))
+        if found:
+            break
     if not found:
         n_gates = sorted(d.gate for d in n_devices)
         p_gates = sorted(d.gate for d in p_devices)
         odd = [g for g in n_gates + p_gates if n_gates.count(g) != p_gates.count(g)]
         net = odd[0] if odd else (n_gates or p_gates or ["*"])[0]
-        raise RouteError(recipe.name, net, "no common gate order gives unbroken nMOS and pMOS strips")
+        raise RouteError(recipe.name, net, "no common gate order gives nMOS and pMOS strips, even with one break")
     found.sort(key=lambda entry: entry[0])
     return [entry[1:] for entry in found]
 
@@ -132,13 +165,13 @@ def _connections(recipe, n_nets, p_nets, gates):
     for nets in (n_nets, p_nets):
         for index, net in enumerate(nets):
             touching = [d for d in recipe.devices if net in (d.source, d.drain)]
-            inner = 0 < index < len(nets) - 1
+            inner = 0 < index < len(nets) - 1 and gates[index - 1] is not None and gates[index] is not None
             stacked = (inner and len(touching) == 2 and net not in recipe.inputs + recipe.outputs
                        and not any(d.gate == net for d in recipe.devices) and len({d.kind for d in touching}) == 1)
             if net not in RAILS and not stacked:
                 pieces[net] = pieces.get(net, 0) + 1
     for index, gate in enumerate(gates):
-        if index == 0 or gates[index - 1] != gate:
+        if gate is not None and (index == 0 or gates[index - 1] != gate):
             pieces[gate] = pieces.get(gate, 0) + 1
     return sum(count - 1 for count in pieces.values())
 
@@ -334,13 +367,13 @@ class Router:
         self.pitch = pitches.pop() if pitches else 0.51
 
     def setup_rows(self, n_nets, n_order, p_nets, p_order, extra=0):
-        self.gates = [d.gate for d in n_order]
+        self.gates = [_gate(d) for d in n_order]
         self.rows = {"nmos": (n_nets, n_order), "pmos": (p_nets, p_order)}
         self.columns = {}
-        for kind, (nets, _) in self.rows.items():
+        for kind, (nets, order) in self.rows.items():
             columns = []
             for index, net in enumerate(nets):
-                inner = 0 < index < len(nets) - 1
+                inner = 0 < index < len(nets) - 1 and order[index - 1] is not None and order[index] is not None
                 stacked = inner and self._stack_node(net, kind)
                 columns.append(Column(net, contacted=not stacked, x=row.FIRST_COLUMN + index * self.pitch))
             self.columns[kind] = columns
@@ -436,6 +469,8 @@ class Router:
     def group_of(self, index):
         """Adjacent gate columns of one net, joined by a poly bar."""
         net = self.gates[index]
+        if net is None:
+            return []
         low = index
         while low > 0 and self.gates[low - 1] == net:
             low -= 1
@@ -566,6 +601,9 @@ class Router:
         index = 0
         while index < len(self.gates):
             group = self.group_of(index)
+            if not group:
+                index += 1
+                continue
             groups.append(group)
             index = group[-1] + 1
         by_net = {}
@@ -623,7 +661,7 @@ class Router:
     def _span_clear(self, left, right, group):
         space = tech.rule("Gat_b")
         for other in range(len(self.gates)):
-            if other in group:
+            if other in group or self.gates[other] is None:
                 continue
             g = self.gate_x(other)
             if left - space < g + self.length / 2 and right + space > g - self.length / 2:
@@ -713,8 +751,11 @@ class Router:
             columns = self.columns[kind]
             start = 0
             while start < len(order):
+                if order[start] is None:
+                    start += 1
+                    continue
                 end = start + 1
-                while end < len(order) and not columns[end].contacted:
+                while end < len(order) and order[end] is not None and not columns[end].contacted:
                     end += 1
                 run = order[start:end]
                 w, l = self.sizes[run[0].name]
@@ -734,7 +775,9 @@ class Router:
     def draw_gates(self):
         n_top = row.N_BOTTOM + self.row_width["nmos"]
         p_bottom = row.P_TOP - self.row_width["pmos"]
-        for index in range(len(self.gates)):
+        for index, net in enumerate(self.gates):
+            if net is None:
+                continue
             x = self.gate_x(index)
             self.drawing.rect("GatPoly.drawing", x - self.length / 2, n_top, x + self.length / 2, p_bottom)
         self.cell.shapes(self.drawing.index("GatPoly.drawing")).insert(self.poly.merged())

@@ -37,11 +37,13 @@ NO_COMMON_ORDER = Recipe("no_common_order", ["A", "B", "C"], ["Y"], [
     Device("MP2", "pmos", drain="p2", gate="C", source="VDD", w="1.12u"),
 ])
 
-BROKEN_PMOS_STRIP = Recipe("broken_pmos_strip", ["A", "B"], ["Y"], [
+THREE_PMOS_ISLANDS = Recipe("three_pmos_islands", ["A", "B", "C"], ["Y"], [
     Device("MN0", "nmos", drain="Y", gate="A", source="n1", w="0.74u"),
-    Device("MN1", "nmos", drain="n1", gate="B", source="VSS", w="0.74u"),
+    Device("MN1", "nmos", drain="n1", gate="B", source="n2", w="0.74u"),
+    Device("MN2", "nmos", drain="n2", gate="C", source="VSS", w="0.74u"),
     Device("MP0", "pmos", drain="Y", gate="A", source="VDD", w="1.12u"),
     Device("MP1", "pmos", drain="p1", gate="B", source="p2", w="1.12u"),
+    Device("MP2", "pmos", drain="p3", gate="C", source="p4", w="1.12u"),
 ])
 
 FLOATING_OUTPUT = Recipe("floating_output", ["A"], ["Z"], [
@@ -100,16 +102,21 @@ def test_output_that_reaches_no_diffusion_names_the_output():
     assert (error.cell, error.net) == ("floating_output", "Z")
 
 
-def test_pmos_strip_without_the_nmos_gate_order_is_refused():
-    error = route_error(NO_COMMON_ORDER)
-    assert error.cell == "no_common_order"
-    assert "gate order" in str(error)
+def test_rows_without_a_common_unbroken_order_break_once_at_one_place():
+    n_nets, n_order, p_nets, p_order = router.euler_orders(NO_COMMON_ORDER)[0]
+    assert [router._gate(d) for d in n_order] == [router._gate(d) for d in p_order]
+    assert [d is None for d in n_order].count(True) == 1
+    layout = router.empty_layout()
+    cell = router.build(NO_COMMON_ORDER, layout)
+    activ = layer_region(layout, cell, "Activ.drawing")
+    inside = activ & db.Region(db.Box(0, 300, cell.bbox().right, 3400))
+    assert inside.count() == 4
 
 
-def test_broken_pmos_strip_is_refused():
-    error = route_error(BROKEN_PMOS_STRIP)
-    assert error.cell == "broken_pmos_strip"
-    assert "unbroken" in str(error)
+def test_pmos_row_of_three_islands_is_refused():
+    error = route_error(THREE_PMOS_ISLANDS)
+    assert error.cell == "three_pmos_islands"
+    assert "even with one break" in str(error)
 
 
 def test_device_wider_than_its_row_is_refused():

@@ -8,7 +8,7 @@ from brenka.catalog import KIT_CELLS, entry
 
 POINTS = ((1, 1), (3, 5))    # (slew index, load index) named in the table
 PAIRS = tuple((f"brenka_{name}", f"sg13g2_{name}") for name in (
-    "inv_1", "inv_2", "buf_1", "buf_2", "nand2_1", "nand2_2", "nor2_1", "nor2_2", "a21oi_1"))
+    "inv_1", "inv_2", "buf_1", "buf_2", "nand2_1", "nand2_2", "nor2_1", "nor2_2", "a21oi_1", "a21oi_2"))
 
 
 class CompareError(RuntimeError):

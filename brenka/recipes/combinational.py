@@ -48,6 +48,13 @@ def a21oi(copies):
     return devices
 
 
+def a21oi_buffered():
+    """The a21oi_1 network, an inverter and a two-finger output inverter: twelve devices and twice the drive."""
+    core = [Device(d.name, d.kind, "n2" if d.drain == "Y" else d.drain, d.gate, "n2" if d.source == "Y" else d.source,
+                   d.w) for d in a21oi(1)]
+    return core + inverter("", "n3", "n2", prefix="I") + inverter("", "Y", "n3", 2, "O")
+
+
 RECIPES = {recipe.name: recipe for recipe in (
     Recipe("brenka_inv_1", ["A"], ["Y"], inverter("brenka_inv_1", "Y", "A")),
     Recipe("brenka_inv_2", ["A"], ["Y"], inverter("brenka_inv_2", "Y", "A", fingers=2)),
@@ -58,6 +65,7 @@ RECIPES = {recipe.name: recipe for recipe in (
     Recipe("brenka_nor2_1", ["A", "B"], ["Y"], nor2(1)),
     Recipe("brenka_nor2_2", ["A", "B"], ["Y"], nor2(2)),
     Recipe("brenka_a21oi_1", ["A1", "A2", "B1"], ["Y"], a21oi(1)),
+    Recipe("brenka_a21oi_2", ["A1", "A2", "B1"], ["Y"], a21oi_buffered()),
     Recipe("brenka_tiehi", [], ["L_HI"], [
         Device("MN0", "nmos", drain="lo", gate="lo", source="VSS", w="0.42u"),
         Device("MP0", "pmos", drain="L_HI", gate="lo", source="VDD", w="0.84u")]),
