@@ -2,7 +2,7 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds the combinational central cells (brenka_inv, buf, nand2 and nor2 at _1 and _2, and brenka_a21oi_1), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. brenka_a21oi_2, the flip-flops and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
+This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The flip-flops and the studies are open items in `signoff/pending`, and so is the area goal of brenka_a21oi_2, which takes 9 sites against 8. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
@@ -44,7 +44,7 @@ The template is read from the kit. `python3 -m brenka.measure_template` prints t
 
 W is the cell width, a whole number of sites. Design rules come from the kit's rule table (`sg13g2_tech.json`, key `techParams`) and layer numbers from its layer map (`sg13g2.lyp`), both read at run time.
 
-Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. It reports a net that it still cannot route by name and writes no GDS.
+Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where no gate order gives unbroken strips, both strips break once at the same place. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. It reports a net that it still cannot route by name and writes no GDS.
 
 ## Pin access
 
@@ -58,6 +58,10 @@ Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 
 | brenka_a21oi_1 | A2 | (1.92, 1.26), (1.92, 1.68) | 2 |
 | brenka_a21oi_1 | B1 | (0.96, 1.68), (0.96, 2.1) | 2 |
 | brenka_a21oi_1 | Y | (0.48, 2.52), (0.48, 2.94) | 2 |
+| brenka_a21oi_2 | A1 | (3.36, 1.26), (3.36, 1.68) | 2 |
+| brenka_a21oi_2 | A2 | (3.84, 1.26), (3.84, 1.68) | 2 |
+| brenka_a21oi_2 | B1 | (2.4, 1.26), (2.4, 1.68) | 2 |
+| brenka_a21oi_2 | Y | (0.48, 1.26), (0.48, 1.68) | 2 |
 | brenka_buf_1 | A | (0.48, 1.68), (0.48, 2.1) | 2 |
 | brenka_buf_1 | X | (1.44, 2.52), (1.44, 2.94) | 2 |
 | brenka_buf_2 | A | (0.48, 1.68), (0.48, 2.1) | 2 |
@@ -87,7 +91,7 @@ The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, 
 
 `block/` holds a small design in `brenka_block.v`: a CRC-8 update of one byte, two steps of a 16-bit LFSR, and a structural section with one instance of every row cell. `make block` copies the ihp-sg13g2 platform of OpenROAD-flow-scripts into `build/platform`, replaces its `config.mk` with `block/platform.mk` (our site LEF, cell LEFs, tt Liberty, GDS, fill and tie cells, tracks as in the technology LEF) and runs the flow from Yosys to the final GDS. The core starts at (4.8, 4.2) um on the 0.48 by 0.42 um grid, `block/keep.tcl` makes the structural instances dont_touch, and `block/pdn.tcl` uses Metal1 followpins under Metal4 straps because the block is too small for the platform's TopMetal ring.
 
-Yosys mapped the design onto 167 Brenka cells, 11 of them the structural instances. After placement and timing repair the netlist holds 191 cells, and 395 instances with the fill cells. In the CI run of commit c9a37fa signoff's routed check found no DRC violation and matched all 868 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
+Yosys mapped the design onto 168 Brenka cells, 12 of them the structural instances. After placement and timing repair the netlist holds 192 cells, and 401 instances with the fill cells. At commit 65e8830 signoff's routed check found no DRC violation and matched all 880 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
 
 ![routed block](doc/brenka_block.png)
 
