@@ -80,7 +80,7 @@ Cells
      - 1.8144, 3.6288, 7.2576
      - rails, taps and wells only
 
-brenka_a21oi_2 is buffered. The router found no Metal1 routing for two brenka_a21oi_1 networks in parallel in 8 to 10 sites, because both A inputs then split across the row, so the cell drives its output through two inverters after the AOI network, and its nMOS and pMOS strips break once. It takes 9 sites against the 8 of the area goal, and its input capacitance is that of brenka_a21oi_1. The tie cells drive their output through a device, so a block never ties a gate straight to a rail.
+brenka_a21oi_2 is buffered. The router found no Metal1 routing for two brenka_a21oi_1 networks in parallel in 8 to 10 sites, because both A inputs then split across the row, so the cell drives its output through two inverters after the AOI network, and its nMOS and pMOS strips break once. It takes 9 sites against the 8 of the area goal, and its input capacitance is that of brenka_a21oi_1. The README's comparison with the kit gives its cost: slower and more than twice the energy at light load, faster at heavy load. The tie cells drive their output through a device, so a block never ties a gate straight to a rail.
 
 Sizing for low supply
 ---------------------

@@ -111,7 +111,7 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 
 ## Comparison with the kit
 
-The table comes from one run of `make compare` at commit d0f09f3 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. The kit's sg13g2_a21oi_2 was characterised too but has no Brenka counterpart yet.
+The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. brenka_a21oi_2 is buffered (see the datasheet): at 0.0966 ns and 23.4 fF it is 37 to 84% slower than sg13g2_a21oi_2 and takes more than twice the energy, and at 0.3294 ns and 180 fF it is up to 31% faster on most edges, because its output inverter has no devices in series, though B1 to a falling Y is 5% slower.
 
 | cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|
@@ -175,6 +175,18 @@ The table comes from one run of `make compare` at commit d0f09f3 (tt, 1.20 V, 25
 | sg13g2_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1178.2 / 883.6 | 1468.9 / 996.0 | 8.358 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 198.8 / 104.7 | 214.7 / 82.5 | 5.970 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.5 / 555.3 | 1468.9 / 545.6 | 6.267 | 104.7 |
+| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.0966 ns, 23.4 fF | 178.5 / 166.6 | 56.5 / 46.3 | 30.588 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.3294 ns, 180 fF | 448.1 / 407.5 | 368.1 / 276.4 | 31.561 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.0966 ns, 23.4 fF | 185.9 / 168.6 | 56.5 / 46.3 | 31.995 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.3294 ns, 180 fF | 459.7 / 405.4 | 368.1 / 276.4 | 32.771 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.0966 ns, 23.4 fF | 179.6 / 143.2 | 56.5 / 45.9 | 29.473 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.3294 ns, 180 fF | 461.1 / 375.6 | 368.1 / 276.3 | 30.897 | 283.8 |
+| sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.0966 ns, 23.4 fF | 130.2 / 108.8 | 113.4 / 85.0 | 13.175 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.3294 ns, 180 fF | 654.5 / 522.1 | 739.5 / 507.8 | 13.717 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.0966 ns, 23.4 fF | 138.4 / 113.0 | 119.6 / 84.2 | 16.343 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.3294 ns, 180 fF | 663.2 / 518.7 | 746.7 / 507.8 | 16.692 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.0966 ns, 23.4 fF | 129.5 / 78.0 | 119.7 / 52.7 | 10.731 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.3294 ns, 180 fF | 665.9 / 356.9 | 746.8 / 283.8 | 11.496 | 209.4 |
 
 ## CI time
 
