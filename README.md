@@ -192,14 +192,14 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c9a37fa, pinned to two cores with `taskset -c 0,1`. The budget column is the two-core budget for the full library. The router takes most of the layout step (brenka_nand2_2 and brenka_nor2_2 took 29 s and 24 s), and the two faults take most of the sign-off step (96 s), because each rebuilds in signoff's copy.
+The figures below come from one run of `.ci/run` on a clean clone of commit 92a9a0b, pinned to two cores with `taskset -c 0,1`. The budget column is the two-core budget for the full library. The router takes most of the layout step (brenka_a21oi_2, brenka_nand2_2 and brenka_nor2_2 took 54 s, 32 s and 27 s), which is already close to its budget, and the two faults take most of the sign-off step (149 s), because each rebuilds in signoff's copy.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (358 tests) | 47 s | 3 min |
-| cells, LEF, extract (14 cells) | about 105 s | 3 min |
-| characterisation, tt and ss (11 cells, 34 arc runs, 22 leakage runs) | 247 s | 15 min |
-| block, synthesis to route | 31 s | 8 min |
-| signoff brenka (with two faults) | 139 s | 25 min |
+| install and pytest (362 tests) | 66 s | 3 min |
+| cells, LEF, extract (15 cells) | about 170 s | 3 min |
+| characterisation, tt and ss (12 cells, 44 arc runs, 24 leakage runs) | 389 s | 15 min |
+| block, synthesis to route | 35 s | 8 min |
+| signoff brenka (with two faults) | 194 s | 25 min |
 | signoff pcells | 1 s | 3 min |
-| whole `.ci/run` | 582 s | 60 min |
+| whole `.ci/run` | 869 s | 60 min |
