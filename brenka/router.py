@@ -176,10 +176,6 @@ def _connections(recipe, n_nets, p_nets, gates):
     return sum(count - 1 for count in pieces.values())
 
 
-def euler_order(recipe):
-    return euler_orders(recipe)[0]
-
-
 # GEOMETRY HELPERS
 def _box(x1, y1, x2, y2):
     return db.Region(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))

@@ -129,7 +129,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "brenka_site.lef").write_text(site())
+    if args.site_only or not args.cells:
+        (folder / "brenka_site.lef").write_text(site())
     if args.site_only:
         return 0
     for name in args.cells or sorted(CELLS):

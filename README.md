@@ -50,7 +50,7 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure (0.01 um on two opposite sides, 0.05 um on the other two) fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. No cell has Metal2, so the landing condition always holds. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
 
-Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 1.535 to 2.245 (points at 1.68 and 2.10) in the channel. Output pins are strips over an output column, in the pMOS row (points at 2.52 and 2.94) or in the nMOS row (points at 0.84 and 1.26). `python3 -m brenka.access --lef-dir build/lef` counts the points of every signal pin from the LEF, with the Metal2 landing (0.20 by 0.72 um) kept 0.21 um from every Metal2 obstruction, and prints the least count, the least count of tracks and the cells with a pin below two. The table below is its output for `lef/`. Every pin has two points on one Metal2 track, so the stretch goal of two tracks is not met.
+Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 1.535 to 2.245 (points at 1.68 and 2.10) in the channel. Output pins are strips over an output column, in the pMOS row (points at 2.52 and 2.94) or in the nMOS row (points at 0.84 and 1.26). `python3 -m brenka.access --lef-dir build/lef` counts the points of every signal pin from the LEF, with the Metal2 landing (0.20 by 0.72 um) kept 0.21 um from every Metal2 obstruction, and prints the least count, the least count of tracks and the cells with a pin below two. The table below is its output for `lef/` at commit 731e1fd. Every pin has two points on one Metal2 track, so the stretch goal of two tracks is not met.
 
 | cell | pin | points (x, y) in um | count |
 |---|---|---|---|
@@ -97,7 +97,7 @@ Yosys mapped the design onto 168 Brenka cells, 12 of them the structural instanc
 
 ## Inner-node labels
 
-The router can label an inner node as text on Metal1.text (8/25) with no pin shape. We placed such a label on the stack midpoint n1 of brenka_nand2_1, which has no Metal1 because a stack node carries no contact, and ran signoff's lvs, lef and pex on that cell. All three passed, but Magic did not attach the text to the node: its flat extraction named the node `a_154_118#`, and the `n1` in the extracted netlist comes from the schematic match. A label names a net only where the net's own Metal1 lies under it, so the router now refuses an inner label on a net without Metal1, and the shipped brenka_nand2_1 carries no inner label.
+The router can label an inner node as text on Metal1.text (8/25) with no pin shape. At commit 15e6051, a copy of the project placed such a label on the stack midpoint n1 of brenka_nand2_1, which has no Metal1 because a stack node carries no contact, and ran signoff's lvs, lef and pex on that cell. All three passed, but Magic did not attach the text to the node: its flat extraction named the node `a_154_118#`, and the `n1` in the extracted netlist comes from the schematic match. A label names a net only where the net's own Metal1 lies under it, so the router now refuses an inner label on a net without Metal1, and the shipped brenka_nand2_1 carries no inner label.
 
 ## Characterisation
 
