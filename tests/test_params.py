@@ -4,7 +4,7 @@ import pytest
 import brenka
 from brenka import tech
 from brenka.pcells import params
-from brenka.pcells.library import device_sizes
+from brenka.pcells.library import device_sizes, pair_strips
 from brenka.pcells.params import ParameterError
 
 
@@ -152,3 +152,71 @@ def test_empty_contact_list_means_as_many_as_fit(value):
 @pytest.mark.parametrize("value", ["1A", "", "A B", "A-1"])
 def test_bad_net_name_is_refused(value):
     assert refusal(params.net_name, "net", value) == f"net = {value!r} is not a net name"
+
+
+# COLUMN PAIRS
+@pytest.mark.parametrize("name, values", [
+    ("wn", ("0.145u", "1.12u")), ("wp", ("0.74u", "0.145u")),
+])
+def test_pair_width_below_kit_minimum_names_its_own_parameter(name, values):
+    assert refusal(pair_strips, *values, "0.13u") == f"{name} = 0.145u is below the minimum of 0.15 um"
+
+
+@pytest.mark.parametrize("name, values, shown", [
+    ("wn", ("0.742u", "1.12u"), "0.742u"), ("wp", ("0.74u", "1122n"), "1122n"),
+])
+def test_pair_width_off_grid_names_its_own_parameter(name, values, shown):
+    assert refusal(pair_strips, *values, "0.13u") == f"{name} = {shown} is off the 0.005 um grid"
+
+
+def test_pair_at_row_maxima_passes():
+    n_strip, p_strip = pair_strips("0.885u", "1.135u", "0.13u")
+    assert (n_strip.w, p_strip.w) == (0.885, 1.135)
+
+
+@pytest.mark.parametrize("values, message", [
+    (("0.89u", "1.12u"), "wn = 0.89u is above the 0.885 um that the row holds"),
+    (("0.74u", "1.14u"), "wp = 1.14u is above the 1.135 um that the row holds"),
+])
+def test_pair_one_step_above_row_maximum_is_refused(values, message):
+    assert refusal(pair_strips, *values, "0.13u") == message
+
+
+def test_pair_of_narrow_and_wide_strips_is_refused():
+    message = refusal(pair_strips, "0.15u", "1.12u", "0.13u")
+    assert message == "wn = 0.15u and wp = 1.12u need different column pitches"
+
+
+def test_pair_contact_lists_reach_each_strip():
+    n_strip, p_strip = pair_strips("0.74u", "1.12u", "0.13u", "1,-1", " 2 , 1 ")
+    assert (n_strip.cuts, p_strip.cuts) == ([1, -1], [2, 1])
+
+
+def test_pair_without_contact_lists_takes_every_cut():
+    n_strip, p_strip = pair_strips("0.74u", "1.12u", "0.13u")
+    assert (n_strip.cuts, p_strip.cuts) == ([0, 0], [0, 0])
+
+
+@pytest.mark.parametrize("name, value", [
+    ("n_contacts", "1"), ("n_contacts", "1,2,3"), ("p_contacts", "a,1"), ("p_contacts", "1.5,1"),
+])
+def test_pair_malformed_contact_list_names_its_parameter(name, value):
+    cuts = {"n_contacts": "", "p_contacts": "", name: value}
+    message = refusal(pair_strips, "0.74u", "1.12u", "0.13u", cuts["n_contacts"], cuts["p_contacts"])
+    assert message == f"{name} = {value!r} must give 2 whole numbers separated by commas"
+
+
+@pytest.mark.parametrize("pcell", ["ACElement", "TransmissionGate"])
+def test_pair_pcells_draw_with_contact_lists(pcell):
+    assert produce(pcell, {"n_contacts": "1,1", "p_contacts": "-1,2"}) > 0
+
+
+@pytest.mark.parametrize("pcell", ["ACElement", "TransmissionGate"])
+def test_pair_pcells_with_malformed_contacts_draw_nothing(pcell, capfd):
+    assert produce(pcell, {"n_contacts": "1;1"}) == 0
+    assert "n_contacts = '1;1' must give 2 whole numbers" in capfd.readouterr().err
+
+
+def test_inverter_pair_keeps_its_three_parameters():
+    declaration = brenka.library.layout().pcell_declaration("InverterPair")
+    assert [parameter.name for parameter in declaration.get_parameters()] == ["wn", "wp", "l"]

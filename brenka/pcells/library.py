@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from brenka import tech
+from brenka import row, tech
 from brenka.pcells import params as p
 from brenka.pcells.geometry import Drawing, Strip, draw_gate_contact, draw_strip
 
@@ -14,13 +14,13 @@ def _limits(kind):
             p.length_um(f"{key}_minL", table[f"{key}_minL"]), p.length_um(f"{key}_maxL", table[f"{key}_maxL"]))
 
 
-def device_sizes(kind, w, l, fingers=1):
+def device_sizes(kind, w, l, fingers=1, width_name="w"):
     """Checked (w, l, finger width) for one sg13_lv device."""
     kind = p.choice("type", kind, ("nmos", "pmos"))
     min_w, max_w, min_l, max_l = _limits(kind)
-    width = p.length("w", w, min_w, max_w)
+    width = p.length(width_name, w, min_w, max_w)
     gate = p.length("l", l, min_l, max_l)
-    finger = p.finger_width("w", width, fingers)
+    finger = p.finger_width(width_name, width, fingers)
     return kind, width, gate, finger
 
 
@@ -95,40 +95,69 @@ class StackedMOS(_Base):
         draw_strip(drawing, self.strip)
 
 
-class InverterPair(_Base):
-    """nMOS below and pMOS above at the row template's positions on one poly column."""
+def pair_strips(wn, wp, l, n_contacts="", p_contacts=""):
+    """Checked nMOS and pMOS strips of one gate column at the row template's positions."""
+    _, n_width, gate, _ = device_sizes("nmos", wn, l, width_name="wn")
+    _, p_width, _, _ = device_sizes("pmos", wp, l, width_name="wp")
+    if n_width > row.n_max_width() + 1e-9:
+        raise p.ParameterError(f"wn = {wn} is above the {row.n_max_width():g} um that the row holds")
+    if p_width > row.p_max_width() + 1e-9:
+        raise p.ParameterError(f"wp = {wp} is above the {row.p_max_width():g} um that the row holds")
+    n_cuts = p.contact_list("n_contacts", n_contacts, 2)
+    p_cuts = p.contact_list("p_contacts", p_contacts, 2)
+    n_strip = Strip("nmos", n_width, gate, 1, [True, True], n_cuts)
+    p_strip = Strip("pmos", p_width, gate, 1, [True, True], p_cuts)
+    if n_strip.pitch != p_strip.pitch:
+        raise p.ParameterError(f"wn = {wn} and wp = {wp} need different column pitches")
+    return n_strip, p_strip
+
+
+def draw_pair(drawing, n_strip, p_strip, joined):
+    """nMOS Activ from y = 0, pMOS Activ up to the row's pMOS top; joined gates share one poly column."""
+    p_bottom = row.P_TOP - p_strip.w - row.N_BOTTOM
+    draw_strip(drawing, n_strip, 0, 0)
+    draw_strip(drawing, p_strip, 0, p_bottom)
+    if joined:
+        x = n_strip.gate_x(0)
+        drawing.rect("GatPoly.drawing", x - n_strip.l / 2, n_strip.w, x + n_strip.l / 2, p_bottom)
+
+
+class _Pair(_Base):
+    """An nMOS and a pMOS on one gate column, origin at the nMOS strip's left column."""
+    joined = True                # one poly from the nMOS to the pMOS gate
+    with_contacts = True         # n_contacts and p_contacts parameters
 
     def __init__(self):
         super().__init__()
         self.string("wn", "nMOS width", "0.74u")
         self.string("wp", "pMOS width", "1.12u")
         self.string("l", "gate length", "0.13u")
+        if self.with_contacts:
+            self.string("n_contacts", "nMOS cuts per column from the rail side", "")
+            self.string("p_contacts", "pMOS cuts per column from the rail side", "")
 
     def display_text_impl(self):
-        return f"InverterPair wn={self.wn} wp={self.wp}"
+        return f"{type(self).__name__} wn={self.wn} wp={self.wp}"
 
     def check(self):
-        from brenka import row
-        _, wn, gate, _ = device_sizes("nmos", self.wn, self.l)
-        _, wp, _, _ = device_sizes("pmos", self.wp, self.l)
-        if wn > row.n_max_width() + 1e-9:
-            raise p.ParameterError(f"wn = {self.wn} is above the {row.n_max_width():g} um that the row holds")
-        if wp > row.p_max_width() + 1e-9:
-            raise p.ParameterError(f"wp = {self.wp} is above the {row.p_max_width():g} um that the row holds")
-        n_strip = Strip("nmos", wn, gate, 1, [True, True])
-        p_strip = Strip("pmos", wp, gate, 1, [True, True])
-        if n_strip.pitch != p_strip.pitch:
-            raise p.ParameterError(f"wn = {self.wn} and wp = {self.wp} need different column pitches")
-        self.strips = (n_strip, p_strip)
+        cuts = (self.n_contacts, self.p_contacts) if self.with_contacts else ("", "")
+        self.strips = pair_strips(self.wn, self.wp, self.l, *cuts)
 
     def draw(self, drawing):
-        from brenka import row
-        n_strip, p_strip = self.strips
-        p_bottom = row.P_TOP - p_strip.w - row.N_BOTTOM
-        draw_strip(drawing, n_strip, 0, 0)
-        draw_strip(drawing, p_strip, 0, p_bottom)
-        x = n_strip.gate_x(0)
-        drawing.rect("GatPoly.drawing", x - n_strip.l / 2, n_strip.w, x + n_strip.l / 2, p_bottom)
+        draw_pair(drawing, *self.strips, self.joined)
+
+
+class InverterPair(_Pair):
+    with_contacts = False
+
+
+class ACElement(_Pair):
+    """The adaptive-coupling element of the ACFF: both devices on one gate net."""
+
+
+class TransmissionGate(_Pair):
+    """Separate gate nets: each gate poly ends at its own end cap."""
+    joined = False
 
 
 class Pin(_Base):
@@ -161,8 +190,8 @@ def register():
         return existing
     library = db.Library()
     library.description = "Brenka PCells for IHP SG13G2"
-    for name, declaration in (("MOS", MOS()), ("StackedMOS", StackedMOS()),
-                              ("InverterPair", InverterPair()), ("Pin", Pin())):
+    for name, declaration in (("MOS", MOS()), ("StackedMOS", StackedMOS()), ("InverterPair", InverterPair()),
+                              ("ACElement", ACElement()), ("TransmissionGate", TransmissionGate()), ("Pin", Pin())):
         library.layout().register_pcell(name, declaration)
     library.register(LIBRARY_NAME)
     return library
