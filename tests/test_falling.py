@@ -123,7 +123,7 @@ def test_garbled_or_missing_waveform_fails(name):
 
 def test_ngspice_log_with_an_aborted_transient_fails():
     with pytest.raises(falling.FallingError, match="Timestep too small"):
-        falling.check_log((CASES / "ngspice_error.log").read_text(), 0)
+        falling.check_log((CASES / "ngspice_error.txt").read_text(), 0)
 
 
 def test_ngspice_exit_code_fails_a_clean_log():
