@@ -27,8 +27,8 @@ class FallingError(RuntimeError):
 
 def settle_ns(vdd):
     """Quiet time after each edge, longer at a low supply where the cell is slower."""
-    # The clock-to-Q of the schematic grew about fivefold from 1.2 V to 0.7 V at tt, as the cube of the supply
-    # ratio does; 4 ns at 1.2 V is eight times its slower edge there.
+    # The clock-to-Q of the schematic at tt grew about fivefold from 1.2 V to 0.7 V, as the cube of the supply
+    # ratio does. At 1.2 V, 4 ns is eight times its slower edge.
     return round(4.0 * (1.2 / vdd) ** 3, 3)
 
 
