@@ -1,5 +1,7 @@
 import copy
+import dataclasses
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,7 +10,11 @@ from brenka.catalog import CELLS
 from brenka.views import liberty, verilog
 from brenka.views.verilog import VerilogError
 
-CHAR = Path(__file__).resolve().parent / "cases" / "char" / "tt"
+CASES = Path(__file__).resolve().parent / "cases"
+CHAR = CASES / "char" / "tt"
+FLOP_LIBERTY = CASES / "verilog" / "flop_tt.lib"
+FLOP_BENCH = CASES / "verilog" / "flop_bench.v"
+FLOP = CELLS["brenka_dfsp_1"]
 
 
 @pytest.fixture
@@ -57,7 +63,91 @@ def test_larger_of_two_conditions_wins(results, tmp_path, slower_first):
     assert found[("A", "Y")] == second_point(slower)
 
 
+# FLOPS
+def flop_model(tmp_path, *options):
+    assert verilog.main([*options, "--out", str(tmp_path / "v"), "brenka_dfsp_1"]) == 0
+    return (tmp_path / "v" / "brenka_dfsp_1.v").read_text()
+
+
+def test_flop_without_liberty_has_no_specify(tmp_path):
+    text = flop_model(tmp_path, "--no-lib")
+    assert text.splitlines() == [
+        verilog.CATALOG_HEADER, "`timescale 1ns/1ps", "`celldefine", "module brenka_dfsp_1 (Q, CLK, D);",
+        "  output Q;", "  input CLK;", "  input D;", "  reg IQ;", "  always @(posedge CLK) IQ <= D;",
+        "  assign Q = IQ;", "endmodule", "`endcelldefine"]
+
+
+def test_flop_missing_from_the_liberty_is_written_without_specify(results, tmp_path):
+    text = flop_model(tmp_path, "--lib", str(library_file(results, tmp_path)))
+    assert text == verilog.module(FLOP, None)
+    assert "specify" not in text
+
+
+def test_flop_specify_takes_the_clock_to_q_delay(tmp_path):
+    text = flop_model(tmp_path, "--lib", str(FLOP_LIBERTY))
+    assert text.splitlines()[0] == verilog.HEADER
+    assert "  specify\n    (posedge CLK => (Q +: D)) = (0.312, 0.287);\n  endspecify\n" in text
+
+
+def test_setup_and_hold_give_no_delay():
+    assert verilog.delays(FLOP_LIBERTY) == {"brenka_dfsp_1": {("CLK", "Q"): (0.312, 0.287)}}
+
+
+def simulate(model, tmp_path):
+    (tmp_path / "model.v").write_text(model)
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench"), str(tmp_path / "model.v"), str(FLOP_BENCH)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench")], capture_output=True, text=True, timeout=60)
+    return run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("options", [["--no-lib"], ["--lib", str(FLOP_LIBERTY)]], ids=["catalog", "liberty"])
+def test_flop_captures_d_on_the_rising_edge_only(tmp_path, options):
+    output = simulate(flop_model(tmp_path, *options), tmp_path)
+    assert "PASS" in output.splitlines() and "FAIL" not in output, output
+
+
+@pytest.mark.parametrize("wrong", ["negedge CLK", "CLK"])
+def test_bench_fails_a_flop_on_other_edges(tmp_path, wrong):
+    model = flop_model(tmp_path, "--no-lib").replace("@(posedge CLK)", f"@({wrong})")
+    output = simulate(model, tmp_path)
+    assert "FAIL" in output and "PASS" not in output.splitlines(), output
+
+
 # REFUSED INPUTS
+def test_combinational_cell_without_liberty_fails(tmp_path):
+    assert verilog.main(["--no-lib", "--out", str(tmp_path / "v"), "brenka_inv_1"]) == 1
+    assert not (tmp_path / "v").exists()
+    with pytest.raises(VerilogError, match="only a flop is written without the Liberty"):
+        verilog.module(CELLS["brenka_inv_1"], None)
+
+
+def test_flop_in_the_liberty_without_clock_arc_fails(tmp_path):
+    path = tmp_path / "flop.lib"
+    path.write_text(FLOP_LIBERTY.read_text().replace("timing_type : rising_edge;", "timing_type : falling_edge;")
+                    .replace('related_pin : "CLK";\n        timing_sense', 'related_pin : "D";\n        timing_sense'))
+    with pytest.raises(VerilogError, match="brenka_dfsp_1: the Liberty has no arc from CLK to Q"):
+        verilog.module(FLOP, verilog.delays(path)["brenka_dfsp_1"])
+    assert verilog.main(["--lib", str(path), "--out", str(tmp_path / "v"), "brenka_dfsp_1"]) == 1
+
+
+def test_clock_arc_without_cell_fall_fails(tmp_path):
+    path = tmp_path / "flop.lib"
+    path.write_text(FLOP_LIBERTY.read_text().replace("cell_fall (", "fall_power ("))
+    with pytest.raises(VerilogError, match="brenka_dfsp_1: the arc from CLK to Q has no cell_fall"):
+        verilog.delays(path)
+
+
+def test_flop_with_two_states_fails():
+    flop = dataclasses.replace(FLOP, function={"Q": "IQ&IQN"})
+    with pytest.raises(VerilogError, match=r"name \['IQ', 'IQN'\], not one stored state"):
+        verilog.module(flop, None)
+
+
+def test_cell_outside_the_catalog_fails(tmp_path):
+    assert verilog.main(["--no-lib", "--out", str(tmp_path / "v"), "brenka_dfsp_9"]) == 1
+
+
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(VerilogError, match="does not exist"):
         verilog.delays(tmp_path / "brenka_tt_1p20V_25C.lib")
