@@ -3,10 +3,13 @@ import math
 import os
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
+from brenka import catalog
+from brenka.char import run as char_run
 from brenka.views import liberty
 from brenka.views.liberty import LibertyError
 
@@ -129,6 +132,10 @@ def other_slews(results):
     results["brenka_nand2_1"]["slews_ns"][6] = 2.5
 
 
+def flop_results(results):
+    results["brenka_inv_1"]["cell"] = "brenka_dfsp_1"
+
+
 REFUSALS = [
     (missing_key, r"brenka_nand2_1 arcs\[1\]: missing key cell_fall"),
     (six_rows, r"brenka_nand2_1 arcs\[0\]: rise_transition is not a 7x7 table"),
@@ -137,6 +144,7 @@ REFUSALS = [
     (unknown_cell, r"brenka_inv_9: not a characterised cell of the catalog"),
     (arc_from_absent_pin, r"brenka_nand2_1 arcs\[1\]: related 'C' is not an input"),
     (other_slews, r"brenka_nand2_1: slews_ns differ from those of brenka_inv_1"),
+    (flop_results, r"brenka_dfsp_1: not a characterised cell of the catalog"),
 ]
 
 
@@ -163,6 +171,36 @@ def test_two_runs_are_byte_identical(tmp_path, fixture_catalog):
         assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / run)]) == 0
     first = (tmp_path / "first" / "brenka_tt_1p20V_25C.lib").read_bytes()
     assert first == (tmp_path / "second" / "brenka_tt_1p20V_25C.lib").read_bytes()
+
+
+def test_flop_in_the_catalog_is_left_out(tmp_path, fixture_catalog, monkeypatch):
+    assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / "without")]) == 0
+    flops = {name: entry for name, entry in catalog.CELLS.items() if entry.kind == "flop"}
+    assert flops
+    monkeypatch.setattr(liberty, "CELLS", {**liberty.CELLS, **flops})
+    assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / "with")]) == 0
+    text = (tmp_path / "with" / "brenka_tt_1p20V_25C.lib").read_text()
+    assert text == (tmp_path / "without" / "brenka_tt_1p20V_25C.lib").read_text()
+    assert not any(f"cell ({name})" in text for name in flops)
+
+
+def test_committed_libraries_hold_no_flop(repo):
+    expected = sorted(name for name, entry in catalog.CELLS.items() if entry.kind != "flop")
+    for path in sorted((repo / "lib").glob("*.lib")):
+        cells = parse_liberty(path.read_text()).get_groups("cell")
+        assert sorted(text_of(cell.args[0]) for cell in cells) == expected, path.name
+
+
+def test_characteriser_leaves_flops_out(repo, monkeypatch):
+    asked = []
+    monkeypatch.setattr(char_run, "characterise", lambda cells, *rest: asked.extend(cells) or [])
+    assert char_run.main(["--config", str(repo / "signoff" / "brenka.toml")]) == 0
+    assert asked == sorted(name for name, entry in catalog.CELLS.items() if entry.kind not in ("fill", "flop"))
+
+
+def test_characteriser_refuses_a_flop(tmp_path):
+    with pytest.raises(char_run.CharError, match="brenka_dfsp_1 is a flop"):
+        char_run.jobs_for(["brenka_dfsp_1"], [SimpleNamespace(name="tt")], tmp_path, tmp_path, "")
 
 
 def test_corner_without_every_cell_fails(tmp_path):

@@ -310,6 +310,8 @@ def jobs_for(cells, corners, extracted, out, options):
             entry = catalog_entry(cell)
             if entry.kind == "fill":
                 raise CharError(f"{cell} is a fill cell and has nothing to characterise")
+            if entry.kind == "flop":
+                raise CharError(f"{cell} is a flop, and the characteriser has no clocked arcs yet")
             base = Path(out, corner.name, cell).resolve()
             jobs.append(("leakage", (cell, corner, netlist_path, options, str(base / "leakage"))))
             for pin in entry.inputs:
@@ -357,7 +359,7 @@ def main(argv=None):
             corners = [c for c in corners if c.name in args.corner]
             if len(corners) != len(set(args.corner)):
                 raise CharError(f"unknown corner among {args.corner}")
-        cells = args.cells or sorted(name for name, entry in CELLS.items() if entry.kind != "fill")
+        cells = args.cells or sorted(name for name, entry in CELLS.items() if entry.kind not in ("fill", "flop"))
         for path in characterise(cells, corners, args.extracted, args.out, spice.get("options", ""), args.processes):
             print(path)
     except (CharError, setup.SetupError, netlist.NetlistError, measure.MeasureError) as error:

@@ -39,6 +39,11 @@ def footprint(name):
     return re.sub(r"_\d+$", "", name)
 
 
+def characterised(entry):
+    # Flops stay out until the characteriser has clocked arcs and the writer an ff group.
+    return entry.kind not in ("fill", "flop")
+
+
 # INPUT CHECKS
 def _field(record, key, where):
     if not isinstance(record, dict) or key not in record:
@@ -170,7 +175,7 @@ def _leakage(result, entry):
 def check(result, corner):
     """One cell's results, checked against the catalog and the corner."""
     cell = _field(result, "cell", "result")
-    if cell not in CELLS or CELLS[cell].kind == "fill":
+    if cell not in CELLS or not characterised(CELLS[cell]):
         raise LibertyError(f"{cell}: not a characterised cell of the catalog")
     entry = CELLS[cell]
     if _corner(_field(result, "corner", cell), cell) != corner:
@@ -331,12 +336,12 @@ def load(folder, corner):
     """Every catalog cell's results for one corner folder."""
     # Read only catalog cells, so results kept for comparison in the same folder stay out of the library.
     folder = Path(folder) / corner
-    characterised = sorted(name for name, entry in CELLS.items() if entry.kind != "fill")
-    missing = sorted(name for name in characterised if not (folder / f"{name}.json").is_file())
+    names = sorted(name for name, entry in CELLS.items() if characterised(entry))
+    missing = sorted(name for name in names if not (folder / f"{name}.json").is_file())
     if missing:
         raise LibertyError(f"{folder}: no results for {', '.join(missing)}")
     results = []
-    for name in characterised:
+    for name in names:
         path = folder / f"{name}.json"
         try:
             result = json.loads(path.read_text())
