@@ -2,11 +2,15 @@ PYTHON ?= python3
 TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_inv_2 brenka_buf_1 brenka_buf_2 brenka_nand2_1 brenka_nand2_2 \
 	brenka_nor2_1 brenka_nor2_2 brenka_a21oi_1 brenka_a21oi_2 brenka_tiehi brenka_tielo
+SEQ_CELLS := brenka_dfsp_1
 FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
 	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2
 GDS := $(CELLS:%=build/gds/%.gds) $(FILL:%=build/gds/%.gds)
 BUILD_LEF := $(CELLS:%=build/lef/%.lef) $(FILL:%=build/lef/%.lef) build/lef/brenka_site.lef
+# Flops have layout, LEF and Verilog, and no extraction or Liberty yet
+SEQ_GDS := $(SEQ_CELLS:%=build/gds/%.gds)
+SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
@@ -24,12 +28,12 @@ build/.requirements: requirements.txt
 	@touch $@
 
 # LAYOUT AND LEF
-cells: $(GDS)
+cells: $(GDS) $(SEQ_GDS)
 
 build/gds/%.gds: brenka/*.py brenka/pcells/*.py brenka/recipes/*.py | requirements
 	$(call TIMED,cell $*) $(PYTHON) -m brenka.build --out build/gds $*
 
-lef: $(BUILD_LEF)
+lef: $(BUILD_LEF) $(SEQ_LEF)
 
 build/lef/%.lef: build/gds/%.gds brenka/views/lef.py brenka/catalog.py
 	$(PYTHON) -m brenka.views.lef --gds build/gds --out build/lef $*
@@ -55,17 +59,20 @@ liberty: $(LIBS)
 $(LIBS) &: build/char/.done brenka/views/liberty.py
 	$(PYTHON) -m brenka.views.liberty --char build/char --out build/lib
 
-verilog: $(CELLS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
+verilog: $(CELLS:%=build/verilog/%.v) $(SEQ_CELLS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
+
+$(SEQ_CELLS:%=build/verilog/%.v): build/verilog/%.v: brenka/catalog.py brenka/views/verilog.py
+	$(PYTHON) -m brenka.views.verilog --no-lib --out build/verilog $*
 
 # ROUTED BLOCK
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/brenka_block/base
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
-$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(BUILD_LEF) $(LIBS) block/*
+$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) $(LIBS) block/*
 	rm -rf build/platform build/block
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 build/platform
 	cp block/platform.mk build/platform/config.mk
