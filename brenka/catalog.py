@@ -15,7 +15,9 @@ class CellEntry:
     function: dict       # output pin -> Liberty function
     drive: int
     sites: int           # footprint in CoreSite widths
-    kind: str = "logic"  # logic, tie or fill
+    kind: str = "logic"  # logic, flop, tie or fill
+    clock: str = ""      # flop: the pin whose rising edge stores next_state
+    next_state: str = "" # flop: Liberty expression stored at the edge
 
     @property
     def inputs(self):
@@ -35,9 +37,9 @@ class CellEntry:
 SUPPLIES = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
 
 
-def _cell(name, inputs, outputs, function, drive, sites, kind="logic"):
+def _cell(name, inputs, outputs, function, drive, sites, kind="logic", clock="", next_state=""):
     pins = tuple(Pin(n, "input") for n in inputs) + tuple(Pin(n, "output") for n in outputs) + SUPPLIES
-    return CellEntry(name, pins, function, drive, sites, kind)
+    return CellEntry(name, pins, function, drive, sites, kind, clock, next_state)
 
 
 def entry(name):
@@ -60,6 +62,7 @@ CELLS = {cell.name: cell for cell in (
     _cell("brenka_nor2_2", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 2, 6),
     _cell("brenka_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 1, 5),
     _cell("brenka_a21oi_2", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 2, 9),
+    _cell("brenka_dfsp_1", ["CLK", "D"], ["Q"], {"Q": "IQ"}, 1, 27, "flop", clock="CLK", next_state="D"),
     _cell("brenka_tiehi", [], ["L_HI"], {"L_HI": "1"}, 1, 3, "tie"),
     _cell("brenka_tielo", [], ["L_LO"], {"L_LO": "0"}, 1, 3, "tie"),
     _cell("brenka_fill_1", [], [], {}, 0, 1, "fill"),

@@ -95,3 +95,38 @@ A second reading of the architecture and the specification gave five cases about
      - medium
      - The energy bench checks Q of every flip-flop in every counted cycle at each supply, and a wrong capture fails the figure.
      - ``brenka:spec:energy_dfsp_static``, ``brenka:spec:energy_dfsp_toggle``
+
+Review of the sequential plan
+-----------------------------
+
+Before the flip-flop work, the requirements and the plan were read again with the clocked parts in view. Four faults were found and the plan was fixed. The first was shown on a rough 22-device ACFF that is not our design, so it shows where the hazard lives and not that our cell has it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A falling CLK passes a band in which a leader pMOS pass device and a follower nMOS pass device both conduct. The band is absent at ss and 0.7 V and widest at ff 1.32 V 125 C, where the rough ACFF let Q flip from 1.75 ns of CLK slew, so a study at tt, ss and 0.7 V alone would have stated CLK max_transition = 2.5 ns.
+     - high
+     - The falling-edge bench runs in its own configuration at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.7 V, and CLK max_transition is the largest slew at which both rows hold at every corner.
+     - ``signoff/clocking.toml`` with bench ``falling`` (``brenka/study/falling.py``, tests in ``tests/test_falling.py``), rows falling_edge_hold and rising_edge_capture. The bench runs on the schematic. The cell's layout does not route yet, so both rows stay in ``signoff/pending``.
+   * - 10
+     - One transient of a 22-device flip-flop takes about 0.6 s, and six bisection steps over 320 searches per corner come to about 37 minutes on two cores against 15 minutes for all characterisation.
+     - high
+     - Seeded secant searches inside a bracket, short transients around the capturing edge, and a cost per search measured on brenka_dfsp_1 before the other flip-flops are characterised.
+     - Not built yet. Sequential characterisation comes with the Liberty of brenka_dfsp_1 (``brenka:liberty``, ``brenka:arcs``).
+   * - 11
+     - CTS can leave a register clock pin slower than the cell's CLK max_transition, or a path with negative hold slack, while every CI step passes.
+     - medium
+     - Locked spec rows block_setup_slack, block_hold_slack and block_clock_slew from a bench that reads OpenSTA's reports of the routed block.
+     - Not built yet. The block has no registers until brenka_dfsp_1 has its Liberty (``brenka:spec:block_setup_slack``, ``brenka:spec:block_hold_slack``, ``brenka:spec:block_clock_slew``).
+   * - 12
+     - A one-minute router limit per cell over 19 cells is 9.5 minutes on two cores against 3 minutes for cells, LEF and extraction, and four faults that rebuild the library would take 38 of the sign-off step's 25 minutes.
+     - medium
+     - 15 s of one core per cell on average, router searches bounded by counts, build times in the README, and each fault rebuilding only the cell its patch touches.
+     - The router's searches are bounded by counts (``TRAIL_LIMIT`` and ``STEP_LIMIT`` in ``brenka/route/order.py``, ``SEARCH_LIMIT`` in ``brenka/route/maze.py``, pin places and net orders in ``brenka/router.py``), with tests of a 12-device strip in ``tests/test_router.py``. The fault narrow_pin rebuilds brenka_inv_1 alone. The README gives each cell's build time with the run that made it.

@@ -153,3 +153,108 @@ def test_build_writes_one_gds_per_recipe(monkeypatch, tmp_path):
         monkeypatch.delitem(RECIPES, name)
     assert build.main(["--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.glob("*.gds")) == sorted(f"{name}.gds" for name in QUICK)
+
+
+# STRIPS GIVEN IN THE RECIPE
+def _buffer(order=None, **changes):
+    devices = [Device("MN0", "nmos", drain="n1", gate="A", source="VSS", w="0.74u"),
+               Device("MP0", "pmos", drain="n1", gate="A", source="VDD", w="1.12u"),
+               Device("MN1", "nmos", drain="X", gate="n1", source="VSS", w="0.74u"),
+               Device("MP1", "pmos", drain="X", gate="n1", source="VDD", w="1.12u")]
+    return Recipe("given_buffer", ["A"], ["X"], devices, order=order, **changes)
+
+
+def test_given_order_is_kept_with_its_empty_slot():
+    recipe = _buffer({"nmos": ["MN0", "|", "MN1"], "pmos": ["MP0", "|", "MP1"]})
+    n_nets, n_order, p_nets, p_order = router.euler_orders(recipe)[0]
+    assert [d.name if d else "|" for d in n_order] == ["MN0", "|", "MN1"]
+    assert [d.name if d else "|" for d in p_order] == ["MP0", "|", "MP1"]
+    layout = router.empty_layout()
+    cell = router.build(recipe, layout)
+    poly = layer_region(layout, cell, "GatPoly.drawing")
+    pitch = 0.51
+    for slot, present in ((0, True), (1, False), (2, True)):
+        x = tech.nm(0.45 + (slot + 0.5) * pitch)
+        probe = db.Region(db.Box(x - 10, tech.nm(1.2), x + 10, tech.nm(1.3)))
+        assert (not (poly & probe).is_empty()) == present
+
+
+def test_given_order_that_reverses_the_euler_order_is_kept():
+    recipe = _buffer({"nmos": ["MN0", "MN1"], "pmos": ["MP0", "MP1"]})
+    n_nets, n_order, _, _ = router.euler_orders(recipe)[0]
+    assert [d.name for d in n_order] == ["MN0", "MN1"]
+    assert n_nets == ["n1", "VSS", "X"]
+
+
+def test_given_order_naming_an_unknown_device_is_refused():
+    error = route_error(_buffer({"nmos": ["MN0", "MN7"], "pmos": ["MP0", "MP1"]}))
+    assert "the nmos strip names MN7, which is no device of the recipe" in str(error)
+
+
+def test_given_order_naming_a_device_of_the_other_row_is_refused():
+    error = route_error(_buffer({"nmos": ["MN0", "MP1"], "pmos": ["MP0", "MP1"]}))
+    assert "names MP1, which is an pmos device" in str(error)
+
+
+def test_given_order_leaving_out_a_device_is_refused():
+    error = route_error(_buffer({"nmos": ["MN0"], "pmos": ["MP0", "MP1"]}))
+    assert "the nmos strip leaves out MN1" in str(error)
+
+
+def test_given_order_with_neighbours_that_share_no_net_is_refused():
+    recipe = _buffer({"nmos": ["MN0", "MN1"], "pmos": ["MP0", "MP1"]})
+    recipe.devices[2] = Device("MN1", "nmos", drain="X", gate="n1", source="n9", w="0.74u")
+    error = route_error(recipe)
+    assert "MN0 and MN1 sit side by side but share no net" in str(error)
+
+
+def test_unequal_widths_in_a_row_need_a_given_order():
+    recipe = _buffer()
+    recipe.devices[0] = Device("MN0", "nmos", drain="n1", gate="A", source="VSS", w="0.42u")
+    assert "nmos devices of unequal width in one row" in str(route_error(recipe))
+
+
+# BOUNDED EULER SEARCH
+def test_euler_search_of_twelve_devices_stops_at_its_count():
+    from brenka.route import order
+    parallel = [Device(f"MN{i}", "nmos", drain="Y", gate=f"G{i}", source="VSS", w="0.74u") for i in range(12)]
+    found = order._trails(parallel)
+    assert len(found) == order.TRAIL_LIMIT
+    assert all(len(devices) == 12 for _, devices in found)
+
+
+def test_euler_search_of_a_twelve_device_recipe_returns_orders():
+    devices = [Device(f"MN{i}", "nmos", drain="Y", gate=f"G{i % 6}", source="VSS", w="0.74u") for i in range(6)]
+    devices += [Device(f"MP{i}", "pmos", drain="Y", gate=f"G{i % 6}", source="VDD", w="1.12u") for i in range(6)]
+    recipe = Recipe("twelve", [f"G{i}" for i in range(6)], ["Y"], devices)
+    orders = router.euler_orders(recipe)
+    assert orders
+    n_nets, n_order, p_nets, p_order = orders[0]
+    assert [d.gate for d in n_order] == [d.gate for d in p_order]
+
+
+def test_euler_search_with_a_small_step_count_returns_what_it_found():
+    from brenka.route import order
+    chain = [Device(f"MN{i}", "nmos", drain=f"n{i + 1}", gate=f"G{i}", source=f"n{i}", w="0.74u") for i in range(12)]
+    assert len(order._trails(chain, steps=5)) == 0
+    assert len(order._trails(chain)) == 2    # one each way
+
+
+# PAIRS ON ONE SLOT
+def test_parallel_pair_on_one_slot_is_drawn_as_an_adaptive_coupling_element(monkeypatch):
+    devices = [Device("MN0", "nmos", drain="n1", gate="A", source="VSS", w="0.74u"),
+               Device("MP0", "pmos", drain="n1", gate="A", source="VDD", w="1.12u"),
+               Device("MN1", "nmos", drain="Y", gate="B", source="n1", w="0.74u"),
+               Device("MP1", "pmos", drain="Y", gate="B", source="n1", w="1.12u")]
+    recipe = Recipe("pair", ["A", "B"], ["Y"], devices, order={"nmos": ["MN0", "|", "MN1"], "pmos": ["MP0", "|", "MP1"]},
+                    metal2=True)
+    placed = []
+    original = router.Router._instance
+
+    def record(self, pcell, params, x, y, net):
+        placed.append(pcell)
+        return original(self, pcell, params, x, y, net)
+
+    monkeypatch.setattr(router.Router, "_instance", record)
+    router.build(recipe, router.empty_layout())
+    assert sorted(placed) == ["ACElement", "MOS", "MOS"]

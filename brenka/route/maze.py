@@ -1,0 +1,200 @@
+import heapq
+import itertools
+
+import klayout.db as db
+import numpy as np
+
+from brenka import tech
+from brenka.route.common import box
+from brenka.tech import nm
+
+GRID = 0.015                 # maze pitch; columns (0.45 + 0.51 k), gates and pin tracks (0.48 i) all lie on it
+WIRE = 0.16                  # routed Metal1 width
+BEND = 10                    # cost of a bend, in grid steps
+EDGE_MARGIN = 0.09           # signal Metal1 keeps half the Metal1 space from the cell's sides
+UPPER_WIRE = 0.20            # routed Metal2 width
+UPPER_STEP = 3               # cost of a Metal2 step, in Metal1 steps
+VIA = 60                     # cost of a Via1
+SEARCH_LIMIT = 300000        # expansions of one two-layer search
+GREED = 3                    # weight on the distance estimate of the two-layer search
+
+
+class Maze:
+    """A* on a grid of wire centres; a centre is free when a WIRE-wide square there clears every other net."""
+
+    def __init__(self, width):
+        self.xs = np.round(np.arange(0, width + 1e-9, GRID), 6)
+        self.ys = np.round(np.arange(0, tech.ROW_HEIGHT + 1e-9, GRID), 6)
+        margin = EDGE_MARGIN + WIRE / 2
+        self.inside = np.zeros((len(self.xs), len(self.ys)), bool)
+        self.inside[(self.xs >= margin - 1e-9) & (self.xs <= width - margin + 1e-9), :] = True
+        low = tech.VSS_RAIL[1] + tech.rule("M1_e") + WIRE / 2
+        high = tech.VDD_RAIL[0] - tech.rule("M1_e") - WIRE / 2
+        self.inside[:, (self.ys < low - 1e-9) | (self.ys > high + 1e-9)] = False
+
+    def mask(self, region, grow, mode=0):
+        """Grid points inside region grown by grow; mode 2 keeps the square corners of boxes."""
+        marked = np.zeros(self.inside.shape, bool)
+        grown = region.sized(nm(grow), nm(grow), mode) if grow else region
+        if grow < 0:
+            grown = region.merged().sized(nm(grow), nm(grow), mode)
+        for polygon in grown.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            bounds = polygon.bbox()
+            x1, x2 = bounds.left * tech.DBU, bounds.right * tech.DBU
+            y1, y2 = bounds.bottom * tech.DBU, bounds.top * tech.DBU
+            i1, i2 = np.searchsorted(self.xs, x1 - 1e-9), np.searchsorted(self.xs, x2 + 1e-9)
+            j1, j2 = np.searchsorted(self.ys, y1 - 1e-9), np.searchsorted(self.ys, y2 + 1e-9)
+            marked[i1:i2, j1:j2] = True
+        return marked
+
+    def search(self, free, sources, targets):
+        """Cheapest path of grid points from a source to a target, bends weighted, or None."""
+        from scipy import ndimage
+
+        regions, _ = ndimage.label(free)
+        reachable = set(np.unique(regions[sources & free])) & set(np.unique(regions[targets & free]))
+        reachable.discard(0)
+        if not reachable:
+            return None
+        target_points = np.argwhere(targets & free & np.isin(regions, list(reachable)))
+        if not len(target_points):
+            return None
+        goals = set(map(tuple, target_points.tolist()))
+        (x_low, y_low), (x_high, y_high) = target_points.min(axis=0), target_points.max(axis=0)
+
+        def estimate(i, j):
+            return max(x_low - i, 0, i - x_high) + max(y_low - j, 0, j - y_high)
+
+        heap = []
+        best = {}
+        counter = itertools.count()
+        for i, j in map(tuple, np.argwhere(sources & free).tolist()):
+            for direction in range(4):
+                state = (i, j, direction)
+                best[state] = 0
+                heapq.heappush(heap, (estimate(i, j), next(counter), 0, state, None))
+        parents = {}
+        steps = ((1, 0), (0, 1), (-1, 0), (0, -1))
+        while heap:
+            _, _, cost, state, parent = heapq.heappop(heap)
+            if state in parents:
+                continue
+            parents[state] = parent
+            i, j, direction = state
+            if (i, j) in goals:
+                path = []
+                while state is not None:
+                    path.append(state[:2])
+                    state = parents[state]
+                return path[::-1]
+            for turn, (di, dj) in enumerate(steps):
+                ni, nj = i + di, j + dj
+                if not (0 <= ni < free.shape[0] and 0 <= nj < free.shape[1]) or not free[ni, nj]:
+                    continue
+                step = cost + 1 + (BEND if turn != direction else 0)
+                next_state = (ni, nj, turn)
+                if step < best.get(next_state, 1 << 60):
+                    best[next_state] = step
+                    heapq.heappush(heap, (step + estimate(ni, nj), next(counter), step, next_state, state))
+        return None
+
+    def wires(self, path, width=WIRE):
+        """Rectangles along a path, width wide, square ends."""
+        region = db.Region()
+        half = width / 2
+
+        def direction(a, b):
+            return (b[0] - a[0], b[1] - a[1])
+
+        def segment(a, b):
+            x1, x2 = sorted((self.xs[a[0]], self.xs[b[0]]))
+            y1, y2 = sorted((self.ys[a[1]], self.ys[b[1]]))
+            return box(x1 - half, y1 - half, x2 + half, y2 + half)
+
+        start = 0
+        for index in range(1, len(path)):
+            last = index == len(path) - 1
+            if last or direction(path[index - 1], path[index]) != direction(path[index], path[index + 1]):
+                region += segment(path[start], path[index])
+                start = index
+        if len(path) == 1:
+            region += segment(path[0], path[0])
+        return region.merged()
+
+    # TWO LAYERS
+    def search_layers(self, free, free_upper, via_ok, sources, targets, costs=(1, UPPER_STEP)):
+        """Cheapest path from a Metal1 source to a Metal1 target that may climb to Metal2 through Via1.
+
+        Points are (layer, i, j), layer 0 for Metal1; Metal2 steps and vias cost more, so Metal2 carries only
+        what Metal1 cannot.
+        """
+        target_points = np.argwhere(targets & free)
+        if not len(target_points):
+            return None
+        goals = set(map(tuple, target_points.tolist()))
+        (x_low, y_low), (x_high, y_high) = target_points.min(axis=0), target_points.max(axis=0)
+
+        # An inflated estimate finds a good path in far fewer expansions than the cheapest one would take.
+        weight = GREED * min(costs)
+
+        def estimate(i, j):
+            return weight * (max(x_low - i, 0, i - x_high) + max(y_low - j, 0, j - y_high))
+
+        layers = (free, free_upper)
+        heap = []
+        best = {}
+        counter = itertools.count()
+        for i, j in map(tuple, np.argwhere(sources & free).tolist()):
+            for direction in range(4):
+                state = (0, i, j, direction)
+                best[state] = 0
+                heapq.heappush(heap, (estimate(i, j), next(counter), 0, state, None))
+        parents = {}
+        steps = ((1, 0), (0, 1), (-1, 0), (0, -1))
+        expansions = 0
+        while heap and expansions < SEARCH_LIMIT:
+            _, _, cost, state, parent = heapq.heappop(heap)
+            if state in parents:
+                continue
+            expansions += 1
+            parents[state] = parent
+            layer, i, j, direction = state
+            if layer == 0 and (i, j) in goals:
+                path = []
+                while state is not None:
+                    path.append(state[:3])
+                    state = parents[state]
+                return path[::-1]
+            moves = []
+            for turn, (di, dj) in enumerate(steps):
+                ni, nj = i + di, j + dj
+                if 0 <= ni < free.shape[0] and 0 <= nj < free.shape[1] and layers[layer][ni, nj]:
+                    moves.append(((layer, ni, nj, turn), costs[layer] + (BEND if turn != direction else 0)))
+            if via_ok[i, j]:
+                moves.append(((1 - layer, i, j, direction), VIA))
+            for next_state, price in moves:
+                step = cost + price
+                if step < best.get(next_state, 1 << 60):
+                    best[next_state] = step
+                    heapq.heappush(heap, (step + estimate(*next_state[1:3]), next(counter), step, next_state, state))
+        return None
+
+    def layered_wires(self, path):
+        """Metal1 and Metal2 along a two-layer path, and the via centres."""
+        lower, upper, vias = [], [], []
+        run = [path[0]]
+        for point in path[1:]:
+            if point[0] != run[-1][0]:
+                vias.append((self.xs[point[1]], self.ys[point[2]]))
+                (lower if run[-1][0] == 0 else upper).append([p[1:] for p in run])
+                run = [point]
+            else:
+                run.append(point)
+        (lower if run[-1][0] == 0 else upper).append([p[1:] for p in run])
+        metal1 = db.Region()
+        for piece in lower:
+            metal1 += self.wires(piece)
+        metal2 = db.Region()
+        for piece in upper:
+            metal2 += self.wires(piece, UPPER_WIRE)
+        return metal1.merged(), metal2.merged(), vias
