@@ -2,7 +2,8 @@ PYTHON ?= python3
 TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_inv_2 brenka_buf_1 brenka_buf_2 brenka_nand2_1 brenka_nand2_2 \
 	brenka_nor2_1 brenka_nor2_2 brenka_a21oi_1 brenka_a21oi_2 brenka_tiehi brenka_tielo
-SEQ_CELLS := brenka_dfsp_1
+# brenka_dfsp_1 joins once its recipe routes (signoff/pending)
+SEQ_CELLS :=
 FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
 	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2

@@ -46,6 +46,22 @@ W is the cell width, a whole number of sites. Design rules come from the kit's r
 
 Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where no gate order gives unbroken strips, both strips break once at the same place. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. It reports a net that it still cannot route by name and writes no GDS.
 
+The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the plan into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
+
+The recipe of brenka_dfsp_1 does not route yet. With its given strips in 20 to 23 sites, Metal2 and eight net orders, one of CLK, D, ld or ldn is left without a path (runs at 53a9175). A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs its neighbours on Metal2, and the greedy net-by-net search fills the channel before the last nets are routed.
+
+Build times of the cells, one after another on a loaded 8-core machine at commit 53a9175 (`python3 -m brenka.build`, each cell in its own process; brenka_inv_1 was timed alone afterwards):
+
+| cell | s | cell | s | cell | s |
+|---|---|---|---|---|---|
+| brenka_inv_1 | 2 | brenka_nand2_2 | 64 | brenka_a21oi_2 | 112 |
+| brenka_inv_2 | 3 | brenka_nor2_1 | 8 | brenka_tiehi | 2 |
+| brenka_buf_1 | 38 | brenka_nor2_2 | 51 | brenka_tielo | 2 |
+| brenka_buf_2 | 16 | brenka_a21oi_1 | 18 | brenka_fill_1, _2, _4 | 1 each |
+| brenka_nand2_1 | 7 | | | | |
+
+The 15 cells take 325 s, against 15 s of one core a cell on average (plan:budget:cell_build stays open).
+
 ## Pin access
 
 A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure (0.01 um on two opposite sides, 0.05 um on the other two) fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. No cell has Metal2, so the landing condition always holds. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
