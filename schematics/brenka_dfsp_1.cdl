@@ -2,7 +2,7 @@
 .SUBCKT brenka_dfsp_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 MNI dn D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MPI dn D VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPI dn D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPP1 ld CLK D VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MPP2 ldn CLK dn VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MNA ldx ld VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1

@@ -417,8 +417,12 @@ RUNNERS = {"sequence": run_sequence, "setup": run_setup, "falling": run_falling}
 
 
 def run_job(job):
+    """One part at one corner; a part that cannot finish is reported as an error, so the others still print."""
     part, corner, options, netlist, folder = job
-    return part, corner.name, RUNNERS[part](corner, options, netlist, folder)
+    try:
+        return part, corner.name, RUNNERS[part](corner, options, netlist, folder)
+    except StudyError as error:
+        return part, corner.name, {"error": str(error)}
 
 
 # REPORT
@@ -429,7 +433,9 @@ def ps(value):
 def report(results, out):
     lines = []
     for part, name, result in results:
-        if part == "sequence":
+        if "error" in result:
+            lines.append(f"{part} at {name}: ERROR, {result['error']}")
+        elif part == "sequence":
             lines.append(f"sequence at {name}: {'pass' if result['passed'] else 'FAIL'}, CLK-to-Q rise "
                          f"{ps(result['clk_to_q_rise_ns'])} ps, fall {ps(result['clk_to_q_fall_ns'])} ps")
             for row in result["checks"]:
@@ -441,7 +447,12 @@ def report(results, out):
                          f"{ps(result['setup_fall_ns'])} ps, largest {ps(result['setup_ns'])} ps "
                          f"(resolution {ps(result['resolution_ns'])} ps)")
         else:
-            lines.append(f"falling CLK at {name}:{'' if result['valid'] else ' INVALID, Q was not held before CLK fell'}")
+            runs = result["runs"]
+            worst = max(runs, key=lambda row: row["excursion"])
+            lines.append(f"falling CLK at {name}: {sum(row['disturbed'] for row in runs)} disturbed, "
+                         f"{sum(not row['captured'] for row in runs)} not captured, largest excursion "
+                         f"{worst['excursion']:.1%} (slew {worst['slew_ns']} ns, Q {worst['stored']})"
+                         f"{'' if result['valid'] else ', INVALID: Q was not held before CLK fell'}")
             lines.append(f"  {'slew (ns)':>10} {'Q':>2} {'excursion':>10} {'disturbed':>10} {'Q after':>9} {'captured':>9}")
             for row in result["runs"]:
                 lines.append(f"  {row['slew_ns']:>10} {row['stored']:>2} {row['excursion']:>10.1%} "
@@ -458,7 +469,9 @@ def report(results, out):
 def failures(results):
     count = 0
     for part, _, result in results:
-        if part == "sequence":
+        if "error" in result:
+            count += 1
+        elif part == "sequence":
             count += not result["passed"]
         elif part == "falling":
             count += not result["valid"]
@@ -480,6 +493,20 @@ def pairs(items, option):
     return found
 
 
+def extra_corner(item):
+    name, _, values = item.partition("=")
+    fields = values.split(",")
+    try:
+        if not name or len(fields) != 3:
+            raise ValueError
+        corner = setup.Corner(name, fields[0], float(fields[1]), float(fields[2]))
+    except ValueError:
+        raise StudyError(f"--add-corner {item} is not NAME=PROCESS,VDD,TEMP") from None
+    if corner.process not in ("tt", "ss", "ff", "sf", "fs") or not 0.3 <= corner.vdd <= 1.5:
+        raise StudyError(f"--add-corner {item}: unknown process or supply outside 0.3 to 1.5 V")
+    return corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Circuit study of {CELL} on its schematic")
     parser.add_argument("parts", nargs="*", help=f"any of {', '.join(PARTS)}; default: all")
@@ -491,6 +518,8 @@ def main(argv=None):
                         help="what-if width in um, for example MNQ=0.885")
     parser.add_argument("--gate", action="append", default=[], metavar="DEVICE=NET",
                         help="what-if gate net, for example MPK1=VSS")
+    parser.add_argument("--add-corner", action="append", default=[], metavar="NAME=PROCESS,VDD,TEMP",
+                        help="a corner outside the clock-edge limits, run in every part, for example sf_hot=sf,1.08,125")
     args = parser.parse_args(argv)
     parts = args.parts or list(PARTS)
     unknown = [part for part in parts if part not in PARTS]
@@ -505,12 +534,17 @@ def main(argv=None):
         gates = dict(pairs(args.gate, "--gate"))
         netlist = spice_netlist(patch(path.read_text(), sizes, gates))
         known, options = corners()
+        added = [extra_corner(item) for item in args.add_corner]
+        clash = [corner.name for corner in added if corner.name in known]
+        if clash:
+            raise StudyError(f"added corner {clash[0]} is already a clock-edge corner")
+        known.update({corner.name: corner for corner in added})
         missing = [name for name in (args.corner or []) if name not in known]
         if missing:
             raise StudyError(f"corner {missing[0]} is not one of {', '.join(known)}")
         jobs = []
         for part in parts:
-            for name in (SEQUENCE_CORNERS if part != "falling" else FALLING_CORNERS):
+            for name in (SEQUENCE_CORNERS if part != "falling" else FALLING_CORNERS) + tuple(c.name for c in added):
                 if args.corner and name not in args.corner:
                     continue
                 if name not in known:
