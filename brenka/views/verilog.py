@@ -78,6 +78,18 @@ def state(cell):
     return names.pop()
 
 
+def _combinational(cell, arcs):
+    lines = [f"  assign {name} = {expression(cell.function[name])};" for name in cell.outputs]
+    if cell.inputs and cell.outputs:
+        lines.append("  specify")
+        for output in cell.outputs:
+            for name in cell.inputs:
+                rise, fall = _arc(cell, arcs, name, output)
+                lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
+    return lines
+
+
 def _flop(cell, arcs):
     stored = state(cell)
     lines = [f"  reg {stored};", f"  always @(posedge {cell.clock}) {stored} <= {expression(cell.next_state)};"]
@@ -104,21 +116,7 @@ def module(cell, arcs):
              f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  output {name};" for name in cell.outputs]
     lines += [f"  input {name};" for name in cell.inputs]
-    if cell.kind == "flop":
-        lines += _flop(cell, arcs)
-        lines += ["endmodule", "`endcelldefine", ""]
-        return "\n".join(lines)
-
-    lines += [f"  assign {name} = {expression(cell.function[name])};" for name in cell.outputs]
-
-    if cell.inputs and cell.outputs:
-        lines.append("  specify")
-        for output in cell.outputs:
-            for name in cell.inputs:
-                rise, fall = _arc(cell, arcs, name, output)
-                lines.append(f"    ({name} => {output}) = ({rise:.3f}, {fall:.3f});")
-        lines.append("  endspecify")
-
+    lines += _flop(cell, arcs) if cell.kind == "flop" else _combinational(cell, arcs)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
