@@ -24,6 +24,10 @@ EULER_ORDERS = 4             # gate orders compared by their routed Metal1 area
 # contacts leave room for Metal1 routes over the diffusion, between the contacts and the rails.
 CONTACT_MODES = ((None, None), (2, None), (1, None), (1, -1), (1, 1))
 EXTRA_SITES = 2              # sites added, one at a time, to a cell that does not route in its least width
+# A step across and along the row on Metal1 and on Metal2, where the recipe allows Metal2. Metal1 runs along
+# the channel and Metal2 across it, so that neither layer walls off the other.
+LAYER_COSTS = ((1, 3), (4, 1))
+VIA_SPACING = 0.41           # least distance between Via1 centres (V1.a + V1.b)
 VIA_PAD = 0.29               # Metal1 and Metal2 around a Via1, 0.05 um on every side
 ACCESS_LANDING = 0.72        # length of a pin's Metal2 landing along its track
 UPPER_BAND = (0.40, 3.38)    # Metal2 wire centres stay this far inside the row, clear of the next row's Metal2
@@ -35,6 +39,7 @@ class Router(Placement, Drawing):
     def __init__(self, recipe):
         self.recipe = recipe
         self.k = rules()
+        self.layer_costs = LAYER_COSTS
 
     def fail(self, net, reason):
         raise RouteError(self.recipe.name, net, reason)
@@ -120,12 +125,10 @@ class Router(Placement, Drawing):
 
     # ROUTING
     def route_net(self, net):
-        try:
-            self._route(net, upper=False)
-        except Blocked:
-            if not self.recipe.metal2:
-                raise
+        if self.recipe.metal2:
             self._route(net, upper=True)
+            return
+        self._route(net, upper=False)
 
     def _route(self, net, upper):
         pieces = self.terminals[net]
@@ -162,7 +165,14 @@ class Router(Placement, Drawing):
                     raise Blocked(net, "no Metal1 path clears the other nets")
                 tree += maze.wires(path) + piece
             else:
-                path = maze.search_layers(free, free_upper, via_ok, sources, targets)
+                # Later pieces may end on the net's Metal2, and no new via comes near one the net already has.
+                near = db.Region()
+                for x, y in vias:
+                    near += box(x - 0.005, y - 0.005, x + 0.005, y + 0.005)
+                spaced = via_ok & ~maze.mask(near, VIA_SPACING - 0.001, 2) if vias else via_ok
+                upper_targets = maze.mask(upper_metal, core) if not upper_metal.is_empty() else None
+                path = maze.search_layers(free, free_upper, spaced, sources, targets, self.layer_costs,
+                                          upper_targets=upper_targets)
                 if path is None:
                     raise Blocked(net, "no Metal1 or Metal2 path clears the other nets")
                 lower, higher, centres = maze.layered_wires(path)
@@ -175,6 +185,8 @@ class Router(Placement, Drawing):
             tree.merge()
             remaining = [p for p in remaining if not touches(p, tree)]
         routed = tree.merged()
+        if upper:
+            routed = heal(routed, tech.rule("M1_a"), tech.rule("M1_b"))
         closed = routed.sized(nm(0.09)).sized(nm(-0.09)).merged()
         if self._clear(net, closed):
             routed = closed
@@ -185,7 +197,7 @@ class Router(Placement, Drawing):
         if routed.width_check(nm(tech.rule("M1_a"))).count():
             raise Blocked(net, "the route leaves a Metal1 neck")
         if vias:
-            upper_metal = upper_metal.merged()
+            upper_metal = heal(upper_metal.merged(), tech.rule("Mn_a"), tech.rule("Mn_b"))
             closed = upper_metal.sized(nm(0.11)).sized(nm(-0.11)).merged()
             self.check_upper(net, closed if self._upper_clear(net, closed) else upper_metal, vias)
         self._add(net, routed)
@@ -239,6 +251,26 @@ class Router(Placement, Drawing):
             raise Blocked(net, "two vias of the route are too close")
         self.metal2[net] = self.metal2.get(net, db.Region()) + metal
         self.vias.setdefault(net, []).extend(vias)
+
+
+def heal(region, width, space, rounds=3):
+    """Fill a net's own necks and notches, where wires meet via pads off their centre, with small rectangles."""
+    for _ in range(rounds):
+        patches = db.Region()
+        for pair in region.width_check(nm(width)).each():
+            bounds = pair.bbox()
+            if bounds.width() < bounds.height():
+                middle = bounds.center().x
+                patches += db.Region(db.Box(middle - nm(width) // 2, bounds.bottom, middle + nm(width) // 2, bounds.top))
+            else:
+                middle = bounds.center().y
+                patches += db.Region(db.Box(bounds.left, middle - nm(width) // 2, bounds.right, middle + nm(width) // 2))
+        for pair in region.space_check(nm(space)).each():
+            patches += db.Region(pair.bbox())
+        if patches.is_empty():
+            break
+        region = (region + patches).merged()
+    return region
 
 
 def build(recipe, layout):

@@ -13,10 +13,10 @@ WIRE = 0.16                  # routed Metal1 width
 BEND = 10                    # cost of a bend, in grid steps
 EDGE_MARGIN = 0.09           # signal Metal1 keeps half the Metal1 space from the cell's sides
 UPPER_WIRE = 0.20            # routed Metal2 width
-UPPER_STEP = 3               # cost of a Metal2 step, in Metal1 steps
+VIA_RUN = 28                 # grid steps a path runs straight after a via (0.42 um)
 VIA = 60                     # cost of a Via1
 SEARCH_LIMIT = 300000        # expansions of one two-layer search
-GREED = 3                    # weight on the distance estimate of the two-layer search
+GREED = 2                    # weight on the distance estimate of the two-layer search
 
 
 class Maze:
@@ -122,20 +122,21 @@ class Maze:
         return region.merged()
 
     # TWO LAYERS
-    def search_layers(self, free, free_upper, via_ok, sources, targets, costs=(1, UPPER_STEP)):
-        """Cheapest path from a Metal1 source to a Metal1 target that may climb to Metal2 through Via1.
+    def search_layers(self, free, free_upper, via_ok, sources, targets, costs, via=VIA, upper_targets=None):
+        """Cheapest path from a Metal1 source to the net's Metal1 or Metal2 that may climb through Via1.
 
-        Points are (layer, i, j), layer 0 for Metal1; Metal2 steps and vias cost more, so Metal2 carries only
-        what Metal1 cannot.
+        Points are (layer, i, j), layer 0 for Metal1; costs gives the price of a step on each layer.
         """
-        target_points = np.argwhere(targets & free)
-        if not len(target_points):
+        lower_points = np.argwhere(targets & free)
+        upper_points = np.argwhere(upper_targets & free_upper) if upper_targets is not None else np.zeros((0, 2), int)
+        if not len(lower_points) and not len(upper_points):
             return None
-        goals = set(map(tuple, target_points.tolist()))
+        goals = {(0, i, j) for i, j in lower_points.tolist()} | {(1, i, j) for i, j in upper_points.tolist()}
+        target_points = np.concatenate([lower_points, upper_points])
         (x_low, y_low), (x_high, y_high) = target_points.min(axis=0), target_points.max(axis=0)
 
         # An inflated estimate finds a good path in far fewer expansions than the cheapest one would take.
-        weight = GREED * min(costs)
+        weight = GREED * min(min(layer) for layer in costs)
 
         def estimate(i, j):
             return weight * (max(x_low - i, 0, i - x_high) + max(y_low - j, 0, j - y_high))
@@ -159,7 +160,7 @@ class Maze:
             expansions += 1
             parents[state] = parent
             layer, i, j, direction = state
-            if layer == 0 and (i, j) in goals:
+            if (layer, i, j) in goals:
                 path = []
                 while state is not None:
                     path.append(state[:3])
@@ -169,9 +170,19 @@ class Maze:
             for turn, (di, dj) in enumerate(steps):
                 ni, nj = i + di, j + dj
                 if 0 <= ni < free.shape[0] and 0 <= nj < free.shape[1] and layers[layer][ni, nj]:
-                    moves.append(((layer, ni, nj, turn), costs[layer] + (BEND if turn != direction else 0)))
-            if via_ok[i, j]:
-                moves.append(((1 - layer, i, j, direction), VIA))
+                    moves.append(((layer, ni, nj, turn), costs[layer][turn % 2] + (BEND if turn != direction else 0)))
+            if via_ok[i, j] and layer == 1 and (0, i, j) in goals:
+                moves.append(((0, i, j, direction), via))
+            elif via_ok[i, j]:
+                # A via leaves in a straight run of VIA_RUN steps, so that two vias of one net keep the Via1
+                # space and a Metal2 piece its minimum area.
+                other = layers[1 - layer]
+                for turn, (di, dj) in enumerate(steps):
+                    ni, nj = i + di * VIA_RUN, j + dj * VIA_RUN
+                    if not (0 <= ni < free.shape[0] and 0 <= nj < free.shape[1]):
+                        continue
+                    if all(other[i + di * k, j + dj * k] for k in range(VIA_RUN + 1)):
+                        moves.append(((1 - layer, ni, nj, turn), via + VIA_RUN * costs[1 - layer][turn % 2]))
             for next_state, price in moves:
                 step = cost + price
                 if step < best.get(next_state, 1 << 60):
@@ -185,9 +196,10 @@ class Maze:
         run = [path[0]]
         for point in path[1:]:
             if point[0] != run[-1][0]:
-                vias.append((self.xs[point[1]], self.ys[point[2]]))
-                (lower if run[-1][0] == 0 else upper).append([p[1:] for p in run])
-                run = [point]
+                layer, i, j = run[-1]
+                vias.append((self.xs[i], self.ys[j]))
+                (lower if layer == 0 else upper).append([p[1:] for p in run])
+                run = [(point[0], i, j), point]
             else:
                 run.append(point)
         (lower if run[-1][0] == 0 else upper).append([p[1:] for p in run])
