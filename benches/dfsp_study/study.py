@@ -1,7 +1,7 @@
 import argparse
 import json
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from multiprocessing import Pool
 from pathlib import Path
 
@@ -56,6 +56,7 @@ def model_lines(corner):
 
 def settle_ns(corner):
     """Time allowed for Q to settle after a clock edge, and the length of an unhurried clock phase."""
+    # CLK-to-Q comes near 2 ns at 0.7 V, so supplies below 1 V get five times the time
     return 2.0 if corner.vdd >= 1.0 else 10.0
 
 
@@ -149,7 +150,7 @@ class Wave:
 
 
 def toggle_to(wave, high, low, final, start, span):
-    """Toggle D three or four times within span so that it ends at final."""
+    """Toggle D three or four times in the first 40% of span, so that it ends at final."""
     count = 4 if (wave.level == final) else 3
     for index in range(1, count + 1):
         wave.to(low if wave.level == high else high, start + span * index / 10)
