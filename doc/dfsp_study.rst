@@ -151,7 +151,7 @@ The setup time is the smallest lead of D over CLK (50% to 50%) at which Q reache
      - 209.0 / 254.9
    * - given
      - ss 1.08 V 125 C
-     - captures of 0 fail (48.0% off after 2 ns)
+     - captures of 0 fail (48.0% off after 2 ns), the hold of 0 ends 0.1% off its rail
      - 407.0
      - none
      - no result, Q does not settle within 2 ns
