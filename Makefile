@@ -15,7 +15,7 @@ SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef extract char liberty verilog block compare unit test signoff checks clean
+.PHONY: all requirements cells lef extract char liberty verilog block compare study-dfsp unit test signoff checks clean
 
 all: requirements cells lef verilog block
 
@@ -90,6 +90,10 @@ compare: build/extracted/.done
 	$(PYTHON) -m brenka.char.run --out build/char_compare $(filter-out brenka_tie%,$(CELLS)) $(KIT_CELLS)
 	$(PYTHON) -m brenka.char.compare --char build/char_compare
 
+# CIRCUIT STUDY
+study-dfsp: requirements
+	$(call TIMED,dfsp study) $(PYTHON) -m benches.dfsp_study.study --out build/dfsp_study/schematic
+
 # CHECKS
 unit: requirements
 	$(call TIMED,pytest) $(PYTHON) -m pytest -q tests
@@ -97,6 +101,7 @@ unit: requirements
 signoff: all
 	$(call TIMED,signoff brenka) signoff run signoff/brenka.toml
 	$(call TIMED,signoff pcells) signoff run signoff/pcells.toml
+	$(call TIMED,signoff clocking) signoff run signoff/clocking.toml
 
 # Spec rows pin_access and block_pin_access, which signoff cannot judge yet (signoff/pending)
 checks: all

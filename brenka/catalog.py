@@ -82,3 +82,7 @@ KIT_CELLS = {cell.name: cell for cell in (
     _cell("sg13g2_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 1, 5),
     _cell("sg13g2_a21oi_2", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 2, 8),
 )}
+
+# Largest CLK slew (20 to 80%, ns) at which the clock-edge bench of signoff/clocking.toml holds Q on a falling
+# edge and captures D on the next rising one at every corner of that file; the Liberty writer copies it.
+CLK_MAX_TRANSITION = {"brenka_dfsp_1": 2.5074}

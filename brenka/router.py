@@ -91,7 +91,7 @@ class Router(Placement, Drawing):
         self.place_rails_and_stubs()
         self.place_pins()
         self.place_gate_contacts()
-        nets = [net for net in self.terminals if net not in RAILS]
+        nets = [net for net in self.terminals if net not in RAILS or len(self.terminals[net]) > 1]
         nets.sort(key=lambda net: (-len(self.terminals[net]), net))
         saved = {net: region.dup() for net, region in self.metal.items()}
         failure = None

@@ -3,7 +3,7 @@ brenka_dfsp_1 circuit study
 
 brenka_dfsp_1 is the library's 22-device adaptive-coupling flip-flop (ACFF). It has a single clock phase and no local clock inverter, and uses sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um only. We sized it on its schematic (``schematics/brenka_dfsp_1.cdl``) with ngspice and the kit's models, and ran it through a clocked capture-and-hold sequence and a falling-edge sweep.
 
-The study found that the netlist as given cannot bring Q to 0 within the settling time at ss 1.08 V 125 C, and cannot hold Q at 0 with CLK stopped high at tt 0.70 V, at any size we ran within the row's limits. Tying the gates of the two clocked follower pull-ups (MPK1 and MPK2) to VSS instead of CLK cures both, keeps 22 devices and one clock phase, and passes every case of the study. The schematic still holds the given topology at the sizes below, because the change of topology is a decision for the cell's owner.
+The study found that the netlist as given cannot bring Q to 0 within the settling time at ss 1.08 V 125 C, and cannot hold Q at 0 with CLK stopped high at tt 0.70 V, at any size we ran within the row's limits. Tying the gates of the two clocked follower pull-ups (MPK1 and MPK2) to VSS instead of CLK cures both, keeps 22 devices and one clock phase, and passes every case of the study. The schematic takes this change, at the sizes below.
 
 Circuit
 -------
@@ -222,6 +222,5 @@ The kit's diode library has no fs or sf section, so these corners take the typic
 Open items
 ----------
 
-- The change of MPK1 and MPK2 to VSS gates waits for a decision. Until then the committed schematic fails the sequence at ss and 0.70 V.
 - The setup search and the sequence use the schematic only. The clock-edge bench and the characteriser repeat the figures on the extracted cell.
 - MNP1 and MNP2 could go to 0.30 um for a smaller CLK load once the extracted cell shows margin at the 0.0186 ns slew (``sequence falling --corner tt --corner ss --corner tt_0p70 --corner fs_hot --corner ff_hot --gate MPK1=VSS --gate MPK2=VSS --size MNP1=0.30 --size MNP2=0.30 --out build/dfsp_study/keepers_on_narrow_pass``).

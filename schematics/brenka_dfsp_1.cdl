@@ -17,10 +17,10 @@ MNP1 fd CLK ld VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MNP2 fdn CLK ldn VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MNE fdn fd VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPE fdn fd pu1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MPK1 pu1 CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPK1 pu1 VSS VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MNF fd fdn VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPF fd fdn pu2 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MPK2 pu2 CLK VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPK2 pu2 VSS VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MNQ Q fdn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MPQ Q fdn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 .ENDS

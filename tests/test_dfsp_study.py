@@ -44,11 +44,11 @@ def test_garbled_line_fails(schematic):
 
 # WHAT-IF PATCHES
 def test_patch_changes_width_and_gate(schematic):
-    text = study.patch(schematic, {"MNQ": 0.885}, {"MPK1": "VSS"})
+    text = study.patch(schematic, {"MNQ": 0.885}, {"MPK1": "CLK"})
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("M")}
     assert "w=0.885u" in lines["MNQ"]
-    assert lines["MPK1"][2] == "VSS"
-    assert lines["MPK2"][2] == "CLK"
+    assert lines["MPK1"][2] == "CLK"
+    assert lines["MPK2"][2] == "VSS"
 
 
 @pytest.mark.parametrize("sizes", [{"MNQ": 0.89}, {"MNQ": 0.295}, {"MPQ": 1.14}, {"MNQ": 0.4425}])

@@ -6,7 +6,7 @@ def dfsp():
     n, p = "nmos", "pmos"
     devices = [
         Device("MNI", n, "dn", "D", "VSS", "0.3u"),
-        Device("MPI", p, "dn", "D", "VDD", "0.3u"),
+        Device("MPI", p, "dn", "D", "VDD", "0.5u"),
         Device("MPP1", p, "ld", "CLK", "D", "0.3u"),
         Device("MPP2", p, "ldn", "CLK", "dn", "0.3u"),
         Device("MNA", n, "ldx", "ld", "VSS", "0.42u"),
@@ -21,10 +21,10 @@ def dfsp():
         Device("MNP2", n, "fdn", "CLK", "ldn", "0.42u"),
         Device("MNE", n, "fdn", "fd", "VSS", "0.3u"),
         Device("MPE", p, "fdn", "fd", "pu1", "0.3u"),
-        Device("MPK1", p, "pu1", "CLK", "VDD", "0.3u"),
+        Device("MPK1", p, "pu1", "VSS", "VDD", "0.3u"),
         Device("MNF", n, "fd", "fdn", "VSS", "0.3u"),
         Device("MPF", p, "fd", "fdn", "pu2", "0.3u"),
-        Device("MPK2", p, "pu2", "CLK", "VDD", "0.3u"),
+        Device("MPK2", p, "pu2", "VSS", "VDD", "0.3u"),
         Device("MNQ", n, "Q", "fdn", "VSS", "0.74u"),
         Device("MPQ", p, "Q", "fdn", "VDD", "1.12u"),
     ]

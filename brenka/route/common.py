@@ -65,7 +65,7 @@ class Unit:
 
 
 def box(x1, y1, x2, y2):
-    return db.Region(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+    return db.Region(db.Box(round(x1 / tech.DBU), round(y1 / tech.DBU), round(x2 / tech.DBU), round(y2 / tech.DBU)))
 
 
 def touches(region, other):

@@ -62,17 +62,21 @@ class Maze:
         goals = set(map(tuple, target_points.tolist()))
         (x_low, y_low), (x_high, y_high) = target_points.min(axis=0), target_points.max(axis=0)
 
-        def estimate(i, j):
-            return max(x_low - i, 0, i - x_high) + max(y_low - j, 0, j - y_high)
+        # Flat indices and plain lists keep the inner loop off numpy; the order of the search is unchanged.
+        nx, ny = free.shape
+        open_cells = free.ravel().tolist()
+        across = [int(max(x_low - i, 0, i - x_high)) for i in range(nx)]
+        along = [int(max(y_low - j, 0, j - y_high)) for j in range(ny)]
+        goal_cells = {i * ny + j for i, j in goals}
 
         heap = []
         best = {}
         counter = itertools.count()
         for i, j in map(tuple, np.argwhere(sources & free).tolist()):
             for direction in range(4):
-                state = (i, j, direction)
+                state = (i * ny + j) * 4 + direction
                 best[state] = 0
-                heapq.heappush(heap, (estimate(i, j), next(counter), 0, state, None))
+                heapq.heappush(heap, (across[i] + along[j], next(counter), 0, state, None))
         parents = {}
         steps = ((1, 0), (0, 1), (-1, 0), (0, -1))
         while heap:
@@ -80,22 +84,23 @@ class Maze:
             if state in parents:
                 continue
             parents[state] = parent
-            i, j, direction = state
-            if (i, j) in goals:
+            cell, direction = divmod(state, 4)
+            i, j = divmod(cell, ny)
+            if cell in goal_cells:
                 path = []
                 while state is not None:
-                    path.append(state[:2])
+                    path.append(divmod(state // 4, ny))
                     state = parents[state]
                 return path[::-1]
             for turn, (di, dj) in enumerate(steps):
                 ni, nj = i + di, j + dj
-                if not (0 <= ni < free.shape[0] and 0 <= nj < free.shape[1]) or not free[ni, nj]:
+                if not (0 <= ni < nx and 0 <= nj < ny) or not open_cells[ni * ny + nj]:
                     continue
                 step = cost + 1 + (BEND if turn != direction else 0)
-                next_state = (ni, nj, turn)
+                next_state = (ni * ny + nj) * 4 + turn
                 if step < best.get(next_state, 1 << 60):
                     best[next_state] = step
-                    heapq.heappush(heap, (step + estimate(ni, nj), next(counter), step, next_state, state))
+                    heapq.heappush(heap, (step + across[ni] + along[nj], next(counter), step, next_state, state))
         return None
 
     def wires(self, path, width=WIRE):

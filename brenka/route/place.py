@@ -261,12 +261,14 @@ class Placement:
     def reset_metal(self, metal):
         self.metal = metal
         self._wide = {}
+        self._others = {}
 
     def _add(self, net, region):
         self.metal.setdefault(net, db.Region())
         self.metal[net] += region
         self.metal[net].merge()
         self._wide.pop(net, None)
+        self._others = {}
 
     def wide_part(self, net):
         """Parts of a net's Metal1 wider than M1.e_w, kept until the net grows."""
@@ -275,19 +277,26 @@ class Placement:
             self._wide[net] = self.metal[net].sized(-half_wide).sized(half_wide)
         return self._wide[net]
 
+    def others(self, net):
+        """Metal1 of every other net and its wide parts, kept until any net grows.
+
+        Nets never touch one another, so one check against their union finds what checks net by net would.
+        """
+        if net not in self._others:
+            metal, wide = db.Region(), db.Region()
+            for other, region in self.metal.items():
+                if other != net:
+                    metal += region
+                    wide += self.wide_part(other)
+            self._others[net] = (metal, wide)
+        return self._others[net]
+
     def _clear(self, net, region):
         """Metal1 space to every other net, and the wide-line space to parts wider than M1.e_w."""
-        space = nm(tech.rule("M1_b"))
-        wide_space = nm(tech.rule("M1_e"))
-        for other, metal in self.metal.items():
-            if other == net:
-                continue
-            if not (region & metal).is_empty() or not region.separation_check(metal, space).is_empty():
-                return False
-            wide = self.wide_part(other)
-            if not wide.is_empty() and not region.separation_check(wide, wide_space).is_empty():
-                return False
-        return True
+        metal, wide = self.others(net)
+        if not (region & metal).is_empty() or not region.separation_check(metal, nm(tech.rule("M1_b"))).is_empty():
+            return False
+        return wide.is_empty() or region.separation_check(wide, nm(tech.rule("M1_e"))).is_empty()
 
     def place_rails_and_stubs(self):
         for rail, (y1, y2) in (("VSS", tech.VSS_RAIL), ("VDD", tech.VDD_RAIL)):
@@ -325,7 +334,8 @@ class Placement:
             by_net.setdefault(group[0].net, []).append(group)
         for net, net_groups in by_net.items():
             if net in RAILS:
-                raise Blocked(net, "a gate tied straight to a rail")
+                # A gate held at a rail gets a contact of its own, routed like a signal to the rail's metal.
+                self.terminals.setdefault(net, [self.metal[net].dup()])
             rest = net_groups
             if net in self.recipe.inputs:
                 x = self.pins[net][0]
@@ -358,10 +368,11 @@ class Placement:
             if not self._span_clear(left, right, group):
                 continue
             for y in self._heights(left, right, part):
-                pad, landing = self._contact_shapes(left, right, x, y)
-                shapes = pad + self._stems(group, y)
-                poly = (self.poly + shapes).merged()
-                if poly.space_check(space).count() or not self._clear(net, landing):
+                landing = self._landing(x, y)
+                if not self._clear(net, landing):
+                    continue
+                shapes = self._pad(left, right, y) + self._stems(group, y)
+                if (self.poly + shapes).merged().space_check(space).count():
                     continue
                 self.poly += shapes
                 self.poly_contacts.append((x, y))
@@ -424,13 +435,17 @@ class Placement:
         half = self.k["cont"] / 2 + self.k["poly_over_cont"]
         return left >= -1e-9 and right <= self.width + 1e-9 and right - left >= 2 * half - 1e-9
 
-    def _contact_shapes(self, left, right, x, y):
-        half = self.k["cont"] / 2
+    def _pad(self, left, right, y):
         enclosure = self.k["poly_over_cont"]
+        return box(left, y - enclosure, right, y + self.k["cont"] + enclosure)
+
+    def _landing(self, x, y):
+        half = self.k["cont"] / 2
         endcap = self.k["m1_endcap"]
-        pad = box(left, y - enclosure, right, y + 2 * half + enclosure)
-        landing = box(x - half, y - endcap, x + half, y + 2 * half + endcap)
-        return pad, landing
+        return box(x - half, y - endcap, x + half, y + 2 * half + endcap)
+
+    def _contact_shapes(self, left, right, x, y):
+        return self._pad(left, right, y), self._landing(x, y)
 
     def _add_poly(self, left, right, x, group):
         pad, landing = self._contact_shapes(left, right, x, row.GATE_CONTACT_Y)
