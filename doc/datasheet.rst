@@ -117,6 +117,41 @@ We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um pe
 
 The low-voltage function bench of the specification (0.9, 0.8 and 0.7 V with the kit's cells beside ours) is not written yet and stands in ``signoff/pending``.
 
+brenka_dfsp_1
+-------------
+
+brenka_dfsp_1 is the single-phase adaptive-coupling flip-flop (Q = D at the rising edge of CLK, pins CLK, D and Q). Its schematic (``schematics/brenka_dfsp_1.cdl``) has 22 devices. The input inverter makes dn from D. While CLK is low the pMOS pass devices MPP1 and MPP2 write D and dn into the leader nodes ld and ldn, whose loop closes through two adaptive-coupling elements (AC1 with gate D, AC2 with gate dn), so the leader is weakest when D differs from the stored value. While CLK is high the nMOS pass devices MNP1 and MNP2 copy the leader into the follower nodes fd and fdn, and the output inverter drives Q from fdn. The follower's pull-ups run through MPK1 and MPK2, whose gates are held at VSS: with these gates on CLK, the follower's rising node was charged only through an nMOS pass device while CLK was high, and Q missed its rail at ss 1.08 V 125 C and at tt 0.70 V for every size the row allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Width (um)
+     - Reason
+   * - MNI, MPI
+     - 0.30, 0.50
+     - MPI sets the setup time of a falling D, which is written through dn rising
+   * - MPP1, MPP2
+     - 0.30
+     - the coupling elements let the narrowest pass devices write the leader at ss and 0.70 V, and keep the CLK and D loads low
+   * - MNA, MNB, MPA, MPB
+     - 0.42, 0.50
+     - the leader holds its nodes against charge sharing with the follower at the fastest CLK edge
+   * - MNC1, MNC2, MPC1, MPC2
+     - 0.30, 0.50
+     - coupling elements, each in series with a leader inverter device
+   * - MNP1, MNP2
+     - 0.42
+     - follower pass devices, with margin for the fastest CLK edge
+   * - MNE, MNF, MPE, MPF, MPK1, MPK2
+     - 0.30
+     - the follower must lose to the leader through a pass device, so its pull-downs are narrow and its pull-ups are two devices in series
+   * - MNQ, MPQ
+     - 0.74, 1.12
+     - output inverter at the sizes of brenka_inv_1
+
+On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, with CLK-to-Q of 274.7 and 298.7 ps (rise and fall) at tt 1.20 V and the longest setup time, that of a falling D, of 261.9 ps. A falling CLK at every table slew up to 2.5074 ns, with D opposite to Q, leaves Q unchanged at every corner of ``signoff/clocking.toml``, and the next rising edge captures D, so CLK max_transition is 2.5074 ns (``signoff sim signoff/clocking.toml falling --schematic -D slews=all``, commit 40bffdb). ``doc/dfsp_study.rst`` gives the runs behind every size and figure, and ``make study-dfsp`` repeats the study. The cell has no layout yet, because the router does not route its recipe (README, Row template).
+
 Layout notes
 ------------
 

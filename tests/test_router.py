@@ -258,3 +258,18 @@ def test_parallel_pair_on_one_slot_is_drawn_as_an_adaptive_coupling_element(monk
     monkeypatch.setattr(router.Router, "_instance", record)
     router.build(recipe, router.empty_layout())
     assert sorted(placed) == ["ACElement", "MOS", "MOS"]
+
+
+# GATE HELD AT A RAIL
+def test_gate_held_at_a_rail_gets_a_contact_on_the_rail_metal():
+    devices = [Device("MN0", "nmos", drain="Y", gate="A", source="VSS", w="0.42u"),
+               Device("MP0", "pmos", drain="p1", gate="VSS", source="VDD", w="0.42u"),
+               Device("MP1", "pmos", drain="Y", gate="A", source="p1", w="0.42u")]
+    recipe = Recipe("held_on", ["A"], ["Y"], devices, order={"nmos": ["|", "MN0"], "pmos": ["MP0", "MP1"]})
+    layout = router.empty_layout()
+    cell = router.build(recipe, layout)
+    metal = layer_region(layout, cell, "Metal1.drawing")
+    contacts = db.Region(cell.begin_shapes_rec(layout.layer(tech.layer_info("Cont.drawing"))))
+    poly = layer_region(layout, cell, "GatPoly.drawing")
+    rail = metal.interacting(db.Region(db.Box(0, 0, 10, 10)))
+    assert contacts.interacting(rail).interacting(poly).count() == 1

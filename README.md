@@ -2,14 +2,16 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The flip-flops and the studies are open items in `signoff/pending`, and so is the area goal of brenka_a21oi_2, which takes 9 sites against 8. `doc/datasheet.rst` is the draft datasheet.
+This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The single-phase flip-flop brenka_dfsp_1 has its schematic, a circuit study and a clock-edge bench, but no layout yet, because the router does not route its recipe. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The flip-flop's layout and views, the other flip-flops and the studies are open items in `signoff/pending`, and so is the area goal of brenka_a21oi_2, which takes 9 sites against 8. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
 ```
 make          # cells, LEF, extracted netlists, Liberty, Verilog and the routed block into build/
-make test     # pytest, then make, then signoff on signoff/brenka.toml and signoff/pcells.toml, then make checks
+make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/pcells.toml and signoff/clocking.toml, then make checks
 ```
+
+`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores); `make test` does not run it.
 
 `make` installs the Python packages of `requirements.txt` when they are missing. The flow needs these tools on the path:
 
@@ -48,19 +50,21 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the plan into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
-The recipe of brenka_dfsp_1 does not route yet. With its given strips in 20 to 23 sites, Metal2 and eight net orders, one of CLK, D, ld or ldn is left without a path (runs at 53a9175). A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs its neighbours on Metal2, and the greedy net-by-net search fills the channel before the last nets are routed.
+The two-layer search is tested on its own (`tests/test_maze.py`: a Metal1 wall crossed on Metal2 through two vias that keep the Via1 space, a path that ends on the net's Metal2, and the healing of necks and notches), but no shipped cell uses Metal2 yet. The recipe of brenka_dfsp_1 does not route. With its given strips in 20 to 23 sites, Metal2, direction costs and eight net orders, one of CLK, D, ld, ldn or fdn is left without a path for every pin placement tried (runs from 53a9175 to 40bffdb). A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs a neighbour on Metal2. A Metal2 strap in turn walls off Metal2 across the row, so every horizontal run must pass in the channel's Metal1, which holds four tracks above a row of gate contacts, while five nets overlap in the leader. The greedy net-by-net search fills the channel before the last nets are routed.
 
-Build times of the cells, one after another on a loaded 8-core machine at commit 53a9175 (`python3 -m brenka.build`, each cell in its own process; brenka_inv_1 was timed alone afterwards):
+Build times of the cells, one after another at commit 40bffdb (`python3 -m brenka.build`, each cell in its own process, on an 8-core machine that was running two other jobs), in seconds of wall time and of one core:
 
-| cell | s | cell | s | cell | s |
+| cell | wall | core | cell | wall | core |
 |---|---|---|---|---|---|
-| brenka_inv_1 | 2 | brenka_nand2_2 | 64 | brenka_a21oi_2 | 112 |
-| brenka_inv_2 | 3 | brenka_nor2_1 | 8 | brenka_tiehi | 2 |
-| brenka_buf_1 | 38 | brenka_nor2_2 | 51 | brenka_tielo | 2 |
-| brenka_buf_2 | 16 | brenka_a21oi_1 | 18 | brenka_fill_1, _2, _4 | 1 each |
-| brenka_nand2_1 | 7 | | | | |
+| brenka_inv_1 | 1.5 | 2.1 | brenka_nor2_2 | 29.9 | 30.9 |
+| brenka_inv_2 | 3.2 | 4.2 | brenka_a21oi_1 | 8.4 | 9.5 |
+| brenka_buf_1 | 8.6 | 9.7 | brenka_a21oi_2 | 65.4 | 66.2 |
+| brenka_buf_2 | 7.6 | 8.7 | brenka_tiehi | 1.6 | 3.0 |
+| brenka_nand2_1 | 3.3 | 4.4 | brenka_tielo | 1.5 | 2.9 |
+| brenka_nand2_2 | 36.4 | 37.2 | brenka_fill_1, _2, _4 | 0.8 to 0.9 | 1.5 |
+| brenka_nor2_1 | 3.5 | 4.6 | | | |
 
-The 15 cells take 325 s, against 15 s of one core a cell on average (plan:budget:cell_build stays open).
+The 15 cells take 188 s of one core, 12.5 s a cell on average, against a budget of 15 s. Three changes, none of which moves a shape, brought this down from 325 s at 53a9175: one spacing check against the union of the other nets' Metal1 in place of one check per net, the landing of a gate contact checked before its poly, and a Metal1 maze search on flat lists. The built GDS of every cell was compared layer by layer with the one of fd2a2b5 by an XOR in KLayout, and all 15 are equal.
 
 ## Pin access
 
@@ -110,6 +114,10 @@ The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, 
 Yosys mapped the design onto 168 Brenka cells, 12 of them the structural instances. After placement and timing repair the netlist holds 192 cells, and 401 instances with the fill cells. At commit 65e8830 signoff's routed check found no DRC violation and matched all 880 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
 
 ![routed block](doc/brenka_block.png)
+
+## brenka_dfsp_1
+
+The single-phase flip-flop exists as a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`), its catalog entry and its recipe. On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py` and then raises CLK at the same slew. On the schematic no run disturbs Q and every rising edge captures D up to 2.5074 ns, the largest table slew, so that is the cell's CLK max_transition. The bench's rows stay open until the cell has a layout, whose extracted netlist signoff then simulates. The datasheet gives the device sizes and their reasons.
 
 ## Inner-node labels
 
