@@ -2,8 +2,10 @@ PYTHON ?= python3
 TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_inv_2 brenka_buf_1 brenka_buf_2 brenka_nand2_1 brenka_nand2_2 \
 	brenka_nor2_1 brenka_nor2_2 brenka_a21oi_1 brenka_a21oi_2 brenka_tiehi brenka_tielo
-# brenka_dfsp_1 joins once its recipe routes (signoff/pending)
+# Flops whose layout routes get GDS and LEF; every flop gets its Verilog model. brenka_dfsp_1 joins SEQ_CELLS
+# once its recipe routes (signoff/pending).
 SEQ_CELLS :=
+FLOPS := brenka_dfsp_1
 FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
 	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2
@@ -60,12 +62,12 @@ liberty: $(LIBS)
 $(LIBS) &: build/char/.done brenka/views/liberty.py
 	$(PYTHON) -m brenka.views.liberty --char build/char --out build/lib
 
-verilog: $(CELLS:%=build/verilog/%.v) $(SEQ_CELLS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
+verilog: $(CELLS:%=build/verilog/%.v) $(FLOPS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
 
-$(SEQ_CELLS:%=build/verilog/%.v): build/verilog/%.v: brenka/catalog.py brenka/views/verilog.py
+$(FLOPS:%=build/verilog/%.v): build/verilog/%.v: brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --no-lib --out build/verilog $*
 
 # ROUTED BLOCK

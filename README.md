@@ -50,7 +50,7 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the plan into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
-The two-layer search is tested on its own (`tests/test_maze.py`: a Metal1 wall crossed on Metal2 through two vias that keep the Via1 space, a path that ends on the net's Metal2, and the healing of necks and notches), but no shipped cell uses Metal2 yet. The recipe of brenka_dfsp_1 does not route. With its given strips in 20 to 23 sites, Metal2, direction costs and eight net orders, one of CLK, D, ld, ldn or fdn is left without a path for every pin placement tried (runs from 53a9175 to 40bffdb). A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs a neighbour on Metal2. A Metal2 strap in turn walls off Metal2 across the row, so every horizontal run must pass in the channel's Metal1, which holds four tracks above a row of gate contacts, while five nets overlap in the leader. The greedy net-by-net search fills the channel before the last nets are routed.
+The two-layer search is tested on its own (`tests/test_maze.py`: a Metal1 wall crossed on Metal2 through two vias that keep the Via1 space, a path that ends on the net's Metal2, and the healing of necks and notches), but no shipped cell uses Metal2 yet. The recipe of brenka_dfsp_1 does not route. With its given strips in 20 to 23 sites, Metal2, direction costs and eight net orders, one of CLK, D, ld, ldn or fdn is left without a path for every pin placement tried (runs from 53a9175 to 40bffdb), and `python3 -m brenka.build brenka_dfsp_1` at 757c771 stops after 359 s with `cannot route net CLK: no Metal1 or Metal2 path clears the other nets`. A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs a neighbour on Metal2. A Metal2 strap in turn walls off Metal2 across the row, so every horizontal run must pass in the channel's Metal1, which holds four tracks above a row of gate contacts, while five nets overlap in the leader. The greedy net-by-net search fills the channel before the last nets are routed.
 
 Build times of the cells, one after another at commit 40bffdb (`python3 -m brenka.build`, each cell in its own process, on an 8-core machine that was running two other jobs), in seconds of wall time and of one core:
 
