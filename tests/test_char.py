@@ -202,3 +202,12 @@ def test_missing_configuration_fails(tmp_path):
 def test_unknown_process_fails():
     with pytest.raises(setup.SetupError):
         setup.model_lines(setup.Corner("odd", "xx", 1.2, 25))
+
+
+def test_every_process_corner_names_a_section_of_each_model_file():
+    import re
+    for process in ("tt", "ss", "ff", "sf", "fs"):
+        for line in setup.model_lines(setup.Corner(process, process, 1.2, 25)):
+            _, path, section = line.split()
+            sections = re.findall(r"^\.lib\s+(\S+)", open(path).read(), re.IGNORECASE | re.MULTILINE)
+            assert section in sections, (process, path, section)

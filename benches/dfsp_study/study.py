@@ -46,14 +46,6 @@ def corners(limits="signoff/clocking.limits.toml", config="signoff/brenka.toml")
     return {corner.name: corner for corner in found}, spice.get("options", "")
 
 
-def model_lines(corner):
-    # The kit's diode library has tt, ss and ff sections only; the cell holds no diode, so fs and sf take tt.
-    lines = setup.model_lines(corner)
-    if corner.process in ("fs", "sf"):
-        lines = [line.replace(f" dio_{corner.process}", " dio_tt") for line in lines]
-    return lines
-
-
 def settle_ns(corner):
     """Time allowed for Q to settle after a clock edge, and the length of an unhurried clock phase."""
     # CLK-to-Q comes near 2 ns at 0.7 V, so supplies below 1 V get five times the time
@@ -253,7 +245,7 @@ def setup_range(settle):
 def simulate(folder, title, corner, options, netlist, copies, stop):
     """One transient of several copies, each on its own supply and sources; returns their waveforms."""
     text = TEMPLATES.get_template("copies.sp.j2").render(
-        title=title, corner=corner, models=model_lines(corner), options=options, netlist=netlist.rstrip(),
+        title=title, corner=corner, models=setup.model_lines(corner), options=options, netlist=netlist.rstrip(),
         copies=copies, load=LOAD_PF, step=STEP_NS, stop=round(stop, 4), file="waves.txt")
     try:
         run_ngspice(folder, text)

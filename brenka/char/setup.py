@@ -59,13 +59,17 @@ def configuration(path="signoff/brenka.toml"):
     return corners, spice
 
 
+# The kit's diode library has tt, ss and ff sections only, so the mixed MOS corners take the typical diode.
+DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+
 def model_lines(corner):
     models = tech.kit_root() / "libs.tech/ngspice/models"
     if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
         raise SetupError(f"corner {corner.name}: unknown process {corner.process}")
     sections = {"cornerMOSlv.lib": f"mos_{corner.process}", "cornerMOShv.lib": f"mos_{corner.process}",
                 "cornerRES.lib": f"res_{corner.res}", "cornerCAP.lib": f"cap_{corner.cap}",
-                "cornerHBT.lib": f"hbt_{corner.hbt}", "cornerDIO.lib": f"dio_{corner.process}"}
+                "cornerHBT.lib": f"hbt_{corner.hbt}", "cornerDIO.lib": f"dio_{DIODE_CORNERS[corner.process]}"}
     lines = []
     for name in MODEL_FILES:
         path = models / name
