@@ -99,7 +99,7 @@ A second reading of the architecture and the specification gave five cases about
 Review of the sequential plan
 -----------------------------
 
-Before the flip-flop work, the requirements and the plan were read again with the clocked parts in view. Four faults were found and the plan was fixed. The first was shown on a rough 22-device ACFF that is not our design, so it shows where the hazard lives and not that our cell has it.
+Before the flip-flop work, a further reading of the requirements and the architecture with the clocked parts in view found four faults, and the architecture was fixed. The first was shown on a rough 22-device ACFF that is not our design, so it shows where the hazard lives and not that our cell has it.
 
 .. list-table::
    :header-rows: 1

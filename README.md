@@ -48,7 +48,7 @@ W is the cell width, a whole number of sites. Design rules come from the kit's r
 
 Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where no gate order gives unbroken strips, both strips break once at the same place. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. It reports a net that it still cannot route by name and writes no GDS.
 
-The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the plan into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
+The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the placed and routed cell into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
 The two-layer search is tested on its own (`tests/test_maze.py`: a Metal1 wall crossed on Metal2 through two vias that keep the Via1 space, a path that ends on the net's Metal2, and the healing of necks and notches), but no shipped cell uses Metal2 yet. The recipe of brenka_dfsp_1 does not route. With its given strips in 20 to 23 sites, Metal2, direction costs and eight net orders, one of CLK, D, ld, ldn or fdn is left without a path for every pin placement tried (runs from 53a9175 to 40bffdb), and `python3 -m brenka.build brenka_dfsp_1` at 757c771 stops after 359 s with `cannot route net CLK: no Metal1 or Metal2 path clears the other nets`. A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs a neighbour on Metal2. A Metal2 strap in turn walls off Metal2 across the row, so every horizontal run must pass in the channel's Metal1, which holds four tracks above a row of gate contacts, while five nets overlap in the leader. The greedy net-by-net search fills the channel before the last nets are routed.
 
@@ -216,14 +216,17 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 92a9a0b, pinned to two cores with `taskset -c 0,1`. The budget column is the two-core budget for the full library. The router takes most of the layout step (brenka_a21oi_2, brenka_nand2_2 and brenka_nor2_2 took 54 s, 32 s and 27 s), which is already close to its budget, and the two faults take most of the sign-off step (149 s), because each rebuilds in signoff's copy.
+The figures below come from one run of `.ci/run` on a clean clone of commit 24cb165, with shared/ beside it and pinned to two cores with `taskset -c 0,1`, while other jobs ran on the machine's other six cores. The budget column is the two-core budget for the full library. Characterisation is the longest step. It took 389 s in the run of 92a9a0b, so this figure also carries the load of the other cores. The faults now rebuild only the cell that each patch touches, and the faults check took 13 s (149 s before).
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (362 tests) | 66 s | 3 min |
-| cells, LEF, extract (15 cells) | about 170 s | 3 min |
-| characterisation, tt and ss (12 cells, 44 arc runs, 24 leakage runs) | 389 s | 15 min |
-| block, synthesis to route | 35 s | 8 min |
-| signoff brenka (with two faults) | 194 s | 25 min |
+| install and pytest (603 tests) | 101 s | 3 min |
+| cells, LEF, extract (15 cells) | about 190 s | 3 min |
+| characterisation, tt and ss (12 cells, 44 arc runs, 24 leakage runs) | 743 s | 15 min |
+| block, synthesis to route | 57 s | 8 min |
+| signoff brenka (with two faults) | 107 s | 25 min |
 | signoff pcells | 1 s | 3 min |
-| whole `.ci/run` | 869 s | 60 min |
+| signoff clocking (schematic of brenka_dfsp_1, six corners) | 84 s | 2 min |
+| whole `.ci/run` | 1319 s | 60 min |
+
+The layout step is about 10 s over its budget: the cells alone took 181 s and the extraction 7 s, and the LEF writer adds a few seconds. The clocking bench runs one ngspice transient a corner with 14 copies of the cell, so on an extracted cell the same step will take longer.
