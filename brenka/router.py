@@ -125,10 +125,7 @@ class Router(Placement, Drawing):
 
     # ROUTING
     def route_net(self, net):
-        if self.recipe.metal2:
-            self._route(net, upper=True)
-            return
-        self._route(net, upper=False)
+        self._route(net, upper=self.recipe.metal2)
 
     def _route(self, net, upper):
         pieces = self.terminals[net]
@@ -137,13 +134,7 @@ class Router(Placement, Drawing):
         if not remaining:
             return
         maze = Maze(self.width)
-        others = db.Region()
-        wide = db.Region()
-        for other, metal in self.metal.items():
-            if other == net:
-                continue
-            others += metal
-            wide += self.wide_part(other)
+        others, wide = self.others(net)
         # The two-layer search keeps the square corners of what it avoids; the Metal1 search keeps its old mask.
         corners = 2 if upper else 0
         blocked = maze.mask(others, tech.rule("M1_b") + WIRE / 2 - 0.001, corners)
@@ -236,9 +227,8 @@ class Router(Placement, Drawing):
                        for other, region in self.metal2.items())
 
     def check_upper(self, net, metal, vias):
-        for other, region in self.metal2.items():
-            if other != net and region.separation_check(metal, nm(tech.rule("Mn_b"))).count():
-                raise Blocked(net, "the Metal2 route comes too close to another net")
+        if not self._upper_clear(net, metal):
+            raise Blocked(net, "the Metal2 route comes too close to another net")
         if metal.space_check(nm(tech.rule("Mn_b"))).count() or metal.width_check(nm(tech.rule("Mn_a"))).count():
             raise Blocked(net, "the Metal2 route leaves a notch or a neck")
         if any(polygon.area() * tech.DBU ** 2 < tech.rule("Mn_d") - 1e-9 for polygon in metal.each()):

@@ -3,7 +3,6 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from brenka import tech
-from brenka.tech import nm
 
 RAILS = ("VDD", "VSS")
 BREAK = "|"                  # an empty slot in a strip given in the recipe

@@ -4,7 +4,7 @@ import math
 import klayout.db as db
 
 from brenka import row, tech
-from brenka.pcells.geometry import Strip, rules
+from brenka.pcells.geometry import Strip
 from brenka.pcells.library import device_sizes
 from brenka.route.common import RAILS, Blocked, Column, Unit, box, gate_of
 from brenka.tech import nm
@@ -444,11 +444,7 @@ class Placement:
         endcap = self.k["m1_endcap"]
         return box(x - half, y - endcap, x + half, y + 2 * half + endcap)
 
-    def _contact_shapes(self, left, right, x, y):
-        return self._pad(left, right, y), self._landing(x, y)
-
     def _add_poly(self, left, right, x, group):
-        pad, landing = self._contact_shapes(left, right, x, row.GATE_CONTACT_Y)
-        self.poly += pad + self._stems(group, row.GATE_CONTACT_Y)
+        """A pad under an input pin, whose strip lands on the contact."""
+        self.poly += self._pad(left, right, row.GATE_CONTACT_Y) + self._stems(group, row.GATE_CONTACT_Y)
         self.poly_contacts.append((x, row.GATE_CONTACT_Y))
-        return landing
