@@ -27,6 +27,11 @@ class CellEntry:
     def outputs(self):
         return [pin.name for pin in self.pins if pin.direction == "output"]
 
+    @property
+    def characterised(self):
+        """Flops stay out until the characteriser has clocked arcs and the Liberty writer an ff group."""
+        return self.kind not in ("fill", "flop")
+
     def pin(self, name):
         for pin in self.pins:
             if pin.name == name:

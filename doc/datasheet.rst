@@ -150,7 +150,7 @@ brenka_dfsp_1 is the single-phase adaptive-coupling flip-flop (Q = D at the risi
      - 0.74, 1.12
      - output inverter at the sizes of brenka_inv_1
 
-On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, with CLK-to-Q of 274.7 and 298.7 ps (rise and fall) at tt 1.20 V and the longest setup time, that of a falling D, of 261.9 ps. A falling CLK at every table slew up to 2.5074 ns, with D opposite to Q, leaves Q unchanged at every corner of ``signoff/clocking.toml``, and the next rising edge captures D, so CLK max_transition is 2.5074 ns (``signoff sim signoff/clocking.toml falling --schematic -D slews=all``, commit 40bffdb). ``doc/dfsp_study.rst`` gives the runs behind every size and figure, and ``make study-dfsp`` repeats the study. The cell has no layout yet, because the router does not route its recipe (README, Row template).
+On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, with CLK-to-Q of 274.7 and 298.7 ps (rise and fall) at tt 1.20 V and the longest setup time, that of a falling D, of 261.9 ps (``make study-dfsp`` on the schematic of 40bffdb). A falling CLK at every table slew up to 2.5074 ns, with D opposite to Q, leaves Q unchanged at every corner of ``signoff/clocking.toml``, and the next rising edge captures D, so CLK max_transition is 2.5074 ns (``signoff sim signoff/clocking.toml falling --schematic -D slews=all``, commit 40bffdb). ``doc/dfsp_study.rst`` gives the runs behind every size and figure, and ``make study-dfsp`` repeats the study. The cell has no layout yet, because the router does not route its recipe (README, Row template).
 
 Layout notes
 ------------

@@ -359,7 +359,7 @@ def main(argv=None):
             corners = [c for c in corners if c.name in args.corner]
             if len(corners) != len(set(args.corner)):
                 raise CharError(f"unknown corner among {args.corner}")
-        cells = args.cells or sorted(name for name, entry in CELLS.items() if entry.kind not in ("fill", "flop"))
+        cells = args.cells or sorted(name for name, entry in CELLS.items() if entry.characterised)
         for path in characterise(cells, corners, args.extracted, args.out, spice.get("options", ""), args.processes):
             print(path)
     except (CharError, setup.SetupError, netlist.NetlistError, measure.MeasureError) as error:

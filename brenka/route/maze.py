@@ -127,7 +127,7 @@ class Maze:
         return region.merged()
 
     # TWO LAYERS
-    def search_layers(self, free, free_upper, via_ok, sources, targets, costs, via=VIA, upper_targets=None):
+    def search_layers(self, free, free_upper, via_ok, sources, targets, costs, upper_targets=None):
         """Cheapest path from a Metal1 source to the net's Metal1 or Metal2 that may climb through Via1.
 
         Points are (layer, i, j), layer 0 for Metal1; costs gives the price of a step on each layer.
@@ -177,7 +177,7 @@ class Maze:
                 if 0 <= ni < free.shape[0] and 0 <= nj < free.shape[1] and layers[layer][ni, nj]:
                     moves.append(((layer, ni, nj, turn), costs[layer][turn % 2] + (BEND if turn != direction else 0)))
             if via_ok[i, j] and layer == 1 and (0, i, j) in goals:
-                moves.append(((0, i, j, direction), via))
+                moves.append(((0, i, j, direction), VIA))
             elif via_ok[i, j]:
                 # A via leaves in a straight run of VIA_RUN steps, so that two vias of one net keep the Via1
                 # space and a Metal2 piece its minimum area.
@@ -187,7 +187,7 @@ class Maze:
                     if not (0 <= ni < free.shape[0] and 0 <= nj < free.shape[1]):
                         continue
                     if all(other[i + di * k, j + dj * k] for k in range(VIA_RUN + 1)):
-                        moves.append(((1 - layer, ni, nj, turn), via + VIA_RUN * costs[1 - layer][turn % 2]))
+                        moves.append(((1 - layer, ni, nj, turn), VIA + VIA_RUN * costs[1 - layer][turn % 2]))
             for next_state, price in moves:
                 step = cost + price
                 if step < best.get(next_state, 1 << 60):

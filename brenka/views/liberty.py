@@ -39,11 +39,6 @@ def footprint(name):
     return re.sub(r"_\d+$", "", name)
 
 
-def characterised(entry):
-    # Flops stay out until the characteriser has clocked arcs and the writer an ff group.
-    return entry.kind not in ("fill", "flop")
-
-
 # INPUT CHECKS
 def _field(record, key, where):
     if not isinstance(record, dict) or key not in record:
@@ -175,7 +170,7 @@ def _leakage(result, entry):
 def check(result, corner):
     """One cell's results, checked against the catalog and the corner."""
     cell = _field(result, "cell", "result")
-    if cell not in CELLS or not characterised(CELLS[cell]):
+    if cell not in CELLS or not CELLS[cell].characterised:
         raise LibertyError(f"{cell}: not a characterised cell of the catalog")
     entry = CELLS[cell]
     if _corner(_field(result, "corner", cell), cell) != corner:
@@ -336,7 +331,7 @@ def load(folder, corner):
     """Every catalog cell's results for one corner folder."""
     # Read only catalog cells, so results kept for comparison in the same folder stay out of the library.
     folder = Path(folder) / corner
-    names = sorted(name for name, entry in CELLS.items() if characterised(entry))
+    names = sorted(name for name, entry in CELLS.items() if entry.characterised)
     missing = sorted(name for name in names if not (folder / f"{name}.json").is_file())
     if missing:
         raise LibertyError(f"{folder}: no results for {', '.join(missing)}")

@@ -117,7 +117,7 @@ Yosys mapped the design onto 168 Brenka cells, 12 of them the structural instanc
 
 ## brenka_dfsp_1
 
-The single-phase flip-flop exists as a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`), its catalog entry and its recipe. On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py` and then raises CLK at the same slew. On the schematic no run disturbs Q and every rising edge captures D up to 2.5074 ns, the largest table slew, so that is the cell's CLK max_transition. The circuit study's own falling-edge sweep, a separate deck and driver, gives the same result on the same schematic. Both find the largest move of Q at the 0.0186 ns slew, larger with Q held at 1 than at 0: 0.55% and 0.26% of the supply in the bench at tt (1 fF on Q), 0.2% and 0.1% in the study (23.4 fF on Q). The bench's rows stay open until the cell has a layout, whose extracted netlist signoff then simulates. The datasheet gives the device sizes and their reasons.
+The single-phase flip-flop exists as a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`), its catalog entry and its recipe. On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py` and then raises CLK at the same slew. On the schematic no run disturbs Q and every rising edge captures D up to 2.5074 ns, the largest table slew, so that is the cell's CLK max_transition. The circuit study's own falling-edge sweep, a separate deck and driver, gives the same result on the same schematic. Both find the largest move of Q at the 0.0186 ns slew, larger with Q held at 1 than at 0: 0.55% and 0.26% of the supply in the bench at tt (1 fF on Q), 0.2% and 0.1% in the study (23.4 fF on Q), both run on the schematic of 40bffdb (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The bench's rows stay open until the cell has a layout, whose extracted netlist signoff then simulates. The datasheet gives the device sizes and their reasons.
 
 ## Inner-node labels
 
