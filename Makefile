@@ -2,16 +2,14 @@ PYTHON ?= python3
 TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_inv_2 brenka_buf_1 brenka_buf_2 brenka_nand2_1 brenka_nand2_2 \
 	brenka_nor2_1 brenka_nor2_2 brenka_a21oi_1 brenka_a21oi_2 brenka_tiehi brenka_tielo
-# Flops whose layout routes get GDS and LEF; every flop gets its Verilog model. brenka_dfsp_1 joins SEQ_CELLS
-# once its recipe routes (signoff/pending).
-SEQ_CELLS :=
+SEQ_CELLS := brenka_dfsp_1
 FLOPS := brenka_dfsp_1
 FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
 	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2
 GDS := $(CELLS:%=build/gds/%.gds) $(FILL:%=build/gds/%.gds)
 BUILD_LEF := $(CELLS:%=build/lef/%.lef) $(FILL:%=build/lef/%.lef) build/lef/brenka_site.lef
-# Flops have layout, LEF and Verilog, and no extraction or Liberty yet
+# Flops have layout, LEF, extraction and Verilog, and no Liberty yet
 SEQ_GDS := $(SEQ_CELLS:%=build/gds/%.gds)
 SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
@@ -47,7 +45,7 @@ build/lef/brenka_site.lef: brenka/views/lef.py brenka/tech.py
 # EXTRACTION AND CHARACTERISATION
 extract: build/extracted/.done
 
-build/extracted/.done: $(GDS) $(BUILD_LEF) schematics/*.cdl
+build/extracted/.done: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) schematics/*.cdl
 	$(call TIMED,extract) signoff extract signoff/brenka.toml
 	@touch $@
 

@@ -5,8 +5,8 @@ module brenka_block (
     output wire [7:0]  crc_out,
     input  wire [15:0] lfsr_in,
     output wire [15:0] lfsr_out,
-    input  wire [2:0]  probe_in,
-    output wire [11:0] probe_out
+    input  wire [3:0]  probe_in,
+    output wire [12:0] probe_out
 );
 
     // CRC-8, polynomial x^8 + x^2 + x + 1, one byte per step
@@ -40,5 +40,6 @@ module brenka_block (
     brenka_a21oi_2  keep_a21oi_2  (.A1(probe_in[2]), .A2(probe_in[0]), .B1(probe_in[1]), .Y(probe_out[11]));
     brenka_tiehi    keep_tiehi    (.L_HI(probe_out[9]));
     brenka_tielo    keep_tielo    (.L_LO(probe_out[10]));
+    brenka_dfsp_1   keep_dfsp_1   (.CLK(probe_in[3]), .D(probe_in[2]), .Q(probe_out[12]));
 
 endmodule

@@ -3,7 +3,7 @@ export DESIGN_NICKNAME = brenka_block
 export PLATFORM = ihp-sg13g2
 export PLATFORM_DIR = $(BRENKA)/build/platform
 
-export VERILOG_FILES = $(BRENKA)/block/brenka_block.v
+export VERILOG_FILES = $(BRENKA)/block/brenka_block.v $(BRENKA)/block/brenka_dfsp_1_ports.v
 export SDC_FILE = $(BRENKA)/block/constraint.sdc
 export PRE_FLOORPLAN_TCL = $(BRENKA)/block/keep.tcl
 

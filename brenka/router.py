@@ -7,6 +7,7 @@ import numpy as np
 from brenka import row, tech
 from brenka.pcells.geometry import rules
 from brenka.route.common import RAILS, Blocked, Column, Device, Recipe, RouteError, box, gate_of, touches
+from brenka.route.channel import Channel
 from brenka.route.draw import Drawing
 from brenka.route.maze import UPPER_WIRE, WIRE, Maze
 from brenka.route.order import euler_orders
@@ -35,7 +36,7 @@ UPPER_BAND = (0.40, 3.38)    # Metal2 wire centres stay this far inside the row,
 _gate = gate_of
 
 
-class Router(Placement, Drawing):
+class Router(Placement, Channel, Drawing):
     def __init__(self, recipe):
         self.recipe = recipe
         self.k = rules()
@@ -88,17 +89,25 @@ class Router(Placement, Drawing):
         self.poly = db.Region()
         self.poly_contacts = []
         self.terminals = {}
+        self.strapped = set()
         self.place_rails_and_stubs()
         self.place_pins()
         self.place_gate_contacts()
-        nets = [net for net in self.terminals if net not in RAILS or len(self.terminals[net]) > 1]
+        if self.recipe.tracks:
+            self.route_channel()
+            self.check_vias()
+        done = set(self.tracks()) | self.strapped
+        nets = [net for net in self.terminals
+                if net not in done and (net not in RAILS or len(self.terminals[net]) > 1)]
         nets.sort(key=lambda net: (-len(self.terminals[net]), net))
         saved = {net: region.dup() for net, region in self.metal.items()}
         failure = None
+        saved_upper = {net: region.dup() for net, region in self.metal2.items()}
+        saved_vias = {net: list(centres) for net, centres in self.vias.items()}
         for order in self.net_orders(nets):
             self.reset_metal({net: region.dup() for net, region in saved.items()})
-            self.metal2 = {}
-            self.vias = {}
+            self.metal2 = {net: region.dup() for net, region in saved_upper.items()}
+            self.vias = {net: list(centres) for net, centres in saved_vias.items()}
             try:
                 for net in order:
                     self.route_net(net)
@@ -220,7 +229,21 @@ class Router(Placement, Drawing):
         landing = ACCESS_LANDING / 2
         for x, y1, y2 in self.pins.values():
             zones += box(x - UPPER_WIRE / 2, y1 + reach - landing, x + UPPER_WIRE / 2, y2 - reach + landing)
+        for x1, x2, y in getattr(self, "pin_pieces", {}).values():
+            for x in self.grid():
+                if x1 + reach <= x + 1e-9 and x <= x2 - reach + 1e-9:
+                    zones += box(x - UPPER_WIRE / 2, y - landing, x + UPPER_WIRE / 2, y + landing)
         return zones
+
+    def check_vias(self):
+        """Via1 space between every two vias of the cell, of one net or of two."""
+        size = tech.rule("V1_a")
+        space = tech.rule("V1_b")
+        centres = sorted({(round(x, 6), round(y, 6)) for points in self.vias.values() for x, y in points})
+        for (x1, y1), (x2, y2) in itertools.combinations(centres, 2):
+            dx, dy = max(0.0, abs(x1 - x2) - size), max(0.0, abs(y1 - y2) - size)
+            if (dx * dx + dy * dy) ** 0.5 < space - 1e-9:
+                raise Blocked("*", f"the vias at ({x1:g}, {y1:g}) and ({x2:g}, {y2:g}) are too close")
 
     def _upper_clear(self, net, metal):
         return not any(other != net and metal.separation_check(region, nm(tech.rule("Mn_b"))).count()

@@ -273,3 +273,125 @@ def test_gate_held_at_a_rail_gets_a_contact_on_the_rail_metal():
     poly = layer_region(layout, cell, "GatPoly.drawing")
     rail = metal.interacting(db.Region(db.Box(0, 0, 10, 10)))
     assert contacts.interacting(rail).interacting(poly).count() == 1
+
+
+# TRACKS GIVEN BY HAND
+def _dfsp(**changes):
+    return dataclasses.replace(RECIPES["brenka_dfsp_1"], **changes)
+
+
+@pytest.fixture(scope="module")
+def dfsp_cell():
+    layout = router.empty_layout()
+    cell = router.build(_dfsp(), layout)
+    return layout, cell
+
+
+def test_flip_flop_trunks_sit_on_their_given_heights(dfsp_cell):
+    layout, cell = dfsp_cell
+    metal = layer_region(layout, cell, "Metal1.drawing")
+    width = cell.bbox().width() * tech.DBU
+    for net, y in RECIPES["brenka_dfsp_1"].tracks.items():
+        # each height carries a run of Metal1 at least 1 um long
+        band = metal & db.Region(db.Box(0, tech.nm(y - 0.08), tech.nm(width), tech.nm(y + 0.08)))
+        assert any(piece.bbox().width() >= tech.nm(1.0) for piece in band.each()), net
+
+
+def test_flip_flop_pins_are_the_given_pieces(dfsp_cell):
+    layout, cell = dfsp_cell
+    pins = layer_region(layout, cell, "Metal1.pin")
+    for net, (x1, x2, y) in RECIPES["brenka_dfsp_1"].pins.items():
+        piece = db.Region(db.Box(tech.nm(x1), tech.nm(y - 0.105), tech.nm(x2), tech.nm(y + 0.105)))
+        assert (piece - pins).is_empty(), net
+
+
+def test_flip_flop_vias_keep_their_space(dfsp_cell):
+    layout, cell = dfsp_cell
+    vias = layer_region(layout, cell, "Via1.drawing")
+    assert vias.count() > 0
+    assert vias.space_check(tech.nm(tech.rule("V1_b"))).count() == 0
+
+
+def test_wider_device_steps_back_beside_a_narrower_gate(dfsp_cell):
+    layout, cell = dfsp_cell
+    activ = layer_region(layout, cell, "Activ.drawing")
+    r = router.Router(_dfsp())
+    r.check_sizes()
+    r.setup_rows(*router.euler_orders(r.recipe)[0], 0)
+    _, order = r.rows["nmos"]
+    stepped = 0
+    for index in range(1, len(order)):
+        left, right = order[index - 1], order[index]
+        if left is None or right is None or r.sizes[left.name][0] == r.sizes[right.name][0]:
+            continue
+        x = r.columns["nmos"][index].x
+        side = 1 if r.sizes[left.name][0] > r.sizes[right.name][0] else -1
+        narrow, wide = sorted((r.sizes[left.name][0], r.sizes[right.name][0]))
+        # between 0.12 um from the column (0.07 from the narrower gate) and the contact's Activ edge
+        x1, x2 = sorted((x + side * 0.121, x + side * 0.149))
+        notch = db.Region(db.Box(tech.nm(x1), tech.nm(0.59 + narrow + 0.001), tech.nm(x2), tech.nm(0.59 + wide - 0.001)))
+        assert (notch & activ).is_empty()
+        beyond = db.Region(db.Box(tech.nm(x - side * 0.149), tech.nm(0.59 + narrow + 0.001),
+                                  tech.nm(x - side * 0.121), tech.nm(0.59 + wide - 0.001)))
+        assert not (beyond & activ).is_empty()       # the wider device keeps its Activ on its own side
+        stepped += 1
+    assert stepped == 2
+
+
+def test_output_column_under_a_trunk_keeps_one_contact():
+    r = router.Router(_dfsp())
+    r.check_sizes()
+    r.setup_rows(*router.euler_orders(r.recipe)[0], 0)
+    r.pins = next(r.pin_assignments())
+    r.rail_cuts = r.signal_cuts = None
+    r.trim_contacts()
+    n_q, p_q = r.columns["nmos"][-1], r.columns["pmos"][-1]
+    assert (n_q.net, n_q.cuts) == ("Q", 1)      # the fdn trunk at 1.13 passes over it
+    assert (p_q.net, p_q.cuts) == ("Q", 3)      # nothing passes under the pMOS row's stubs
+
+
+def test_track_with_steps_changes_height_after_its_last_x():
+    r = router.Router(_dfsp(tracks={"fdn": [(1.13, 2.0), (1.70, None)]}))
+    assert r.track_at("fdn", 1.99) == 1.13
+    assert r.track_at("fdn", 2.0) == 1.13
+    assert r.track_at("fdn", 2.01) == 1.70
+
+
+def test_track_whose_last_step_has_an_end_is_refused():
+    r = router.Router(_dfsp(tracks={"fdn": [(1.13, 2.0), (1.70, 3.0)]}))
+    with pytest.raises(router.Blocked) as caught:
+        r.track_at("fdn", 3.5)
+    assert "None as its last x" in caught.value.reason
+
+
+def test_track_for_a_rail_is_refused():
+    error = route_error(_dfsp(tracks=dict(RECIPES["brenka_dfsp_1"].tracks, VSS=1.51)))
+    assert error.net == "VSS" and "a rail takes no track" in str(error)
+
+
+def test_track_for_a_net_of_no_device_is_refused():
+    tracks = dict(RECIPES["brenka_dfsp_1"].tracks, nowhere=1.51)
+    assert "a net with no terminal" in str(route_error(_dfsp(tracks=tracks)))
+
+
+def test_two_overlapping_trunks_on_one_height_are_refused_by_name():
+    tracks = dict(RECIPES["brenka_dfsp_1"].tracks, D=2.655)
+    error = route_error(_dfsp(tracks=tracks))
+    assert error.net in ("D", "CLK") and "trunk at y = 2.655" in str(error)
+
+
+def test_pin_for_an_inner_net_is_refused():
+    pins = dict(RECIPES["brenka_dfsp_1"].pins, ld=(0.3, 1.0, 1.68))
+    assert "no input or output" in str(route_error(_dfsp(pins=pins)))
+
+
+def test_vias_just_inside_and_just_past_their_space():
+    r = router.Router(_dfsp())
+    r.vias = {"a": [(1.0, 1.0)], "b": [(1.41, 1.0)]}      # 0.22 um between the cuts
+    r.check_vias()
+    r.vias = {"a": [(1.0, 1.0)], "b": [(1.0, 1.405)]}     # 0.215 um
+    with pytest.raises(router.Blocked):
+        r.check_vias()
+    r.vias = {"b": [(1.0, 1.405)], "a": [(1.0, 1.0)]}
+    with pytest.raises(router.Blocked):
+        r.check_vias()

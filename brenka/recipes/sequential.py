@@ -28,13 +28,18 @@ def dfsp():
         Device("MNQ", n, "Q", "fdn", "VSS", "0.74u"),
         Device("MPQ", p, "Q", "fdn", "VDD", "1.12u"),
     ]
+    # Two empty slots on the left hold the D and CLK pins; a break stands wherever neighbours share no net.
     order = {
-        "pmos": ["MPI", "MPP2", "|", "MPC1", "MPA", "|", "MPB", "MPC2", "|", "MPP1", "|", "MPE", "MPK1", "MPK2", "MPF",
-                 "|", "MPQ"],
-        "nmos": ["MNI", "|", "|", "MNC1", "MNA", "|", "MNB", "MNC2", "|", "MNP1", "MNF", "MNE", "MNP2", "|", "|",
-                 "|", "MNQ"],
+        "pmos": ["|", "|", "MPB", "MPC2", "|", "MPA", "MPC1", "|", "MPI", "|", "MPP1", "|", "MPP2", "|",
+                 "MPE", "MPK1", "MPK2", "MPF", "|", "MPQ"],
+        "nmos": ["|", "|", "MNB", "MNC2", "|", "MNA", "MNC1", "|", "MNI", "|", "MNP1", "|", "MNP2", "|",
+                 "MNE", "|", "|", "MNF", "|", "MNQ"],
     }
-    return Recipe("brenka_dfsp_1", ["CLK", "D"], ["Q"], devices, order=order, metal2=True)
+    # Metal1 trunk heights in the channel, chosen so that nets that overlap along the row are 0.38 um apart.
+    tracks = {"CLK": 2.655, "D": 2.27, "dn": 1.89, "ld": 1.51, "fd": 1.51, "ldn": 1.13, "fdn": 1.13}
+    pins = {"D": (0.3, 1.6, 2.10), "CLK": (0.3, 1.12, 2.52)}
+    return Recipe("brenka_dfsp_1", ["CLK", "D"], ["Q"], devices, order=order, metal2=True, tracks=tracks,
+                  pins=pins)
 
 
 RECIPES = {recipe.name: recipe for recipe in (dfsp(),)}

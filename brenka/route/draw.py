@@ -2,6 +2,7 @@ import klayout.db as db
 
 from brenka import row, tech
 from brenka.pcells.library import LIBRARY_NAME
+from brenka.route.channel import PIN_HEIGHT
 from brenka.route.common import box
 from brenka.tech import nm
 
@@ -19,6 +20,8 @@ class Drawing:
         strips = db.Region()
         for x, y1, y2 in self.pins.values():
             strips += box(x - row.M1_WIDTH / 2, y1, x + row.M1_WIDTH / 2, y2)
+        for x1, x2, y in getattr(self, "pin_pieces", {}).values():
+            strips += box(x1, y - PIN_HEIGHT / 2, x2, y + PIN_HEIGHT / 2)
         for metal in self.metal.values():
             # The Pin PCell alone draws the pin strips, so a change to it reaches the cell and its LEF.
             cell.shapes(self.drawing.index("Metal1.drawing")).insert(metal - strips)
@@ -31,7 +34,42 @@ class Drawing:
         self.draw_pins()
         self.draw_inner_labels()
         cell.flatten(True)
+        self.step_activ()
         return cell
+
+    def step_activ(self):
+        """Where two devices of unequal width share a column, the wider one's Activ steps back beyond its
+        contacts, so that it keeps the GatPoly-to-Activ space (Gat.d) from the narrower device's gate."""
+        layer = self.drawing.index("Activ.drawing")
+        notches = db.Region()
+        reach = self.k["cont"] / 2 + self.k["activ_over_cont"]
+        keep = self.pitch / 2 - self.length / 2 - self.k["gate_to_activ"]
+        for kind, (nets, order) in self.rows.items():
+            for index in range(1, len(order)):
+                left, right = order[index - 1], order[index]
+                if left is None or right is None:
+                    continue
+                w_left, w_right = self.sizes[left.name][0], self.sizes[right.name][0]
+                if abs(w_left - w_right) < 1e-9:
+                    continue
+                column = self.columns[kind][index]
+                side = 1 if w_left > w_right else -1
+                narrow, wide = sorted((w_left, w_right))
+                rows = self.contact_rows(kind, column.cuts, column.width) if column.contacted else []
+                if kind == "nmos":
+                    low = max([row.N_BOTTOM + narrow] + [y + self.k["cont"] + self.k["activ_over_cont"] for y in rows])
+                    high = row.N_BOTTOM + wide
+                else:
+                    low = row.P_TOP - wide
+                    high = min([row.P_TOP - narrow] + [y - self.k["activ_over_cont"] for y in rows])
+                if high <= low + 1e-9:
+                    continue
+                x1, x2 = sorted((column.x + side * keep, column.x + side * (reach + 0.01)))
+                notches += box(x1, low, x2, high)
+        if not notches.is_empty():
+            activ = db.Region(self.cell.shapes(layer)) - notches
+            self.cell.shapes(layer).clear()
+            self.cell.shapes(layer).insert(activ.merged())
 
     def runs(self, kind):
         """Devices between contacted columns of one strip, as (first column, last column, devices)."""
@@ -102,6 +140,13 @@ class Drawing:
             self.drawing.rect("Cont.drawing", x - half, y, x + half, y + 2 * half)
 
     def draw_pins(self):
+        for net, (x1, x2, y) in getattr(self, "pin_pieces", {}).items():
+            # A Pin strip turned a quarter turn: its length runs along x from x1 to x2.
+            params = {"net": net, "length": f"{x2 - x1:.3f}u", "width": f"{PIN_HEIGHT:g}u"}
+            pin = self.layout.create_cell("Pin", LIBRARY_NAME, params)
+            if pin is None or pin.bbox().empty():
+                self.fail(net, f"Pin {params} drew nothing")
+            self.cell.insert(db.CellInstArray(pin.cell_index(), db.Trans(db.Trans.R90, nm(x2), nm(y))))
         for net, (x, y1, y2) in self.pins.items():
             params = {"net": net, "length": f"{y2 - y1:.3f}u", "width": f"{row.M1_WIDTH:g}u"}
             pin = self.layout.create_cell("Pin", LIBRARY_NAME, params)

@@ -6,6 +6,7 @@ import klayout.db as db
 from brenka import row, tech
 from brenka.pcells.geometry import Strip
 from brenka.pcells.library import device_sizes
+from brenka.route.channel import LANDING, PIN_HEIGHT
 from brenka.route.common import RAILS, Blocked, Column, Unit, box, gate_of
 from brenka.tech import nm
 
@@ -156,11 +157,17 @@ class Placement:
         return ordered
 
     def pin_assignments(self):
-        """Input strips in the channel on distinct tracks, outputs over their columns, nearest first."""
-        pins = self.recipe.inputs + self.recipe.outputs
+        """Input strips in the channel on distinct tracks, outputs over their columns, nearest first.
+
+        Pins that the recipe gives as horizontal pieces are not placed here.
+        """
+        given = self.recipe.pins or {}
+        pins = [net for net in self.recipe.inputs + self.recipe.outputs if net not in given]
         choices = {}
         straps = self.strap_columns() if self.recipe.metal2 else []
         for net in self.recipe.inputs:
+            if net in given:
+                continue
             units = [u for u in self.units if u.net == net]
             if not units:
                 self.fail(net, "input drives no gate")
@@ -176,6 +183,8 @@ class Placement:
                 windows.sort(key=lambda window: self._covers_stub(net, window[0], window[1]))
             choices[net] = windows
         for net in self.recipe.outputs:
+            if net in given:
+                continue
             if not any(c.net == net and c.contacted for kind in self.columns for c in self.columns[kind]):
                 self.fail(net, "output reaches no source or drain")
             choices[net] = self.output_windows(net)
@@ -235,12 +244,33 @@ class Placement:
                         continue
                 while cuts > 0:
                     y1, y2 = self.stub_span(kind, cuts, column.width)
-                    if not self._pin_clash(column, y1, y2):
+                    if not self._pin_clash(column, y1, y2) and not self._trunk_clash(kind, column, y1, y2):
                         break
                     cuts -= 1
                 if cuts == 0:
                     raise Blocked(column.net, f"no contact of the column at x = {column.x:g} clears the pins")
                 column.cuts = cuts
+
+    def _trunk_clash(self, kind, column, y1, y2):
+        """A stub that reaches within the Metal1 space of a trunk of another net passing over its column.
+
+        A trunk passes over what lies between its net's outermost columns and gates, and a gate contact may
+        slide by 0.3 um.
+        """
+        if not self.recipe.tracks:
+            return False
+        reach = tech.rule("M1_b") + 0.08
+        for net in self.recipe.tracks:
+            if net == column.net:
+                continue
+            xs = [c.x for k in self.columns for c in self.columns[k] if c.contacted and c.net == net]
+            xs += [self.gate_x(u.slot) + d for u in self.units if u.net == net for d in (-0.3, 0.3)]
+            if not xs or not min(xs) - 0.3 < column.x < max(xs) + 0.3:
+                continue
+            y = self.track_at(net, column.x)
+            if (kind == "nmos" and y2 > y - reach + 1e-9) or (kind == "pmos" and y1 < y + reach - 1e-9):
+                return True
+        return False
 
     def _pin_clash(self, column, y1, y2):
         space = tech.rule("M1_b")
@@ -319,6 +349,16 @@ class Placement:
                     self.terminals.setdefault(column.net, []).append(box(column.x - half, y1, column.x + half, y2))
 
     def place_pins(self):
+        self.pin_pieces = {}
+        for net, (x1, x2, y) in (self.recipe.pins or {}).items():
+            if net not in self.recipe.inputs + self.recipe.outputs:
+                raise Blocked(net, "the recipe gives a pin to a net that is no input or output")
+            piece = box(x1, y - PIN_HEIGHT / 2, x2, y + PIN_HEIGHT / 2)
+            if not self._clear(net, piece):
+                raise Blocked(net, f"the pin at y = {y:g} is too close to another net")
+            self._add(net, piece)
+            self.terminals.setdefault(net, []).insert(0, piece)
+            self.pin_pieces[net] = (x1, x2, y)
         for net, (x, y1, y2) in self.pins.items():
             strip = box(x - row.M1_WIDTH / 2, y1, x + row.M1_WIDTH / 2, y2)
             if not self._clear(net, strip):
@@ -328,7 +368,12 @@ class Placement:
 
     # GATE CONTACTS
     def place_gate_contacts(self):
-        """Poly pads: each input pin joins its nearest gate group; every other group gets a contact of its own."""
+        """Poly pads: each input pin joins its nearest gate group; every other group gets a contact of its own.
+
+        A net with a track in the recipe gets a contact for every group, on its trunk where the Activ allows.
+        """
+        self.gate_landings = {}
+        tracks = self.recipe.tracks or {}
         by_net = {}
         for group in self.gate_groups():
             by_net.setdefault(group[0].net, []).append(group)
@@ -337,6 +382,11 @@ class Placement:
                 # A gate held at a rail gets a contact of its own, routed like a signal to the rail's metal.
                 self.terminals.setdefault(net, [self.metal[net].dup()])
             rest = net_groups
+            if net in tracks:
+                for group in net_groups:
+                    x, y = self.track_contact(net, group, self.track_at(net, self.gate_x(group[0].slot)))
+                    self.gate_landings.setdefault(net, []).append((x, y))
+                continue
             if net in self.recipe.inputs:
                 x = self.pins[net][0]
                 joined = min(net_groups, key=lambda g: min(abs(self.gate_x(u.slot) - x) for u in g))
@@ -379,6 +429,34 @@ class Placement:
                 return landing
         raise Blocked(net, f"no place for a gate contact of the gates at x = {', '.join(f'{g:g}' for g in gates)}")
 
+    def track_contact(self, net, group, track):
+        """A poly contact for a gate group as near its net's trunk as the Activ allows; (x, contact centre y).
+
+        Its Metal1 runs along the trunk, so that the trunks on either side keep their space.
+        """
+        gates = [self.gate_x(u.slot) for u in group]
+        space = nm(tech.rule("Gat_b"))
+        half = self.k["cont"] / 2
+        sliding = sorted((round(gates[0] + step * tech.GRID, 6) for step in range(-60, 61)),
+                         key=lambda x: (abs(x - gates[0]), x))
+        for x in sliding:
+            left, right = self._pad_span(x, group)
+            if not self._span_clear(left, right, group):
+                continue
+            heights = self._heights(left, right, group[0].part)
+            for y in sorted(heights, key=lambda y: (abs(y + half - track), y)):
+                landing = box(x - LANDING / 2, y, x + LANDING / 2, y + 2 * half)
+                if not self._clear(net, landing):
+                    continue
+                shapes = self._pad(left, right, y) + self._stems(group, y)
+                if (self.poly + shapes).merged().space_check(space).count():
+                    continue
+                self.poly += shapes
+                self.poly_contacts.append((x, y))
+                self._add(net, landing)
+                return x, round(y + half, 6)
+        raise Blocked(net, f"no place for a gate contact of the gates at x = {', '.join(f'{g:g}' for g in gates)}")
+
     def _heights(self, left, right, part):
         """Contact heights for a pad from left to right, clear of the Activ beneath and above it.
 
@@ -407,6 +485,9 @@ class Placement:
                 if columns[slot].x - reach < right and columns[slot + 1].x + reach > left:
                     found.append(width)
             widest = self.row_width[kind] or 0.0
+            if self.recipe.tracks:
+                # A cell with tracks has empty slots on purpose: no Activ there, so none to keep away from.
+                widest = 0.0
             edges[kind] = max(found) if found else widest
         return row.N_BOTTOM + edges["nmos"], row.P_TOP - edges["pmos"]
 
