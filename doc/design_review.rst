@@ -114,7 +114,7 @@ Before the flip-flop work, a further reading of the requirements and the archite
      - A falling CLK passes a band in which a leader pMOS pass device and a follower nMOS pass device both conduct. The band is absent at ss and 0.7 V and widest at ff 1.32 V 125 C, where the rough ACFF let Q flip from 1.75 ns of CLK slew, so a study at tt, ss and 0.7 V alone would have stated CLK max_transition = 2.5 ns.
      - high
      - The falling-edge bench runs in its own configuration at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.7 V, and CLK max_transition is the largest slew at which both rows hold at every corner.
-     - ``signoff/clocking.toml`` with bench ``falling`` (``brenka/study/falling.py``, tests in ``tests/test_falling.py``), rows falling_edge_hold and rising_edge_capture, run by ``make test``. On the schematic both rows hold at all six corners up to 2.5074 ns, and the circuit study found no falling-edge disturbance even with pass devices at the row's limits (``doc/dfsp_study.rst``). The cell's layout does not route yet, so both rows stay in ``signoff/pending``.
+     - ``signoff/clocking.toml`` with bench ``falling`` (``brenka/study/falling.py``, tests in ``tests/test_falling.py``), rows falling_edge_hold and rising_edge_capture, run by ``make test``. On the schematic both rows hold at all six corners up to 2.5074 ns, and the circuit study found no falling-edge disturbance even with pass devices at the row's limits (``doc/dfsp_study.rst``). On the extracted layout both rows pass at all six corners (``signoff run signoff/clocking.toml`` at b7c259f), and their pending rows are dropped.
    * - 10
      - One transient of a 22-device flip-flop takes about 0.6 s, and six bisection steps over 320 searches per corner come to about 37 minutes on two cores against 15 minutes for all characterisation.
      - high
@@ -130,3 +130,48 @@ Before the flip-flop work, a further reading of the requirements and the archite
      - medium
      - 15 s of one core per cell on average, router searches bounded by counts, build times in the README, and each fault rebuilding only the cell its patch touches.
      - The router's searches are bounded by counts (``TRAIL_LIMIT`` and ``STEP_LIMIT`` in ``brenka/route/order.py``, ``SEARCH_LIMIT`` in ``brenka/route/maze.py``, pin places and net orders in ``brenka/router.py``), with tests of a 12-device strip in ``tests/test_router.py``. The fault narrow_pin rebuilds brenka_inv_1 alone, and the faults check took 12 s of the two-core CI run at 772cf5f. The README gives each cell's build time with the run that made it.
+
+Review of the channel routing
+-----------------------------
+
+The maze router found no wiring for the flip-flop's hand order, so the router took a channel mode: the recipe gives each long net's Metal1 trunk height with the strip order, gate contacts sit on the trunks, a column whose nMOS and pMOS carry one net is joined by a Metal2 strap, a single contact column rises in Metal1 where it is clear and through a Metal2 branch where it is not, and D and CLK are horizontal pin pieces at the cell's left end. One reviewer, given the requirements and this plan and no part of the code, worked the flip-flop's order and heights through it. The drawn cell was then checked against each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The CLK contact at slot 12 ends 0.045 um from a Metal1 riser that would bring dn down from its pMOS contact at column 13, if "clear" meant only that no trunk's interval contains the column.
+     - high
+     - A riser or strap joint is drawn only where the drawn Metal1 of every other net, contacts included, keeps its space. Otherwise the column takes a Metal2 branch, as column 13 does.
+     - ``signoff run signoff/brenka.toml``, check drc, passes on brenka_dfsp_1 (``make test`` at b7c259f).
+   * - 14
+     - Q has one nMOS and pMOS column. As a Metal2 strap its obstruction would cover Q's only access track. As a Metal1 bar it would pass 0.045 um from the fdn contact at slot 19.
+     - high
+     - Pin nets never take a lone Metal2 strap. The maze joins Q in Metal1 around the fdn contact, and the column keeps one nMOS contact, so the fdn trunk at 1.13 um passes over it.
+     - drc and lef pass, and ``python3 -m brenka.access`` counts two points on Q. ``tests/test_router.py`` checks the contact count of both Q columns.
+   * - 15
+     - A gate contact that slides 0.3 um can overlap a neighbouring gate's poly, or leave its own gate.
+     - high
+     - The pad spans from the contact to its own gates, and it is placed only where it keeps the GatPoly space to every other gate and to the poly already drawn.
+     - drc and lvs pass on brenka_dfsp_1.
+   * - 16
+     - In the plan eleven columns carry Metal2 (seven straps of one net, ldx and ldnx alone, and branches at columns 11 and 13), which block 14 of the 22 Metal2 tracks over the cell. In the drawn cell the maze adds a twelfth, the VSS gate of MPK1 and MPK2, and the LEF's obstructions block 16 of the 22 tracks, every track from x = 1.92 to 8.64 um and the one at 9.60, so a block cannot cross the flip-flop on Metal2 there.
+     - medium
+     - The README gives the count. Straps could move onto the nearest Metal2 track where a column lies within 0.09 um of one, so that each blocks one track and not two.
+     - The routed block places the cell and passes signoff's routed check (``make test`` at b7c259f). The move onto the tracks is not built.
+   * - 17
+     - D's landings at y = 2.10 and CLK's at 2.52 overlap on both tracks they share, so once one pin takes a track the other has one access point left.
+     - low
+     - D's piece reaches x = 1.60, so D has a third access point at (1.44, 2.10) that CLK's landings do not reach.
+     - ``python3 -m brenka.access --lef-dir build/lef`` lists three points on D and two on CLK.
+   * - 18
+     - A Via1 on a 0.20 um Metal2 strap has 0.005 um of side enclosure.
+     - medium
+     - Every via has its own Metal2 pad, 0.21 by 0.29 um, on the strap.
+     - drc passes on brenka_dfsp_1.

@@ -2,7 +2,7 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The single-phase flip-flop brenka_dfsp_1 has its schematic, a circuit study and a clock-edge bench, but no layout yet, because the router does not route its recipe. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The flip-flop's layout and views, the other flip-flops and the studies are open items in `signoff/pending`, and so is the area goal of brenka_a21oi_2, which takes 9 sites against 8. `doc/datasheet.rst` is the draft datasheet.
+This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The single-phase flip-flop brenka_dfsp_1 has its schematic, a circuit study, layout, LEF, a Verilog model and a clock-edge bench, and its Liberty comes with the sequential characterisation. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The flip-flop's Liberty, the other flip-flops and the studies are open items in `signoff/pending`, and so is the area goal of brenka_a21oi_2, which takes 9 sites against 8. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
@@ -50,7 +50,9 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the placed and routed cell into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
-The two-layer search is tested on its own (`tests/test_maze.py`: a Metal1 wall crossed on Metal2 through two vias that keep the Via1 space, a path that ends on the net's Metal2, and the healing of necks and notches), but no shipped cell uses Metal2 yet. The recipe of brenka_dfsp_1 does not route. With its given strips in 20 to 23 sites, Metal2, direction costs and eight net orders, one of CLK, D, ld, ldn or fdn is left without a path for every pin placement tried (runs from 53a9175 to 40bffdb), and `python3 -m brenka.build brenka_dfsp_1` at 757c771 stops after 359 s with `cannot route net CLK: no Metal1 or Metal2 path clears the other nets`. A Metal1 strap that joins an nMOS column to the pMOS column above it leaves no room for a gate contact beside it, so the gate of each adaptive-coupling element, which has such a strap on both sides, needs a neighbour on Metal2. A Metal2 strap in turn walls off Metal2 across the row, so every horizontal run must pass in the channel's Metal1, which holds four tracks above a row of gate contacts, while five nets overlap in the leader. The greedy net-by-net search fills the channel before the last nets are routed.
+A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment written by hand like the order, and horizontal pin pieces. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
+
+brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. A scratch search outside the project, over the order of the seven leader slots with the channel's five heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and D and CLK entering from the cell's left end, showed which orders have a track assignment at all. The recipe takes one of them, and `signoff run signoff/brenka.toml` passes drc, lvs, pex, lef, abutment and original on it.
 
 Build times of the cells, one after another at commit 40bffdb (`python3 -m brenka.build`, each cell in its own process, on an 8-core machine that was running two other jobs), in seconds of wall time and of one core:
 
@@ -62,13 +64,13 @@ Build times of the cells, one after another at commit 40bffdb (`python3 -m brenk
 | brenka_buf_2 | 7.6 | 8.7 | brenka_tiehi | 1.6 | 3.0 |
 | brenka_nand2_1 | 3.3 | 4.4 | brenka_tielo | 1.5 | 2.9 |
 | brenka_nand2_2 | 36.4 | 37.2 | brenka_fill_1, _2, _4 | 0.8 to 0.9 | 1.5 |
-| brenka_nor2_1 | 3.5 | 4.6 | | | |
+| brenka_nor2_1 | 3.5 | 4.6 | brenka_dfsp_1 | 4.8 | 5.4 |
 
-The 15 cells take 188 s of one core, 12.5 s a cell on average, against a budget of 15 s. Three changes, none of which moves a shape, brought this down from 325 s at 53a9175: one spacing check against the union of the other nets' Metal1 in place of one check per net, the landing of a gate contact checked before its poly, and a Metal1 maze search on flat lists. The built GDS of every cell was compared layer by layer with the one of fd2a2b5 by an XOR in KLayout, and all 15 are equal.
+The 15 cells take 188 s of one core, 12.5 s a cell on average, against a budget of 15 s. brenka_dfsp_1 was timed alone at b7c259f on the same machine, with one other job running. Three changes, none of which moves a shape, brought this down from 325 s at 53a9175: one spacing check against the union of the other nets' Metal1 in place of one check per net, the landing of a gate contact checked before its poly, and a Metal1 maze search on flat lists. The built GDS of every cell was compared layer by layer with the one of fd2a2b5 by an XOR in KLayout, and all 15 are equal.
 
 ## Pin access
 
-A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure (0.01 um on two opposite sides, 0.05 um on the other two) fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. No cell has Metal2, so the landing condition always holds. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
+A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure (0.01 um on two opposite sides, 0.05 um on the other two) fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. Only brenka_dfsp_1 has Metal2, so the landing condition matters only there. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
 
 Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 1.535 to 2.245 (points at 1.68 and 2.10) in the channel. Output pins are strips over an output column, in the pMOS row (points at 2.52 and 2.94) or in the nMOS row (points at 0.84 and 1.26). `python3 -m brenka.access --lef-dir build/lef` counts the points of every signal pin from the LEF, with the Metal2 landing (0.20 by 0.72 um) kept 0.21 um from every Metal2 obstruction, and prints the least count, the least count of tracks and the cells with a pin below two. The table below is its output for `lef/` at commit 731e1fd. Every pin has two points on one Metal2 track, so the stretch goal of two tracks is not met.
 
@@ -104,6 +106,11 @@ Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 
 | brenka_nor2_2 | Y | (0.96, 0.84), (0.96, 1.26) | 2 |
 | brenka_tiehi | L_HI | (0.96, 1.26), (0.96, 1.68) | 2 |
 | brenka_tielo | L_LO | (0.96, 0.84), (0.96, 1.26) | 2 |
+| brenka_dfsp_1 | CLK | (0.48, 2.52), (0.96, 2.52) | 2 |
+| brenka_dfsp_1 | D | (0.48, 2.1), (0.96, 2.1), (1.44, 2.1) | 3 |
+| brenka_dfsp_1 | Q | (10.56, 2.52), (10.56, 2.94) | 2 |
+
+The rows of brenka_dfsp_1 come from `build/lef` at b7c259f. Its D and CLK pins are horizontal pieces at the cell's left end, at y = 2.10 and 2.52 um, each the end of its net's trunk. Their landings overlap on the tracks at x = 0.48 and 0.96 um, so D has a third point at x = 1.44 um that CLK's landings do not reach. The cell's Metal2 straps and branches, written as obstructions, block 16 of the 22 Metal2 tracks over it, every track from x = 1.92 to 8.64 um and the one at 9.60 um.
 
 The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, at (0.48, 1.68). Over the kit's whole cell LEF, `python3 -m brenka.access --kit` finds 38 signal pins with no point, 169 with one, 33 with two and 43 with three or more.
 
@@ -111,13 +118,15 @@ The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, 
 
 `block/` holds a small design in `brenka_block.v`: a CRC-8 update of one byte, two steps of a 16-bit LFSR, and a structural section with one instance of every row cell. `make block` copies the ihp-sg13g2 platform of OpenROAD-flow-scripts into `build/platform`, replaces its `config.mk` with `block/platform.mk` (our site LEF, cell LEFs, tt Liberty, GDS, fill and tie cells, tracks as in the technology LEF) and runs the flow from Yosys to the final GDS. The core starts at (4.8, 4.2) um on the 0.48 by 0.42 um grid, `block/keep.tcl` makes the structural instances dont_touch, and `block/pdn.tcl` uses Metal1 followpins under Metal4 straps because the block is too small for the platform's TopMetal ring.
 
-Yosys mapped the design onto 168 Brenka cells, 12 of them the structural instances. After placement and timing repair the netlist holds 192 cells, and 401 instances with the fill cells. At commit 65e8830 signoff's routed check found no DRC violation and matched all 880 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
+Yosys mapped the design onto 169 Brenka cells, 13 of them the structural instances, among them one brenka_dfsp_1 on its own clock and data inputs. It reads that cell's ports from `block/brenka_dfsp_1_ports.v` until the cell has a Liberty, so the flow places and routes it from its LEF without timing it. After placement and timing repair the netlist holds 193 cells, and 403 instances with the fill cells. At commit b7c259f signoff's routed check found no DRC violation and matched all 902 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
 
 ![routed block](doc/brenka_block.png)
 
 ## brenka_dfsp_1
 
-The single-phase flip-flop exists as a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`), its catalog entry and its recipe. On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py` and then raises CLK at the same slew. On the schematic no run disturbs Q and every rising edge captures D up to 2.5074 ns, the largest table slew, so that is the cell's CLK max_transition. The circuit study's own falling-edge sweep, a separate deck and driver, gives the same result on the same schematic. Both find the largest move of Q at the 0.0186 ns slew, larger with Q held at 1 than at 0: 0.55% and 0.26% of the supply in the bench at tt (1 fF on Q), 0.2% and 0.1% in the study (23.4 fF on Q), both run on the schematic of 40bffdb (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The bench's rows stay open until the cell has a layout, whose extracted netlist signoff then simulates. The datasheet gives the device sizes and their reasons.
+brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and builds in about 5 s. Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter B and coupling element AC2, the leader inverter A and coupling element AC1, the input inverter, the two clocked pass pairs, the follower and the output inverter. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
+
+It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At b7c259f no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass. The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.33% of the supply at tt, 0.44% at ss, 0.29% at ff 125 C, 0.25% at ff -40 C, 0.35% at fs and 0.74% at 0.70 V. On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
 ## Inner-node labels
 
