@@ -29,7 +29,11 @@ build/.requirements: requirements.txt
 	@touch $@
 
 # LAYOUT AND LEF
-cells: $(GDS) $(SEQ_GDS)
+# Each cell builds in its own process, so the cells run side by side on every core.
+CELL_JOBS ?= $(shell nproc)
+
+cells: | requirements
+	$(MAKE) --no-print-directory -j$(CELL_JOBS) $(GDS) $(SEQ_GDS)
 
 build/gds/%.gds: brenka/*.py brenka/pcells/*.py brenka/recipes/*.py | requirements
 	$(call TIMED,cell $*) $(PYTHON) -m brenka.build --out build/gds $*

@@ -163,8 +163,8 @@ The maze router found no wiring for the flip-flop's hand order, so the router to
    * - 16
      - In the plan eleven columns carry Metal2 (seven straps of one net, ldx and ldnx alone, and branches at columns 11 and 13), which block 14 of the 22 Metal2 tracks over the cell. In the drawn cell the maze adds a twelfth, the VSS gate of MPK1 and MPK2, and the LEF's obstructions block 16 of the 22 tracks, every track from x = 1.92 to 8.64 um and the one at 9.60, so a block cannot cross the flip-flop on Metal2 there.
      - medium
-     - The README gives the count. Straps could move onto the nearest Metal2 track where a column lies within 0.09 um of one, so that each blocks one track and not two.
-     - The routed block places the cell and passes signoff's routed check (``make test`` at b7c259f). The move onto the tracks is not built.
+     - The README gives the count. Moving each strap onto the nearest Metal2 track where its column lies within 0.09 um of one was tried on a copy of b7c259f: only the straps at x = 1.98 and 2.49 um moved, and the count fell from 16 to 15 tracks, so the move was not kept.
+     - The routed block places the cell and passes signoff's routed check (``make test`` at b7c259f). Fewer blocked tracks need fewer Metal2 columns, which only another order could give.
    * - 17
      - D's landings at y = 2.10 and CLK's at 2.52 overlap on both tracks they share, so once one pin takes a track the other has one access point left.
      - low
