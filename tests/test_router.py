@@ -275,7 +275,7 @@ def test_gate_held_at_a_rail_gets_a_contact_on_the_rail_metal():
     assert contacts.interacting(rail).interacting(poly).count() == 1
 
 
-# TRACKS GIVEN BY HAND
+# TRACKS GIVEN IN THE RECIPE
 def _dfsp(**changes):
     return dataclasses.replace(RECIPES["brenka_dfsp_1"], **changes)
 

@@ -1,11 +1,3 @@
-"""Metal1 trunks on heights given in the recipe, with Metal2 straps and branches, for hand-ordered cells.
-
-A recipe whose strips are given by hand may also give, for each long net, the height of its Metal1 trunk
-in the channel between the rows (the track assignment of the plan's in-cell router, written by hand like the
-strip order). Gate contacts of such a net sit on its trunk, a column whose nMOS and pMOS carry the net is
-joined by a Metal2 strap, and a contact column of one row rises to the trunk in Metal1 where no other net is
-in the way and in Metal2 where one is. Nets without a trunk are routed by the maze afterwards.
-"""
 import klayout.db as db
 
 from brenka import tech
@@ -28,22 +20,19 @@ class Channel:
     def tracks(self):
         return dict(self.recipe.tracks or {})
 
-    def track_at(self, net, x):
-        """Trunk height of a net at x. A track is a height, or a list of (height, last x) ending with
-        (height, None), for a trunk that steps to another height at each last x."""
-        track = self.recipe.tracks[net]
-        if not isinstance(track, (list, tuple)):
-            return track
-        for y, until in track:
-            if until is None or x <= until + 1e-9:
-                return y
-        raise Blocked(net, "the last step of a track needs None as its last x")
-
     def steps(self, net):
+        """A track is a height, or a list of (height, last x) ending with (height, None) for a trunk that
+        steps to another height after each last x."""
         track = self.recipe.tracks[net]
         if not isinstance(track, (list, tuple)):
             return [(track, None)]
         return list(track)
+
+    def track_at(self, net, x):
+        for y, until in self.steps(net):
+            if until is None or x <= until + 1e-9:
+                return y
+        raise Blocked(net, "the last step of a track needs None as its last x")
 
     # PIECES
     def via(self, net, x, y, lower_along_x, stub=None):
@@ -65,16 +54,12 @@ class Channel:
         self.vias.setdefault(net, []).append((x, y))
         return lower, upper
 
-    def stub_box(self, kind, column):
-        y1, y2 = self.stub_span(kind, column.cuts, column.width)
-        return y1, y2
-
     def n_via_y(self, column):
-        _, y2 = self.stub_box("nmos", column)
+        _, y2 = self.stub_span("nmos", column.cuts, column.width)
         return round(y2 - PAD_LONG / 2, 6)
 
     def p_via_y(self, column):
-        y1, _ = self.stub_box("pmos", column)
+        y1, _ = self.stub_span("pmos", column.cuts, column.width)
         return round(y1 + PAD_LONG / 2, 6)
 
     # ROUTING
@@ -165,22 +150,23 @@ class Channel:
             self._lay(net, box(x2 - WIRE, low - PIN_HEIGHT / 2, x2, high + WIRE / 2),
                       f"the jog from the pin at x = {x2:g} to the trunk")
 
-    def _strap(self, net, n, p, y):
-        """A Metal2 strap from the nMOS contacts to the pMOS contacts, joined to the trunk by a Metal1 riser
-        from either row where no other net is in the way, else by a via."""
+    def _strap(self, net, n, p, y=None):
+        """A Metal2 strap from the nMOS contacts to the pMOS contacts. Where the net has a trunk at y, a Metal1
+        riser from either row joins it where no other net is in the way, else a via."""
         x = n.x
         y_n, y_p = self.n_via_y(n), self.p_via_y(p)
         lower = db.Region()
         upper = box(x - UPPER / 2, y_n, x + UPPER / 2, y_p)
         ends = [(y_n, False, "nmos"), (y_p, False, "pmos")]
-        for kind, column in (("nmos", n), ("pmos", p)):
-            y1, y2 = self.stub_box(kind, column)
-            riser = box(x - WIRE / 2, min(y1, y - WIRE / 2), x + WIRE / 2, max(y2, y + WIRE / 2))
-            if self._clear(net, riser):
-                lower += riser
-                break
-        else:
-            ends.append((y, True, None))
+        if y is not None:
+            for kind, column in (("nmos", n), ("pmos", p)):
+                y1, y2 = self.stub_span(kind, column.cuts, column.width)
+                riser = box(x - WIRE / 2, min(y1, y - WIRE / 2), x + WIRE / 2, max(y2, y + WIRE / 2))
+                if self._clear(net, riser):
+                    lower += riser
+                    break
+            else:
+                ends.append((y, True, None))
         for at, along_x, stub in ends:
             pad_lower, pad_upper = self.via(net, x, at, along_x, stub)
             lower += pad_lower
@@ -190,24 +176,14 @@ class Channel:
 
     def _strap_alone(self, net):
         for kind, n, p in self._terminal_columns(net):
-            if kind != "strap":
-                continue
-            x = n.x
-            y_n, y_p = self.n_via_y(n), self.p_via_y(p)
-            lower = db.Region()
-            upper = box(x - UPPER / 2, y_n, x + UPPER / 2, y_p)
-            for at, stub in ((y_n, "nmos"), (y_p, "pmos")):
-                pad_lower, pad_upper = self.via(net, x, at, False, stub)
-                lower += pad_lower
-                upper += pad_upper
-            self._lay(net, lower, f"a via pad of the strap at x = {x:g}")
-            self._lay_upper(net, upper, f"the strap at x = {x:g}")
-            self.strapped.add(net)
+            if kind == "strap":
+                self._strap(net, n, p)
+                self.strapped.add(net)
 
     def _rise(self, net, kind, column, y):
         """Metal1 from a contact column to the trunk, or Metal2 between two vias where another net is in the way."""
         x = column.x
-        y1, y2 = self.stub_box(kind, column)
+        y1, y2 = self.stub_span(kind, column.cuts, column.width)
         riser = box(x - WIRE / 2, min(y1, y - WIRE / 2), x + WIRE / 2, max(y2, y + WIRE / 2))
         if self._clear(net, riser):
             self._lay(net, riser, f"the riser at x = {x:g}")

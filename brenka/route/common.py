@@ -44,8 +44,8 @@ class Recipe:
     order: dict = None         # strips given in the recipe: {"nmos": [...], "pmos": [...]}, BREAK for an empty slot
     sites_min: int = 0         # least width in sites, for a cell whose routing needs room
     metal2: bool = False       # nets that Metal1 cannot route may climb to Metal2
-    tracks: dict = None        # Metal1 trunk height in the channel of each long net, given by hand with the strips
-    pins: dict = None          # horizontal pin pieces given by hand: {net: (x1, x2, y)}
+    tracks: dict = None        # Metal1 trunk height in the channel of each long net, given with the strips
+    pins: dict = None          # horizontal pin pieces: {net: (x1, x2, y)}
 
 
 @dataclass

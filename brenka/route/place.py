@@ -384,8 +384,9 @@ class Placement:
             rest = net_groups
             if net in tracks:
                 for group in net_groups:
-                    x, y = self.track_contact(net, group, self.track_at(net, self.gate_x(group[0].slot)))
-                    self.gate_landings.setdefault(net, []).append((x, y))
+                    self._add(net, self.gate_contact(net, group, self.track_at(net, self.gate_x(group[0].slot))))
+                    x, y = self.poly_contacts[-1]
+                    self.gate_landings.setdefault(net, []).append((x, round(y + self.k["cont"] / 2, 6)))
                 continue
             if net in self.recipe.inputs:
                 x = self.pins[net][0]
@@ -401,24 +402,39 @@ class Placement:
         if self.poly.merged().space_check(nm(tech.rule("Gat_b"))).count():
             raise Blocked("*", "gate contacts crowd the poly")
 
-    def gate_contact(self, net, group):
-        """A poly contact for a gate group, on the net's own columns where it can, else beside the gate."""
-        own = sorted({c.x for columns in self.columns.values() for c in columns if c.net == net and c.contacted},
-                     key=lambda x: min(abs(x - self.gate_x(u.slot)) for u in group))
+    def gate_contact(self, net, group, track=None):
+        """A poly contact for a gate group, on the net's own columns where it can, else beside the gate.
+
+        With the height of the net's trunk (track), the contact slides only along the gate, sits as near the
+        trunk as the Activ allows, and its Metal1 runs along the trunk, so that the trunks beside it keep
+        their space.
+        """
         gates = [self.gate_x(u.slot) for u in group]
-        taken = {x for x, y1, y2 in self.pins.values() if (y1, y2) in row.PIN_WINDOWS}
-        spare = sorted((x for x in self.grid() if x not in taken), key=lambda x: min(abs(x - g) for g in gates))
-        part = group[0].part
-        space = nm(tech.rule("Gat_b"))
-        anchor = self.pins[net][0] if net in self.pins else gates[0]
+        anchor = self.pins[net][0] if net in self.pins and track is None else gates[0]
         sliding = sorted((round(gates[0] + step * tech.GRID, 6) for step in range(-60, 61)),
                          key=lambda x: (abs(x - anchor), x))
-        for x in own + gates[:1] + spare + sliding:
+        if track is None:
+            own = sorted({c.x for columns in self.columns.values() for c in columns if c.net == net and c.contacted},
+                         key=lambda x: min(abs(x - self.gate_x(u.slot)) for u in group))
+            taken = {x for x, y1, y2 in self.pins.values() if (y1, y2) in row.PIN_WINDOWS}
+            spare = sorted((x for x in self.grid() if x not in taken), key=lambda x: min(abs(x - g) for g in gates))
+            places = own + gates[:1] + spare + sliding
+        else:
+            places = sliding
+        half = self.k["cont"] / 2
+        space = nm(tech.rule("Gat_b"))
+        for x in places:
             left, right = self._pad_span(x, group)
             if not self._span_clear(left, right, group):
                 continue
-            for y in self._heights(left, right, part):
-                landing = self._landing(x, y)
+            heights = self._heights(left, right, group[0].part)
+            if track is not None:
+                heights = sorted(heights, key=lambda y: (abs(y + half - track), y))
+            for y in heights:
+                if track is None:
+                    landing = self._landing(x, y)
+                else:
+                    landing = box(x - LANDING / 2, y, x + LANDING / 2, y + 2 * half)
                 if not self._clear(net, landing):
                     continue
                 shapes = self._pad(left, right, y) + self._stems(group, y)
@@ -427,34 +443,6 @@ class Placement:
                 self.poly += shapes
                 self.poly_contacts.append((x, y))
                 return landing
-        raise Blocked(net, f"no place for a gate contact of the gates at x = {', '.join(f'{g:g}' for g in gates)}")
-
-    def track_contact(self, net, group, track):
-        """A poly contact for a gate group as near its net's trunk as the Activ allows; (x, contact centre y).
-
-        Its Metal1 runs along the trunk, so that the trunks on either side keep their space.
-        """
-        gates = [self.gate_x(u.slot) for u in group]
-        space = nm(tech.rule("Gat_b"))
-        half = self.k["cont"] / 2
-        sliding = sorted((round(gates[0] + step * tech.GRID, 6) for step in range(-60, 61)),
-                         key=lambda x: (abs(x - gates[0]), x))
-        for x in sliding:
-            left, right = self._pad_span(x, group)
-            if not self._span_clear(left, right, group):
-                continue
-            heights = self._heights(left, right, group[0].part)
-            for y in sorted(heights, key=lambda y: (abs(y + half - track), y)):
-                landing = box(x - LANDING / 2, y, x + LANDING / 2, y + 2 * half)
-                if not self._clear(net, landing):
-                    continue
-                shapes = self._pad(left, right, y) + self._stems(group, y)
-                if (self.poly + shapes).merged().space_check(space).count():
-                    continue
-                self.poly += shapes
-                self.poly_contacts.append((x, y))
-                self._add(net, landing)
-                return x, round(y + half, 6)
         raise Blocked(net, f"no place for a gate contact of the gates at x = {', '.join(f'{g:g}' for g in gates)}")
 
     def _heights(self, left, right, part):

@@ -50,7 +50,7 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the placed and routed cell into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
-A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment written by hand like the order, and horizontal pin pieces. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
+A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment, given in the recipe like the order, and horizontal pin pieces. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
 
 brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. A scratch search outside the project, over the order of the seven leader slots with the channel's five heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and D and CLK entering from the cell's left end, showed which orders have a track assignment at all. The recipe takes one of them, and `signoff run signoff/brenka.toml` passes drc, lvs, pex, lef, abutment and original on it.
 
