@@ -41,6 +41,7 @@ class Router(Placement, Channel, Drawing):
         self.recipe = recipe
         self.k = rules()
         self.layer_costs = LAYER_COSTS
+        self.pin_pieces = {}
 
     def fail(self, net, reason):
         raise RouteError(self.recipe.name, net, reason)
@@ -95,7 +96,6 @@ class Router(Placement, Channel, Drawing):
         self.place_gate_contacts()
         if self.recipe.tracks:
             self.route_channel()
-            self.check_vias()
         done = set(self.tracks()) | self.strapped
         nets = [net for net in self.terminals
                 if net not in done and (net not in RAILS or len(self.terminals[net]) > 1)]
@@ -111,6 +111,7 @@ class Router(Placement, Channel, Drawing):
             try:
                 for net in order:
                     self.route_net(net)
+                self.check_vias()
                 return
             except Blocked as blocked:
                 failure = blocked
@@ -229,7 +230,7 @@ class Router(Placement, Channel, Drawing):
         landing = ACCESS_LANDING / 2
         for x, y1, y2 in self.pins.values():
             zones += box(x - UPPER_WIRE / 2, y1 + reach - landing, x + UPPER_WIRE / 2, y2 - reach + landing)
-        for x1, x2, y in getattr(self, "pin_pieces", {}).values():
+        for x1, x2, y in self.pin_pieces.values():
             for x in self.grid():
                 if x1 + reach <= x + 1e-9 and x <= x2 - reach + 1e-9:
                     zones += box(x - UPPER_WIRE / 2, y - landing, x + UPPER_WIRE / 2, y + landing)

@@ -20,7 +20,7 @@ class Drawing:
         strips = db.Region()
         for x, y1, y2 in self.pins.values():
             strips += box(x - row.M1_WIDTH / 2, y1, x + row.M1_WIDTH / 2, y2)
-        for x1, x2, y in getattr(self, "pin_pieces", {}).values():
+        for x1, x2, y in self.pin_pieces.values():
             strips += box(x1, y - PIN_HEIGHT / 2, x2, y + PIN_HEIGHT / 2)
         for metal in self.metal.values():
             # The Pin PCell alone draws the pin strips, so a change to it reaches the cell and its LEF.
@@ -140,7 +140,7 @@ class Drawing:
             self.drawing.rect("Cont.drawing", x - half, y, x + half, y + 2 * half)
 
     def draw_pins(self):
-        for net, (x1, x2, y) in getattr(self, "pin_pieces", {}).items():
+        for net, (x1, x2, y) in self.pin_pieces.items():
             # A Pin strip turned a quarter turn: its length runs along x from x1 to x2.
             params = {"net": net, "length": f"{x2 - x1:.3f}u", "width": f"{PIN_HEIGHT:g}u"}
             pin = self.layout.create_cell("Pin", LIBRARY_NAME, params)
