@@ -225,17 +225,18 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 24cb165, with shared/ beside it and pinned to two cores with `taskset -c 0,1`, while other jobs ran on the machine's other six cores. The budget column is the two-core budget for the full library. Characterisation is the longest step. It took 389 s in the run of 92a9a0b, so this figure also carries the load of the other cores. The faults now rebuild only the cell that each patch touches, and the faults check took 13 s (149 s before).
+The figures below come from one run of `.ci/run` on a clean clone of commit 04dce0b, with shared/ beside it and pinned to two cores with `taskset -c 0,1`, while cell builds and unit tests ran on the machine's other six cores for part of the time. The budget column is the two-core budget for the full library. `make cells` builds the cells two at a time on two cores. Their build times in that run add up to 244 s, and a separate run of `make cells lef` in the same clone, on the same two cores with the machine otherwise idle, took 152 s of wall time (226 s of cell builds). Characterisation is the longest step, and it took 743 s in the run of 24cb165.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (603 tests) | 101 s | 3 min |
-| cells, LEF, extract (15 cells) | about 190 s | 3 min |
-| characterisation, tt and ss (12 cells, 44 arc runs, 24 leakage runs) | 743 s | 15 min |
-| block, synthesis to route | 57 s | 8 min |
-| signoff brenka (with two faults) | 107 s | 25 min |
+| install and pytest (619 tests) | 106 s | 3 min |
+| cells and LEF (16 cells), extract | 152 s and 8 s | 3 min |
+| characterisation, tt and ss (12 cells, 44 arc runs, 24 leakage runs) | 858 s | 15 min |
+| block, synthesis to route | 62 s | 8 min |
+| signoff brenka (with two faults) | 103 s | 25 min |
 | signoff pcells | 1 s | 3 min |
-| signoff clocking (schematic of brenka_dfsp_1, six corners) | 84 s | 2 min |
-| whole `.ci/run` | 1319 s | 60 min |
+| signoff clocking (extracted brenka_dfsp_1, six corners) | 88 s | 2 min |
+| whole `.ci/run` | 1420 s | 60 min |
 
-The layout step is about 10 s over its budget: the cells alone took 181 s and the extraction 7 s, and the LEF writer adds a few seconds. The clocking bench runs one ngspice transient a corner with 14 copies of the cell, so on an extracted cell the same step will take longer.
+The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell, and takes about as long as it took on the schematic.
+
