@@ -161,7 +161,7 @@ The maze router found no wiring for the flip-flop's hand order, so the router to
      - The pad spans from the contact to its own gates, and it is placed only where it keeps the GatPoly space to every other gate and to the poly already drawn.
      - drc and lvs pass on brenka_dfsp_1.
    * - 16
-     - The reviewed change puts Metal2 on eleven columns (seven straps of one net, ldx and ldnx alone, and branches at columns 11 and 13), which block 14 of the 22 Metal2 tracks over the cell. In the drawn cell the maze adds a twelfth, the VSS gate of MPK1 and MPK2, and the LEF's obstructions block 16 of the 22 tracks, every track from x = 1.92 to 8.64 um and the one at 9.60, so a block cannot cross the flip-flop on Metal2 there.
+     - The change as planned puts Metal2 on eleven columns (seven straps of one net, ldx and ldnx alone, and branches at columns 11 and 13), which block 14 of the 22 Metal2 tracks over the cell. In the drawn cell the maze adds a twelfth, the VSS gate of MPK1 and MPK2, and the LEF's obstructions block 16 of the 22 tracks, every track from x = 1.92 to 8.64 um and the one at 9.60, so a block cannot cross the flip-flop on Metal2 there.
      - medium
      - The README gives the count. Moving each strap onto the nearest Metal2 track where its column lies within 0.09 um of one was tried on a copy of b7c259f: only the straps at x = 1.98 and 2.49 um moved, and the count fell from 16 to 15 tracks, so the move was not kept.
      - The routed block places the cell and passes signoff's routed check (``make test`` at b7c259f). Fewer blocked tracks need fewer Metal2 columns, which only another order could give.
