@@ -42,6 +42,7 @@ class Router(Placement, Channel, Drawing):
         self.k = rules()
         self.layer_costs = LAYER_COSTS
         self.pin_pieces = {}
+        self.cut_overrides = {}
 
     def fail(self, net, reason):
         raise RouteError(self.recipe.name, net, reason)
@@ -76,7 +77,30 @@ class Router(Placement, Channel, Drawing):
         _, orders, assignment = best
         self.setup_rows(*orders, extra)
         self.plan(assignment, rail_cuts, signal_cuts)
+        if not recipe.order:
+            self.add_contacts(assignment, rail_cuts, signal_cuts)
         return self.draw(layout)
+
+    def add_contacts(self, assignment, rail_cuts, signal_cuts):
+        """Give each column, one at a time, as many contacts as its width allows where the cell still routes.
+
+        The contact modes trim every rail or every signal column alike; this takes back what one column can
+        have. Each column tries its full count and each smaller count above its own, from either end.
+        """
+        for kind, columns in self.columns.items():
+            for index, column in enumerate(columns):
+                if not column.contacted:
+                    continue
+                have = abs(column.cuts)
+                full = len(self.contact_rows(kind, 0, column.width))
+                for count, side in itertools.product(range(full, have, -1), (1, -1)):
+                    self.cut_overrides[(kind, index)] = side * count
+                    try:
+                        self.plan(assignment, rail_cuts, signal_cuts)
+                        break
+                    except Blocked:
+                        del self.cut_overrides[(kind, index)]
+        self.plan(assignment, rail_cuts, signal_cuts)
 
     # PLANNING
     def plan(self, assignment, rail_cuts=None, signal_cuts=None):

@@ -395,3 +395,29 @@ def test_vias_just_inside_and_just_past_their_space():
     r.vias = {"b": [(1.0, 1.405)], "a": [(1.0, 1.0)]}
     with pytest.raises(router.Blocked):
         r.check_vias()
+
+
+# CONTACTS GIVEN BACK
+def test_columns_take_back_contacts_where_the_cell_still_routes():
+    r = router.Router(RECIPES["brenka_buf_2"])
+    r.build(router.empty_layout())
+    assert r.cut_overrides
+    for (kind, index), cuts in r.cut_overrides.items():
+        column = r.columns[kind][index]
+        assert column.cuts == cuts
+        assert abs(cuts) <= len(r.contact_rows(kind, 0, column.width))
+
+
+def test_a_contact_count_that_does_not_route_is_not_kept(monkeypatch):
+    original = router.Router.plan
+
+    def refuse_full_pmos(self, *args, **kwargs):
+        if any(kind == "pmos" and abs(cuts) == 3 for (kind, _), cuts in self.cut_overrides.items()):
+            raise router.Blocked("X", "refused for the test")
+        return original(self, *args, **kwargs)
+
+    monkeypatch.setattr(router.Router, "plan", refuse_full_pmos)
+    r = router.Router(RECIPES["brenka_buf_2"])
+    r.build(router.empty_layout())
+    assert r.cut_overrides
+    assert not any(kind == "pmos" and abs(cuts) == 3 for (kind, _), cuts in r.cut_overrides.items())

@@ -8,9 +8,9 @@ module brenka_a21oi_2 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.179, 0.167);
-    (A2 => Y) = (0.186, 0.169);
-    (B1 => Y) = (0.180, 0.143);
+    (A1 => Y) = (0.177, 0.165);
+    (A2 => Y) = (0.185, 0.167);
+    (B1 => Y) = (0.178, 0.142);
   endspecify
 endmodule
 `endcelldefine

@@ -7,8 +7,8 @@ module brenka_nand2_2 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.083, 0.100);
-    (B => Y) = (0.087, 0.103);
+    (A => Y) = (0.084, 0.101);
+    (B => Y) = (0.087, 0.104);
   endspecify
 endmodule
 `endcelldefine

@@ -250,6 +250,8 @@ class Placement:
                 if cuts == 0:
                     raise Blocked(column.net, f"no contact of the column at x = {column.x:g} clears the pins")
                 column.cuts = cuts
+        for (kind, index), cuts in self.cut_overrides.items():
+            self.columns[kind][index].cuts = cuts
 
     def _trunk_clash(self, kind, column, y1, y2):
         """A stub that reaches within the Metal1 space of a trunk of another net passing over its column.
