@@ -46,7 +46,7 @@ The template is read from the kit. `python3 -m brenka.measure_template` prints t
 
 W is the cell width, a whole number of sites. Design rules come from the kit's rule table (`sg13g2_tech.json`, key `techParams`) and layer numbers from its layer map (`sg13g2.lyp`), both read at run time.
 
-Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where no gate order gives unbroken strips, both strips break once at the same place. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. It reports a net that it still cannot route by name and writes no GDS.
+Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y = 3.195, and gates and source or drain columns alternate on a 0.51 um pitch from x = 0.45. The router orders the devices along the row by Euler paths, places the pins, and connects each net on Metal1 with a maze search on a 0.015 um grid that keeps the Metal1 space to every other net. Where no gate order gives unbroken strips, both strips break once at the same place. Where a net cannot be routed it tries other gate orders and pin places, fewer contacts on a column, and at last one or two more sites. Once a cell routes, each column in turn takes back the contacts that its width allows where the cell still routes, so a cell whose contact mode trims every rail or signal column keeps fewer contacts only where its wiring needs the room. It reports a net that it still cannot route by name and writes no GDS.
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the placed and routed cell into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
@@ -54,19 +54,19 @@ A hand-ordered recipe may also give the height of each long net's Metal1 trunk i
 
 brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. A scratch search outside the project, over the order of the seven leader slots with the channel's five heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and D and CLK entering from the cell's left end, showed which orders have a track assignment at all. The recipe takes one of them, and `signoff run signoff/brenka.toml` passes drc, lvs, pex, lef, abutment and original on it.
 
-Build times of the cells, one after another at commit 40bffdb (`python3 -m brenka.build`, each cell in its own process, on an 8-core machine that was running two other jobs), in seconds of wall time and of one core:
+Build times of the cells at commit 49fe040 (`python3 -m brenka.build`, each cell in its own process, four at a time on four cores of an 8-core machine whose other cores ran the unit tests and sign-off), in seconds of wall time and of one core:
 
 | cell | wall | core | cell | wall | core |
 |---|---|---|---|---|---|
-| brenka_inv_1 | 1.5 | 2.1 | brenka_nor2_2 | 29.9 | 30.9 |
-| brenka_inv_2 | 3.2 | 4.2 | brenka_a21oi_1 | 8.4 | 9.5 |
-| brenka_buf_1 | 8.6 | 9.7 | brenka_a21oi_2 | 65.4 | 66.2 |
-| brenka_buf_2 | 7.6 | 8.7 | brenka_tiehi | 1.6 | 3.0 |
-| brenka_nand2_1 | 3.3 | 4.4 | brenka_tielo | 1.5 | 2.9 |
-| brenka_nand2_2 | 36.4 | 37.2 | brenka_fill_1, _2, _4 | 0.8 to 0.9 | 1.5 |
-| brenka_nor2_1 | 3.5 | 4.6 | brenka_dfsp_1 | 4.8 | 5.4 |
+| brenka_inv_1 | 2.2 | 2.1 | brenka_nor2_2 | 35.8 | 35.5 |
+| brenka_inv_2 | 3.0 | 2.8 | brenka_a21oi_1 | 9.8 | 10.1 |
+| brenka_buf_1 | 12.6 | 12.2 | brenka_a21oi_2 | 87.8 | 85.5 |
+| brenka_buf_2 | 9.8 | 9.6 | brenka_tiehi | 1.6 | 1.8 |
+| brenka_nand2_1 | 4.7 | 4.9 | brenka_tielo | 1.4 | 1.7 |
+| brenka_nand2_2 | 47.0 | 46.3 | brenka_fill_1, _2, _4 | 0.9 to 1.0 | 1.0 to 1.1 |
+| brenka_nor2_1 | 4.8 | 4.9 | brenka_dfsp_1 | 3.7 | 3.8 |
 
-The 15 cells take 188 s of one core, 12.5 s a cell on average, against a budget of 15 s. brenka_dfsp_1 was timed alone at b7c259f on the same machine, with one other job running. Three changes, none of which moves a shape, brought this down from 325 s at 53a9175: one spacing check against the union of the other nets' Metal1 in place of one check per net, the landing of a gate contact checked before its poly, and a Metal1 maze search on flat lists. The built GDS of every cell was compared layer by layer with the one of fd2a2b5 by an XOR in KLayout, and all 15 are equal.
+The 16 cells take 224 s of one core, 14.0 s a cell on average, against a budget of 15 s. Giving contacts back to the columns adds about 1 s to each cell and 14 s to brenka_a21oi_2, whose 33 tries each route the cell again. At 40bffdb the 15 cells without it took 188 s. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout: brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_2 differ only on Cont and Metal1, where they gain 3, 10, 9 and 11 contacts, and the other eleven are equal.
 
 ## Pin access
 
@@ -144,7 +144,9 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 
 ## Comparison with the kit
 
-The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. brenka_a21oi_2 is buffered (see the datasheet): at 0.0966 ns and 23.4 fF it is 37 to 84% slower than sg13g2_a21oi_2 and takes more than twice the energy, and at 0.3294 ns and 180 fF it is up to 31% faster on most edges, because its output inverter has no devices in series, though B1 to a falling Y is 5% slower.
+The table comes from one run of `make compare` at commit 49fe040 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. brenka_a21oi_2 is buffered (see the datasheet): at 0.0966 ns and 23.4 fF it is 34 to 82% slower than sg13g2_a21oi_2 and takes 1.9 to 2.7 times the energy, and at 0.3294 ns and 180 fF it is 22 to 32% faster on most edges, because its output inverter has no devices in series, though B1 to a falling Y is 5% slower.
+
+Against the run of 65e8830, brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_2 have the contacts that the router gives back (README, Row template). The extraction carries wiring capacitance and no resistance, so the added contacts show only as a little more capacitance: brenka_nand2_2 is up to 1.0 ps slower and takes up to 9% more energy at 23.4 fF, and brenka_nor2_2 up to 1.1 ps and 5%. Their lower contact resistance is not in these figures.
 
 | cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|
@@ -160,8 +162,8 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 | brenka_buf_1 | 7.2576 | A to X | 0.3294 ns, 180 fF | 614.8 / 517.8 | 728.0 / 542.6 | 13.116 | 116.0 |
 | sg13g2_buf_1 | 7.2576 | A to X | 0.0966 ns, 23.4 fF | 141.7 / 134.0 | 104.1 / 79.6 | 11.503 | 100.9 |
 | sg13g2_buf_1 | 7.2576 | A to X | 0.3294 ns, 180 fF | 630.5 / 533.2 | 729.3 / 543.9 | 12.511 | 100.9 |
-| brenka_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 111.2 / 112.5 | 55.4 / 45.6 | 17.620 | 174.0 |
-| brenka_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 388.7 / 347.0 | 368.1 / 276.8 | 19.280 | 174.0 |
+| brenka_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 111.4 / 112.7 | 55.6 / 45.7 | 17.775 | 174.0 |
+| brenka_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 388.9 / 347.2 | 368.4 / 277.0 | 19.432 | 174.0 |
 | sg13g2_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 120.2 / 121.2 | 57.2 / 48.0 | 19.265 | 166.8 |
 | sg13g2_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 406.1 / 363.0 | 369.5 / 278.5 | 20.828 | 166.8 |
 | brenka_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 117.8 / 150.1 | 104.8 / 140.9 | 4.509 | 73.7 |
@@ -172,10 +174,10 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 | sg13g2_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 651.1 / 880.7 | 729.7 / 988.3 | 5.032 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.8 / 152.7 | 108.3 / 141.5 | 5.905 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.7 / 875.2 | 733.1 / 988.3 | 6.125 | 73.7 |
-| brenka_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 83.4 / 99.6 | 61.0 / 77.2 | 6.995 | 147.3 |
-| brenka_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 401.2 / 511.8 | 370.5 / 498.1 | 7.842 | 147.3 |
-| brenka_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 86.8 / 103.2 | 63.7 / 75.8 | 10.154 | 147.3 |
-| brenka_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 404.8 / 507.7 | 374.3 / 498.1 | 10.749 | 147.3 |
+| brenka_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 83.9 / 100.6 | 62.0 / 78.1 | 7.603 | 147.3 |
+| brenka_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 401.8 / 512.6 | 371.4 / 499.2 | 8.444 | 147.3 |
+| brenka_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 87.5 / 104.2 | 64.3 / 76.9 | 10.837 | 147.3 |
+| brenka_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 405.5 / 508.8 | 375.2 / 499.3 | 11.415 | 147.3 |
 | sg13g2_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 84.3 / 102.8 | 62.0 / 80.3 | 7.834 | 145.4 |
 | sg13g2_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 402.2 / 524.8 | 371.6 / 514.8 | 8.697 | 145.4 |
 | sg13g2_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 87.6 / 106.7 | 64.5 / 79.2 | 11.008 | 145.4 |
@@ -188,10 +190,10 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 | sg13g2_nor2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 1165.5 / 556.4 | 1461.8 / 544.4 | 6.010 | 75.9 |
 | sg13g2_nor2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 192.1 / 104.5 | 208.4 / 78.7 | 4.550 | 75.9 |
 | sg13g2_nor2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 1176.4 / 554.4 | 1461.8 / 541.7 | 4.847 | 75.9 |
-| brenka_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 124.5 / 80.0 | 111.1 / 50.2 | 10.661 | 151.7 |
-| brenka_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 648.2 / 359.0 | 737.2 / 281.9 | 11.173 | 151.7 |
-| brenka_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 120.8 / 77.2 | 111.8 / 48.0 | 7.063 | 151.7 |
-| brenka_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 656.6 / 356.0 | 737.2 / 278.9 | 7.855 | 151.7 |
+| brenka_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 125.6 / 80.4 | 111.9 / 50.5 | 11.169 | 151.7 |
+| brenka_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 649.4 / 359.4 | 738.1 / 282.3 | 11.684 | 151.7 |
+| brenka_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 121.4 / 77.5 | 112.7 / 48.2 | 7.424 | 151.7 |
+| brenka_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 657.2 / 356.3 | 738.1 / 279.2 | 8.217 | 151.7 |
 | sg13g2_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 125.8 / 80.5 | 112.7 / 50.6 | 11.261 | 151.7 |
 | sg13g2_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 649.7 / 359.5 | 738.6 / 282.5 | 11.786 | 151.7 |
 | sg13g2_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 121.9 / 77.7 | 113.2 / 48.5 | 7.713 | 151.7 |
@@ -208,12 +210,12 @@ The table comes from one run of `make compare` at commit 65e8830 (tt, 1.20 V, 25
 | sg13g2_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1178.2 / 883.6 | 1468.9 / 996.0 | 8.358 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 198.8 / 104.7 | 214.7 / 82.5 | 5.970 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.5 / 555.3 | 1468.9 / 545.6 | 6.267 | 104.7 |
-| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.0966 ns, 23.4 fF | 178.5 / 166.6 | 56.5 / 46.3 | 30.588 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.3294 ns, 180 fF | 448.1 / 407.5 | 368.1 / 276.4 | 31.561 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.0966 ns, 23.4 fF | 185.9 / 168.6 | 56.5 / 46.3 | 31.995 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.3294 ns, 180 fF | 459.7 / 405.4 | 368.1 / 276.4 | 32.771 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.0966 ns, 23.4 fF | 179.6 / 143.2 | 56.5 / 45.9 | 29.473 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.3294 ns, 180 fF | 461.1 / 375.6 | 368.1 / 276.3 | 30.897 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.0966 ns, 23.4 fF | 177.3 / 165.5 | 56.5 / 46.3 | 30.307 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.3294 ns, 180 fF | 446.4 / 406.0 | 368.3 / 276.3 | 31.283 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.0966 ns, 23.4 fF | 184.7 / 167.4 | 56.5 / 46.3 | 31.719 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.3294 ns, 180 fF | 458.2 / 404.0 | 368.3 / 276.3 | 32.488 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.0966 ns, 23.4 fF | 178.2 / 142.3 | 56.5 / 45.9 | 29.177 | 283.8 |
+| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.3294 ns, 180 fF | 459.1 / 374.2 | 368.2 / 276.4 | 30.595 | 283.8 |
 | sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.0966 ns, 23.4 fF | 130.2 / 108.8 | 113.4 / 85.0 | 13.175 | 209.4 |
 | sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.3294 ns, 180 fF | 654.5 / 522.1 | 739.5 / 507.8 | 13.717 | 209.4 |
 | sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.0966 ns, 23.4 fF | 138.4 / 113.0 | 119.6 / 84.2 | 16.343 | 209.4 |
