@@ -66,7 +66,7 @@ Build times of the cells at commit 49fe040 (`python3 -m brenka.build`, each cell
 | brenka_nand2_2 | 47.0 | 46.3 | brenka_fill_1, _2, _4 | 0.9 to 1.0 | 1.0 to 1.1 |
 | brenka_nor2_1 | 4.8 | 4.9 | brenka_dfsp_1 | 3.7 | 3.8 |
 
-The 16 cells take 224 s of one core, 14.0 s a cell on average, against a budget of 15 s. Giving contacts back to the columns adds about 1 s to each cell and 14 s to brenka_a21oi_2, whose 33 tries each route the cell again. At 40bffdb the 15 cells without it took 188 s. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout: brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_2 differ only on Cont and Metal1, where they gain 3, 10, 9 and 11 contacts, and the other eleven are equal.
+The 16 cells take 224 s of one core, 14.0 s a cell on average, against a budget of 15 s. In single builds of the same commit, giving contacts back took 0.8 to 1.9 s in brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 and 14 s in brenka_a21oi_2, whose 33 tries each route the cell again, and nothing in a cell that keeps every contact. At 40bffdb the 15 cells without it took 188 s. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout: brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_2 differ only on Cont and Metal1, where they gain 3, 10, 9 and 11 contacts, and the other eleven are equal.
 
 ## Pin access
 
