@@ -125,9 +125,9 @@ class Router(Placement, Channel, Drawing):
                 if net not in done and (net not in RAILS or len(self.terminals[net]) > 1)]
         nets.sort(key=lambda net: (-len(self.terminals[net]), net))
         saved = {net: region.dup() for net, region in self.metal.items()}
-        failure = None
         saved_upper = {net: region.dup() for net, region in self.metal2.items()}
         saved_vias = {net: list(centres) for net, centres in self.vias.items()}
+        failure = None
         for order in self.net_orders(nets):
             self.reset_metal({net: region.dup() for net, region in saved.items()})
             self.metal2 = {net: region.dup() for net, region in saved_upper.items()}
@@ -271,7 +271,9 @@ class Router(Placement, Channel, Drawing):
                 raise Blocked("*", f"the vias at ({x1:g}, {y1:g}) and ({x2:g}, {y2:g}) are too close")
 
     def _upper_clear(self, net, metal):
-        return not any(other != net and metal.separation_check(region, nm(tech.rule("Mn_b"))).count()
+        space = nm(tech.rule("Mn_b"))
+        return not any(other != net and (not (metal & region).is_empty()
+                                         or metal.separation_check(region, space).count())
                        for other, region in self.metal2.items())
 
     def check_upper(self, net, metal, vias):

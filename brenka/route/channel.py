@@ -204,12 +204,11 @@ class Channel:
         self._add(net, region)
 
     def _lay_upper(self, net, region, what):
+        """Metal2 of a strap or branch, kept clear of the pins' landings and held to the maze's Metal2 checks;
+        its vias are already listed."""
         region = region.merged()
         space = nm(tech.rule("Mn_b"))
-        for other, metal in self.metal2.items():
-            if other != net and (not (region & metal).is_empty() or region.separation_check(metal, space).count()):
-                raise Blocked(net, f"{what} comes too close to the Metal2 of {other}")
         zones = self.access_zones()
         if not (region & zones).is_empty() or region.separation_check(zones, space).count():
             raise Blocked(net, f"{what} comes too close to a pin's Metal2 landing")
-        self.metal2[net] = (self.metal2.get(net, db.Region()) + region).merged()
+        self.check_upper(net, region, [])
