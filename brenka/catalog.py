@@ -66,7 +66,7 @@ CELLS = {cell.name: cell for cell in (
     _cell("brenka_nor2_1", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 1, 4),
     _cell("brenka_nor2_2", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 2, 6),
     _cell("brenka_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 1, 5),
-    _cell("brenka_a21oi_2", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 2, 9),
+    _cell("brenka_a21oi_2", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 2, 8),
     _cell("brenka_dfsp_1", ["CLK", "D"], ["Q"], {"Q": "IQ"}, 1, 23, "flop", clock="CLK", next_state="D"),
     _cell("brenka_tiehi", [], ["L_HI"], {"L_HI": "1"}, 1, 3, "tie"),
     _cell("brenka_tielo", [], ["L_LO"], {"L_LO": "0"}, 1, 3, "tie"),

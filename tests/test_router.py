@@ -421,3 +421,70 @@ def test_a_contact_count_that_does_not_route_is_not_kept(monkeypatch):
     r.build(router.empty_layout())
     assert r.cut_overrides
     assert not any(kind == "pmos" and abs(cuts) == 3 for (kind, _), cuts in r.cut_overrides.items())
+
+
+# CONTACTS GIVEN IN THE RECIPE
+def _cut_rows(layout, cell, x):
+    """Bottom edges of the contacts on the source and drain column at x, below and above the channel."""
+    cuts = layer_region(layout, cell, "Cont.drawing") & db.Region(db.Box(tech.nm(x - 0.1), 0, tech.nm(x + 0.1),
+                                                                         tech.nm(3.78)))
+    return sorted(round(box.bottom * tech.DBU, 3) for box in (polygon.bbox() for polygon in cuts.each()))
+
+
+def test_given_contacts_are_kept_on_their_columns():
+    recipe = _buffer({"nmos": ["MN0", "|", "MN1"], "pmos": ["MP0", "|", "MP1"]},
+                     cuts={"nmos": [1, -1, None, -2], "pmos": [None, -2, None, 3]})
+    layout = router.empty_layout()
+    cell = router.build(recipe, layout)
+    # Contact bottoms, nMOS from the rail side 0.66 and 1.00, from the channel side 1.10 and 0.76;
+    # pMOS from the rail side 2.965, 2.625 and 2.285, from the channel side 2.145, 2.485 and 2.825.
+    assert _cut_rows(layout, cell, 0.96) == [1.1, 2.145, 2.485]
+    assert _cut_rows(layout, cell, 1.98) == [0.76, 1.1, 2.285, 2.625, 2.965]
+
+
+def test_given_contacts_on_the_largest_count_pass_and_one_more_is_refused():
+    order = {"nmos": ["MN0", "|", "MN1"], "pmos": ["MP0", "|", "MP1"]}
+    router.build(_buffer(order, cuts={"nmos": [1, 2, 2, 2], "pmos": [3, 3, 3, 3]}), router.empty_layout())
+    error = route_error(_buffer(order, cuts={"nmos": [1, 2, 2, 3], "pmos": [3, 3, 3, 3]}))
+    assert "3 contacts on nmos column 3, which takes 1 to 2" in str(error)
+    error = route_error(_buffer(order, cuts={"nmos": [1, 2, 2, 2], "pmos": [-4, 3, 3, 3]}))
+    assert "-4 contacts on pmos column 0, which takes 1 to 3" in str(error)
+
+
+@pytest.mark.parametrize("cuts, message", [
+    ({"nmos": [0, None, None, 1]}, "0 contacts on nmos column 0"),
+    ({"nmos": ["2", None, None, 1]}, "'2' contacts on nmos column 0"),
+    ({"nmos": [1, None, None]}, "3 nmos contact counts for 4 columns"),
+    ({"nwell": [1, None, None, 1]}, "contacts given for nwell, which is no strip"),
+])
+def test_garbled_given_contacts_are_refused(cuts, message):
+    error = route_error(_buffer({"nmos": ["MN0", "|", "MN1"], "pmos": ["MP0", "|", "MP1"]}, cuts=cuts))
+    assert message in str(error)
+
+
+def test_given_contacts_on_an_inner_stack_column_are_refused():
+    recipe = RECIPES["brenka_a21oi_2"]
+    cuts = {"nmos": [1, 2, 1, 1, -2, None, 1], "pmos": recipe.cuts["pmos"]}
+    error = route_error(dataclasses.replace(recipe, cuts=cuts))
+    assert "contacts on nmos column 3, which takes none" in str(error)
+
+
+def test_given_contacts_need_given_strips():
+    error = route_error(_buffer(cuts={"nmos": [1, None, None, 1]}))
+    assert "contacts per column need strips given in the recipe" in str(error)
+
+
+def test_a21oi_2_is_two_networks_in_eight_sites_with_its_given_contacts():
+    recipe = RECIPES["brenka_a21oi_2"]
+    assert len(recipe.devices) == 12
+    assert not any(d.gate not in recipe.inputs for d in recipe.devices)
+    r = router.Router(recipe)
+    layout = router.empty_layout()
+    cell = r.build(layout)
+    assert cell.bbox().width() * tech.DBU <= 8 * tech.SITE_WIDTH + 0.5
+    assert round(r.width, 6) == 8 * tech.SITE_WIDTH
+    for kind, counts in recipe.cuts.items():
+        for column, count in zip(r.columns[kind], counts):
+            assert column.cuts == (count if count is not None else column.cuts)
+    # A1's pin is its given piece in the channel, over the Metal2 tracks at x = 2.40 and 2.88
+    assert r.pin_pieces["A1"] == (2.255, 3.025, 1.68)

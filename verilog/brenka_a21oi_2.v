@@ -8,9 +8,9 @@ module brenka_a21oi_2 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.177, 0.165);
-    (A2 => Y) = (0.185, 0.167);
-    (B1 => Y) = (0.178, 0.142);
+    (A1 => Y) = (0.129, 0.108);
+    (A2 => Y) = (0.136, 0.111);
+    (B1 => Y) = (0.128, 0.078);
   endspecify
 endmodule
 `endcelldefine

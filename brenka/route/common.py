@@ -46,6 +46,8 @@ class Recipe:
     metal2: bool = False       # nets that Metal1 cannot route may climb to Metal2
     tracks: dict = None        # Metal1 trunk height in the channel of each long net, given with the strips
     pins: dict = None          # horizontal pin pieces: {net: (x1, x2, y)}
+    cuts: dict = None          # contacts of given columns: {"nmos": [...], "pmos": [...]}, None for the full count,
+                               # a negative count from the channel side
 
 
 @dataclass

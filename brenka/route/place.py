@@ -80,6 +80,7 @@ class Placement:
         right = row.FIRST_COLUMN + (count - 1) * self.pitch + self.k["cont"] / 2 + self.k["activ_over_cont"]
         least = self.recipe.sites_min * tech.SITE_WIDTH
         self.width = round(max(row.cell_width(right), least) + extra * tech.SITE_WIDTH, 6)
+        self.check_given_cuts()
 
     def _stack_node(self, net, kind):
         if net in RAILS or net in self.recipe.inputs or net in self.recipe.outputs:
@@ -228,10 +229,16 @@ class Placement:
 
     # CONTACT COLUMNS
     def trim_contacts(self):
-        """Drop contacts, from the channel side, whose Metal1 would crowd another net's pin."""
+        """Drop contacts, from the channel side, whose Metal1 would crowd another net's pin.
+
+        Columns whose contacts the recipe gives keep them.
+        """
         for kind, columns in self.columns.items():
-            for column in columns:
+            for index, column in enumerate(columns):
                 if not column.contacted:
+                    continue
+                if (kind, index) in self.given_cuts:
+                    column.cuts = self.given_cuts[(kind, index)]
                     continue
                 cuts = len(self.contact_rows(kind, 0, column.width))
                 if column.net in RAILS and self.rail_cuts:
@@ -252,6 +259,28 @@ class Placement:
                 column.cuts = cuts
         for (kind, index), cuts in self.cut_overrides.items():
             self.columns[kind][index].cuts = cuts
+
+    def check_given_cuts(self):
+        """The recipe's contacts per column: one count or None for each column, a contact count that fits."""
+        self.given_cuts = {}
+        given = self.recipe.cuts or {}
+        if given and not self.recipe.order:
+            self.fail("*", "contacts per column need strips given in the recipe")
+        for kind, counts in given.items():
+            if kind not in self.columns:
+                self.fail("*", f"contacts given for {kind}, which is no strip")
+            columns = self.columns[kind]
+            if len(counts) != len(columns):
+                self.fail("*", f"{len(counts)} {kind} contact counts for {len(columns)} columns")
+            for index, (count, column) in enumerate(zip(counts, columns)):
+                if count is None:
+                    continue
+                if not column.contacted:
+                    self.fail(column.net or "*", f"contacts on {kind} column {index}, which takes none")
+                full = len(self.contact_rows(kind, 0, column.width))
+                if not isinstance(count, int) or count == 0 or abs(count) > full:
+                    self.fail(column.net or "*", f"{count!r} contacts on {kind} column {index}, which takes 1 to {full}")
+                self.given_cuts[(kind, index)] = count
 
     def _trunk_clash(self, kind, column, y1, y2):
         """A stub that reaches within the Metal1 space of a trunk of another net passing over its column.
@@ -390,7 +419,7 @@ class Placement:
                     x, y = self.poly_contacts[-1]
                     self.gate_landings.setdefault(net, []).append((x, round(y + self.k["cont"] / 2, 6)))
                 continue
-            if net in self.recipe.inputs:
+            if net in self.recipe.inputs and net in self.pins:
                 x = self.pins[net][0]
                 joined = min(net_groups, key=lambda g: min(abs(self.gate_x(u.slot) - x) for u in g))
                 if self._pad_clear(x, joined[0]):
