@@ -6,18 +6,18 @@ SEQ_CELLS := brenka_dfsp_1
 FLOPS := brenka_dfsp_1
 FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
-	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2
+	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2 sg13g2_dfrbp_1 sg13g2_dfrbpq_1
 GDS := $(CELLS:%=build/gds/%.gds) $(FILL:%=build/gds/%.gds)
 BUILD_LEF := $(CELLS:%=build/lef/%.lef) $(FILL:%=build/lef/%.lef) build/lef/brenka_site.lef
-# Flops have layout, LEF, extraction and Verilog, and no Liberty yet
 SEQ_GDS := $(SEQ_CELLS:%=build/gds/%.gds)
 SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef extract char liberty verilog block compare study-dfsp unit test signoff checks clean
+.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare study-dfsp unit test signoff \
+	checks clean
 
-all: requirements cells lef verilog block
+all: requirements cells lef verilog block block-sta
 
 # PYTHON PACKAGES
 requirements: build/.requirements
@@ -56,7 +56,7 @@ build/extracted/.done: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) schematics/*.cd
 char: build/char/.done
 
 build/char/.done: build/extracted/.done $(CHAR_SOURCES)
-	$(call TIMED,characterisation) $(PYTHON) -m brenka.char.run --out build/char $(CELLS)
+	$(call TIMED,characterisation) $(PYTHON) -m brenka.char.run --out build/char $(CELLS) $(SEQ_CELLS)
 	@touch $@
 
 liberty: $(LIBS)
@@ -69,15 +69,12 @@ verilog: $(CELLS:%=build/verilog/%.v) $(FLOPS:%=build/verilog/%.v) $(FILL:%=buil
 build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
 
-$(FLOPS:%=build/verilog/%.v): build/verilog/%.v: brenka/catalog.py brenka/views/verilog.py
-	$(PYTHON) -m brenka.views.verilog --no-lib --out build/verilog $*
-
 # ROUTED BLOCK
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/brenka_block/base
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
-$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) $(LIBS) block/*
+$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) $(LIBS) $(filter-out block/sta.tcl,$(wildcard block/*))
 	rm -rf build/platform build/block
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 build/platform
 	cp block/platform.mk build/platform/config.mk
@@ -88,10 +85,20 @@ $(BLOCK_RESULTS)/6_final.gds: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) $(LIBS) 
 	@grep "^time block" build/block.log
 	test -s $@
 
+# BLOCK TIMING
+BLOCK_STA := build/block/sta
+
+block-sta: $(BLOCK_STA)/tt.rpt $(BLOCK_STA)/ss.rpt
+
+$(BLOCK_STA)/%.rpt: $(BLOCK_RESULTS)/6_final.gds block/sta.tcl $(LIBS)
+	mkdir -p $(BLOCK_STA)
+	STA_CORNER=$* STA_REPORT=$@ sta -no_init -exit block/sta.tcl > $(BLOCK_STA)/$*.log 2>&1 || \
+		{ tail -20 $(BLOCK_STA)/$*.log; exit 1; }
+
 # KIT COMPARISON
 compare: build/extracted/.done
 	signoff extract signoff/brenka.toml $(KIT_CELLS)
-	$(PYTHON) -m brenka.char.run --out build/char_compare $(filter-out brenka_tie%,$(CELLS)) $(KIT_CELLS)
+	$(PYTHON) -m brenka.char.run --out build/char_compare $(filter-out brenka_tie%,$(CELLS)) $(SEQ_CELLS) $(KIT_CELLS)
 	$(PYTHON) -m brenka.char.compare --char build/char_compare
 
 # CIRCUIT STUDY
@@ -107,10 +114,11 @@ signoff: all
 	$(call TIMED,signoff pcells) signoff run signoff/pcells.toml
 	$(call TIMED,signoff clocking) signoff run signoff/clocking.toml
 
-# Spec rows pin_access and block_pin_access, which signoff cannot judge yet (signoff/pending)
+# Spec rows that signoff cannot judge yet (signoff/pending): pin access and the block's pin access and timing
 checks: all
 	$(PYTHON) -m brenka.access --lef-dir build/lef --limits signoff/brenka.limits.toml
 	$(PYTHON) -m brenka.route_log --limits signoff/brenka.limits.toml
+	$(PYTHON) -m brenka.block_sta --limits signoff/brenka.limits.toml
 
 test: unit signoff checks
 

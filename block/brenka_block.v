@@ -1,5 +1,7 @@
-// CRC-8 and LFSR-16 update logic on Brenka cells, with one instance of every row cell kept as drawn.
+// CRC-8 and LFSR-16 registers on Brenka cells, with one instance of every row cell kept as drawn.
 module brenka_block (
+    input  wire        clk,
+    input  wire        load,
     input  wire [7:0]  data,
     input  wire [7:0]  crc_in,
     output wire [7:0]  crc_out,
@@ -21,11 +23,23 @@ module brenka_block (
         end
     endfunction
 
-    assign crc_out = crc8_step(crc_in, data);
-
     // Fibonacci LFSR, taps 16, 14, 13, 11, two steps
-    wire [15:0] lfsr_once = {lfsr_in[14:0], lfsr_in[15] ^ lfsr_in[13] ^ lfsr_in[12] ^ lfsr_in[10]};
-    assign lfsr_out = {lfsr_once[14:0], lfsr_once[15] ^ lfsr_once[13] ^ lfsr_once[12] ^ lfsr_once[10]};
+    function [15:0] lfsr_step(input [15:0] value);
+        lfsr_step = {value[14:0], value[15] ^ value[13] ^ value[12] ^ value[10]};
+    endfunction
+
+    // REGISTERS
+    // No reset: load sets both registers
+    reg [7:0]  crc_q;
+    reg [15:0] lfsr_q;
+
+    always @(posedge clk) begin
+        crc_q  <= load ? crc_in : crc8_step(crc_q, data);
+        lfsr_q <= load ? lfsr_in : lfsr_step(lfsr_step(lfsr_q));
+    end
+
+    assign crc_out = crc_q;
+    assign lfsr_out = lfsr_q;
 
     // ONE OF EVERY ROW CELL
     brenka_inv_1    keep_inv_1    (.A(probe_in[0]), .Y(probe_out[0]));

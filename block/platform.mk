@@ -11,6 +11,7 @@ export FILL_CELLS = brenka_fill_1 brenka_fill_2 brenka_fill_4
 export TIEHI_CELL_AND_PORT = brenka_tiehi L_HI
 export TIELO_CELL_AND_PORT = brenka_tielo L_LO
 export MIN_BUF_CELL_AND_PORTS = brenka_buf_1 A X
+export CTS_BUF_LIST = brenka_buf_2 brenka_buf_1
 export ABC_DRIVER_CELL = brenka_buf_2
 export ABC_LOAD_IN_FF = 3.0
 export DONT_USE_CELLS =

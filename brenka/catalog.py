@@ -18,6 +18,7 @@ class CellEntry:
     kind: str = "logic"  # logic, flop, tie or fill
     clock: str = ""      # flop: the pin whose rising edge stores next_state
     next_state: str = "" # flop: Liberty expression stored at the edge
+    held: tuple = ()     # (pin, level) pairs of inputs held inactive while characterised, such as a reset
 
     @property
     def inputs(self):
@@ -29,8 +30,15 @@ class CellEntry:
 
     @property
     def characterised(self):
-        """Flops stay out until the characteriser has clocked arcs and the Liberty writer an ff group."""
-        return self.kind not in ("fill", "flop")
+        return self.kind != "fill"
+
+    @property
+    def stored(self):
+        """A flop's output that follows the stored state itself."""
+        found = [name for name in self.outputs if self.function[name].strip() == "IQ"]
+        if len(found) != 1:
+            raise KeyError(f"{self.name} has {len(found)} outputs with function IQ")
+        return found[0]
 
     def pin(self, name):
         for pin in self.pins:
@@ -42,9 +50,9 @@ class CellEntry:
 SUPPLIES = (Pin("VDD", "inout", "power"), Pin("VSS", "inout", "ground"))
 
 
-def _cell(name, inputs, outputs, function, drive, sites, kind="logic", clock="", next_state=""):
+def _cell(name, inputs, outputs, function, drive, sites, kind="logic", clock="", next_state="", held=()):
     pins = tuple(Pin(n, "input") for n in inputs) + tuple(Pin(n, "output") for n in outputs) + SUPPLIES
-    return CellEntry(name, pins, function, drive, sites, kind, clock, next_state)
+    return CellEntry(name, pins, function, drive, sites, kind, clock, next_state, held)
 
 
 def entry(name):
@@ -86,6 +94,10 @@ KIT_CELLS = {cell.name: cell for cell in (
     _cell("sg13g2_nor2_2", ["A", "B"], ["Y"], {"Y": "!(A|B)"}, 2, 6),
     _cell("sg13g2_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 1, 5),
     _cell("sg13g2_a21oi_2", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1&A2)|B1)"}, 2, 8),
+    _cell("sg13g2_dfrbp_1", ["CLK", "D", "RESET_B"], ["Q", "Q_N"], {"Q": "IQ", "Q_N": "IQN"}, 1, 29, "flop",
+          clock="CLK", next_state="D", held=(("RESET_B", 1),)),
+    _cell("sg13g2_dfrbpq_1", ["CLK", "D", "RESET_B"], ["Q"], {"Q": "IQ"}, 1, 27, "flop",
+          clock="CLK", next_state="D", held=(("RESET_B", 1),)),
 )}
 
 # Largest CLK slew (20 to 80%, ns) at which the clock-edge bench of signoff/clocking.toml holds Q on a falling

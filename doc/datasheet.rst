@@ -61,9 +61,9 @@ Cells
      - nMOS 0.74 um (A1 and A2 in series, B1 across), pMOS 1.12 um (A1 and A2 in parallel, B1 in series)
    * - brenka_a21oi_2
      - Y = !((A1 & A2) | B1)
-     - 9
-     - 16.3296
-     - the brenka_a21oi_1 network, an inverter (1 nMOS 0.74 um, 1 pMOS 1.12 um) and an output inverter (2 nMOS 0.74 um, 2 pMOS 1.12 um in parallel)
+     - 8
+     - 14.5152
+     - two brenka_a21oi_1 networks in parallel, which share the pMOS node between the A pair and B1
    * - brenka_tiehi
      - L_HI = 1
      - 3
@@ -80,12 +80,12 @@ Cells
      - 1.8144, 3.6288, 7.2576
      - rails, taps and wells only
 
-brenka_a21oi_2 is buffered. The router found no Metal1 routing for two brenka_a21oi_1 networks in parallel in 8 to 10 sites, because both A inputs then split across the row, so the cell drives its output through two inverters after the AOI network, and its nMOS and pMOS strips break once. It takes 9 sites against the 8 of the area goal, and its input capacitance is that of brenka_a21oi_1. The README's comparison with the kit gives its cost: slower and more than twice the energy at light load, faster at heavy load. The tie cells drive their output through a device, so a block never ties a gate straight to a rail.
+brenka_a21oi_2 is two brenka_a21oi_1 networks in parallel: 12 devices in 8 sites, with unbroken strips in the order B1 B1 A2 A1 A1 A2. Its input pins take 5.9 to 6.2 fF against brenka_a21oi_1's 2.9 to 3.3 fF (tt Liberty of 4796c9b). A2's two gates lie apart and are joined in Metal1, and the columns under the cell's long wires keep part of their contacts (README, Row template). The tie cells drive their output through a device, so a block never ties a gate straight to a rail.
 
 Sizing for low supply
 ---------------------
 
-We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um per device in the logic cells). At 0.7 V on typical devices every cell holds its outputs at the rails in every input state, and each input switches its output within 2% of mid-supply, so a narrower or wider pMOS would not improve the balance. The table comes from ``python3 -m brenka.study.lowv_dc --vdd 0.7 --vdd 1.2`` on the extracted netlists of commit dda7942, and for brenka_a21oi_2 of commit 65e8830. Output levels are the worst distance from the rail over all input states, and switching points are taken with the other inputs in their first sensitising state.
+We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um per device in the logic cells). At 0.7 V on typical devices every cell holds its outputs at the rails in every input state, and each input switches its output within 2% of mid-supply, so a narrower or wider pMOS would not improve the balance. The table comes from ``python3 -m brenka.study.lowv_dc --vdd 0.7 --vdd 1.2`` on the extracted netlists of commit dda7942, and for brenka_a21oi_2 of commit 4796c9b. Output levels are the worst distance from the rail over all input states, and switching points are taken with the other inputs in their first sensitising state.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um pe
      - at the rails, A1, A2 and B1 at 0.52 vdd
      - at the rails, A1 at 0.51 vdd, A2 and B1 at 0.50 vdd
    * - brenka_a21oi_2
-     - at the rails, A1 at 0.51 vdd, A2 and B1 at 0.52 vdd
+     - at the rails, A1, A2 and B1 at 0.52 vdd
      - at the rails, A1 at 0.51 vdd, A2 and B1 at 0.50 vdd
    * - brenka_tiehi, brenka_tielo
      - at the rails

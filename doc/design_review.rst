@@ -175,3 +175,53 @@ The maze router found no wiring for the flip-flop's hand order, so the router to
      - medium
      - Every via has its own Metal2 pad, 0.21 by 0.29 um, on the strap.
      - drc passes on brenka_dfsp_1.
+
+Review of the sequential characterisation
+-----------------------------------------
+
+The flip-flop characteriser, the load index by drive and the clocked block were reviewed by one reviewer who had the issue and the plan, with a description of the searches, waveforms, tables and block as first built and their first results. The reviewer worked the cases by hand, with small scripts and with an ngspice deck of their own on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - brenka_dfsp_1 needed 309 transients a corner, and its 287 s on eight processes put one transient at 2 to 4 s of one core. The flip-flop alone would take 10 to 19 minutes on two cores, where the plan gives 15 minutes to all characterisation, and three flip-flops would not fit at all. No cost of one search was given.
+     - high
+     - The cost of one search is measured and the budget table renewed from a run pinned to two cores. Transients still start from a priming pulse rather than from node sets, because the kit's flip-flops of the comparison carry no labels to set.
+     - The README's CI table and the search cost beside it. Starting transients from node sets on the labelled nodes of our own flip-flops is left for the hardened flip-flop, whose searches the budget cannot hold otherwise.
+   * - 20
+     - The margin is close to a step from a relaxed pass to a failed capture, so the secant point gains almost nothing and a fixed count of steps can leave a bracket of 5 to 12 ps. Near zero that breaks the arcs check's "disturbed 30% short": a true limit of 30 ps was reported as 43.2 ps, where the cell still passes 30% short.
+     - high
+     - A search goes on until its bracket is a tenth of its answer, or of 10 ps for an answer nearer zero, and fails after seven steps. The guard beyond the last pass is 2 ps, without a share of the answer.
+     - ``tests/test_flop.py`` resolves answers at 0 and 30 ps after a 2.07 ns ramp step and fails a search that does not resolve within its steps. The arcs check of ``signoff run signoff/brenka.toml`` passes setup, hold and pulse width at tt and ss. brenka_dfsp_1 has no constraint below 53 ps.
+   * - 21
+     - A falling CLK with D opposite Q writes the leader, and no table held that energy. A clock pin group without conditions would also add the CLK rise energy to the Q arc's, which already holds the whole edge.
+     - medium
+     - CLK's internal power has four groups: D and Q equal (rise and fall measured with D static), and D opposite Q (fall measured, rise 0 because the Q arc holds it). D moves only while CLK is low in the clock-to-Q runs.
+     - ``tests/test_flop.py`` checks the groups and the leakage taken off each window. OpenSTA's report_power on a one-flop netlist against an ngspice energy per cycle was not run; the energy bench of the next issue compares energy per cycle.
+   * - 22
+     - Without its own track script a design on the stock platform lays Metal2 at 0.42 um, so only one column in seven of Brenka's 0.48 um access points lies on a track.
+     - medium
+     - The README section on using Brenka in one's own design gives a MAKE_TRACKS script with the technology LEF's pitches and a core origin on the 0.48 by 0.42 um grid.
+     - The gcd design of OpenROAD-flow-scripts routed with it, every Brenka access point on both tracks and no pin without access (README, Using Brenka in your own design).
+   * - 23
+     - The block's clock-slew row counts pins over CLK max_transition, 2.5074 ns, which is more than half the 4 ns period, so a clock edge that never reaches the rail within a phase would pass.
+     - low
+     - The row's definition is the specification's and stays. The README gives the worst slew at a register clock pin of the routed block, read from OpenSTA.
+     - README, Routed block.
+   * - 24
+     - The flow repairs setup and hold with the tt Liberty only, while the rows hold at tt and ss.
+     - low
+     - No change: the block bench times the routed block at both corners and each row holds at ss.
+     - ``make checks`` (``python3 -m brenka.block_sta``) reads both corners' reports.
+   * - 25
+     - A node held only through a weak coupling device settles within 10 us at ss and 100 us at tt, so leakage read after 30 ns was off: brenka_dfsp_1's state CLK, !D, Q read 1373 pW at tt after 30 ns and 297 pW after 1 ms.
+     - low
+     - Leakage is read over the last 0.1 ms of a 1 ms transient, and a state whose supply current moved by more than 1% in the last half millisecond fails.
+     - ``tests/test_flop.py`` fails a leakage run whose Q ends away from its level or whose supply sinks current; the drift check runs in every characterisation. The arcs check's leakage items pass at tt and ss.

@@ -211,3 +211,14 @@ def test_every_process_corner_names_a_section_of_each_model_file():
             _, path, section = line.split()
             sections = re.findall(r"^\.lib\s+(\S+)", open(path).read(), re.IGNORECASE | re.MULTILINE)
             assert section in sections, (process, path, section)
+
+
+def test_load_index_scales_with_drive_as_the_kit_does():
+    assert setup.loads(1) == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+    assert setup.loads(2) == (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+
+
+@pytest.mark.parametrize("drive", [0, 1.5, True, "2"])
+def test_load_index_of_a_drive_that_is_no_whole_number_fails(drive):
+    with pytest.raises(setup.SetupError, match="not a whole number of at least 1"):
+        setup.loads(drive)

@@ -103,6 +103,18 @@ def test_first_line_names_the_generator(results):
     assert write(results).splitlines()[:2] == [liberty.HEADER, "library (brenka_tt_1p20V_25C) {"]
 
 
+def test_drive_two_cell_has_the_double_load_index_and_max_capacitance(results):
+    results["brenka_inv_1"]["cell"] = "brenka_inv_2"
+    results["brenka_inv_1"]["loads_pf"] = [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
+    parsed = parse_liberty(write(results))
+    pin = parsed.get_group("cell", "brenka_inv_2").get_group("pin", "Y")
+    assert pin["max_capacitance"] == 0.6
+    [timing] = pin.get_groups("timing")
+    assert timing.get_group("cell_rise").get_array("index_2").tolist() == [[0.001, 0.0468, 0.078, 0.1296, 0.216,
+                                                                             0.36, 0.6]]
+    assert parsed.get_group("cell", "brenka_nand2_1").get_group("pin", "Y")["max_capacitance"] == 0.3
+
+
 # REFUSED INPUTS
 def missing_key(results):
     del results["brenka_nand2_1"]["arcs"][1]["cell_fall"]
@@ -136,6 +148,14 @@ def flop_results(results):
     results["brenka_inv_1"]["cell"] = "brenka_dfsp_1"
 
 
+def drive_two_on_the_single_index(results):
+    results["brenka_inv_1"]["cell"] = "brenka_inv_2"
+
+
+def drive_one_on_the_double_index(results):
+    results["brenka_inv_1"]["loads_pf"] = [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
+
+
 REFUSALS = [
     (missing_key, r"brenka_nand2_1 arcs\[1\]: missing key cell_fall"),
     (six_rows, r"brenka_nand2_1 arcs\[0\]: rise_transition is not a 7x7 table"),
@@ -144,7 +164,9 @@ REFUSALS = [
     (unknown_cell, r"brenka_inv_9: not a characterised cell of the catalog"),
     (arc_from_absent_pin, r"brenka_nand2_1 arcs\[1\]: related 'C' is not an input"),
     (other_slews, r"brenka_nand2_1: slews_ns differ from those of brenka_inv_1"),
-    (flop_results, r"brenka_dfsp_1: not a characterised cell of the catalog"),
+    (flop_results, r"brenka_dfsp_1: results of kind 'logic' for a flop cell"),
+    (drive_two_on_the_single_index, r"brenka_inv_2: loads_pf .* are not the drive 2 index"),
+    (drive_one_on_the_double_index, r"brenka_inv_1: loads_pf .* are not the drive 1 index"),
 ]
 
 
@@ -173,34 +195,26 @@ def test_two_runs_are_byte_identical(tmp_path, fixture_catalog):
     assert first == (tmp_path / "second" / "brenka_tt_1p20V_25C.lib").read_bytes()
 
 
-def test_flop_in_the_catalog_is_left_out(tmp_path, fixture_catalog, monkeypatch):
-    assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / "without")]) == 0
-    flops = {name: entry for name, entry in catalog.CELLS.items() if entry.kind == "flop"}
-    assert flops
-    monkeypatch.setattr(liberty, "CELLS", {**liberty.CELLS, **flops})
-    assert liberty.main(["--char", str(CHAR), "--out", str(tmp_path / "with")]) == 0
-    text = (tmp_path / "with" / "brenka_tt_1p20V_25C.lib").read_text()
-    assert text == (tmp_path / "without" / "brenka_tt_1p20V_25C.lib").read_text()
-    assert not any(f"cell ({name})" in text for name in flops)
-
-
-def test_committed_libraries_hold_no_flop(repo):
-    expected = sorted(name for name, entry in catalog.CELLS.items() if entry.kind != "flop")
+def test_committed_libraries_hold_every_catalog_cell(repo):
+    expected = sorted(catalog.CELLS)
     for path in sorted((repo / "lib").glob("*.lib")):
         cells = parse_liberty(path.read_text()).get_groups("cell")
         assert sorted(text_of(cell.args[0]) for cell in cells) == expected, path.name
 
 
-def test_characteriser_leaves_flops_out(repo, monkeypatch):
+def test_characteriser_takes_every_cell_but_the_fill(repo, monkeypatch):
     asked = []
     monkeypatch.setattr(char_run, "characterise", lambda cells, *rest: asked.extend(cells) or [])
     assert char_run.main(["--config", str(repo / "signoff" / "brenka.toml")]) == 0
-    assert asked == sorted(name for name, entry in catalog.CELLS.items() if entry.kind not in ("fill", "flop"))
+    assert asked == sorted(name for name, entry in catalog.CELLS.items() if entry.kind != "fill")
 
 
-def test_characteriser_refuses_a_flop(tmp_path):
-    with pytest.raises(char_run.CharError, match="brenka_dfsp_1 is a flop"):
-        char_run.jobs_for(["brenka_dfsp_1"], [SimpleNamespace(name="tt")], tmp_path, tmp_path, "")
+def test_characteriser_gives_a_flop_its_clocked_jobs(tmp_path):
+    corner = SimpleNamespace(name="tt")
+    jobs = char_run.jobs_for(["brenka_dfsp_1"], [corner], tmp_path, tmp_path, "")
+    kinds = sorted({arguments[0] for kind, arguments in jobs if kind == "flop"})
+    assert kinds == ["flop_chain", "flop_clock_to_q", "flop_leakage", "flop_power"]
+    assert all(kind == "flop" for kind, _ in jobs)
 
 
 def test_corner_without_every_cell_fails(tmp_path):

@@ -69,28 +69,44 @@ def flop_model(tmp_path, *options):
     return (tmp_path / "v" / "brenka_dfsp_1.v").read_text()
 
 
-def test_flop_without_liberty_has_no_specify(tmp_path):
-    text = flop_model(tmp_path, "--no-lib")
-    assert text.splitlines() == [
-        verilog.CATALOG_HEADER, "`timescale 1ns/1ps", "`celldefine", "module brenka_dfsp_1 (Q, CLK, D);",
-        "  output Q;", "  input CLK;", "  input D;", "  reg IQ;", "  always @(posedge CLK) IQ <= D;",
-        "  assign Q = IQ;", "endmodule", "`endcelldefine"]
+def test_flop_missing_from_the_liberty_fails(results, tmp_path):
+    assert verilog.main(["--lib", str(library_file(results, tmp_path)), "--out", str(tmp_path / "v"),
+                         "brenka_dfsp_1"]) == 1
+    assert not (tmp_path / "v").exists()
 
 
-def test_flop_missing_from_the_liberty_is_written_without_specify(results, tmp_path):
-    text = flop_model(tmp_path, "--lib", str(library_file(results, tmp_path)))
-    assert text == verilog.module(FLOP, None)
-    assert "specify" not in text
-
-
-def test_flop_specify_takes_the_clock_to_q_delay(tmp_path):
+def test_flop_specify_takes_the_clock_to_q_delay_setup_and_hold(tmp_path):
     text = flop_model(tmp_path, "--lib", str(FLOP_LIBERTY))
     assert text.splitlines()[0] == verilog.HEADER
-    assert "  specify\n    (posedge CLK => (Q +: D)) = (0.312, 0.287);\n  endspecify\n" in text
+    assert ("  specify\n    (posedge CLK => (Q +: D)) = (0.312, 0.287);\n"
+            "    $setuphold(posedge CLK, D, 0.072, -0.012);\n  endspecify\n") in text
 
 
-def test_setup_and_hold_give_no_delay():
-    assert verilog.delays(FLOP_LIBERTY) == {"brenka_dfsp_1": {("CLK", "Q"): (0.312, 0.287)}}
+def test_setup_and_hold_are_the_larger_of_rise_and_fall_at_the_first_point():
+    assert verilog.delays(FLOP_LIBERTY) == {"brenka_dfsp_1": {("CLK", "Q"): (0.312, 0.287), ("setup", "D"): 0.072,
+                                                              ("hold", "D"): -0.012}}
+
+
+@pytest.mark.parametrize("later_first", [True, False])
+def test_larger_constraint_wins_whichever_edge_is_later(tmp_path, later_first):
+    text = FLOP_LIBERTY.read_text()
+    rise, fall = '"0.051, 0.047, 0.040"', '"0.072, 0.068, 0.061"'
+    if later_first:
+        text = text.replace(rise, '"0.099, 0.047, 0.040"')
+        expected = 0.099
+    else:
+        text = text.replace(fall, '"0.098, 0.068, 0.061"')
+        expected = 0.098
+    path = tmp_path / "flop.lib"
+    path.write_text(text)
+    assert verilog.delays(path)["brenka_dfsp_1"][("setup", "D")] == expected
+
+
+def test_flop_without_hold_fails(tmp_path):
+    path = tmp_path / "flop.lib"
+    path.write_text(FLOP_LIBERTY.read_text().replace("timing_type : hold_rising;", "timing_type : recovery_rising;"))
+    with pytest.raises(VerilogError, match="brenka_dfsp_1: the Liberty has no setup or no hold of D"):
+        verilog.module(FLOP, verilog.delays(path)["brenka_dfsp_1"])
 
 
 def simulate(model, tmp_path):
@@ -101,27 +117,19 @@ def simulate(model, tmp_path):
     return run.stdout + run.stderr
 
 
-@pytest.mark.parametrize("options", [["--no-lib"], ["--lib", str(FLOP_LIBERTY)]], ids=["catalog", "liberty"])
-def test_flop_captures_d_on_the_rising_edge_only(tmp_path, options):
-    output = simulate(flop_model(tmp_path, *options), tmp_path)
+def test_flop_captures_d_on_the_rising_edge_only(tmp_path):
+    output = simulate(flop_model(tmp_path, "--lib", str(FLOP_LIBERTY)), tmp_path)
     assert "PASS" in output.splitlines() and "FAIL" not in output, output
 
 
 @pytest.mark.parametrize("wrong", ["negedge CLK", "CLK"])
 def test_bench_fails_a_flop_on_other_edges(tmp_path, wrong):
-    model = flop_model(tmp_path, "--no-lib").replace("@(posedge CLK)", f"@({wrong})")
+    model = flop_model(tmp_path, "--lib", str(FLOP_LIBERTY)).replace("@(posedge CLK)", f"@({wrong})")
     output = simulate(model, tmp_path)
     assert "FAIL" in output and "PASS" not in output.splitlines(), output
 
 
 # REFUSED INPUTS
-def test_combinational_cell_without_liberty_fails(tmp_path):
-    assert verilog.main(["--no-lib", "--out", str(tmp_path / "v"), "brenka_inv_1"]) == 1
-    assert not (tmp_path / "v").exists()
-    with pytest.raises(VerilogError, match="only a flop is written without the Liberty"):
-        verilog.module(CELLS["brenka_inv_1"], None)
-
-
 def test_flop_in_the_liberty_without_clock_arc_fails(tmp_path):
     path = tmp_path / "flop.lib"
     path.write_text(FLOP_LIBERTY.read_text().replace("timing_type : rising_edge;", "timing_type : falling_edge;")
@@ -141,11 +149,11 @@ def test_clock_arc_without_cell_fall_fails(tmp_path):
 def test_flop_with_two_states_fails():
     flop = dataclasses.replace(FLOP, function={"Q": "IQ&IQN"})
     with pytest.raises(VerilogError, match=r"name \['IQ', 'IQN'\], not one stored state"):
-        verilog.module(flop, None)
+        verilog.module(flop, verilog.delays(FLOP_LIBERTY)["brenka_dfsp_1"])
 
 
 def test_cell_outside_the_catalog_fails(tmp_path):
-    assert verilog.main(["--no-lib", "--out", str(tmp_path / "v"), "brenka_dfsp_9"]) == 1
+    assert verilog.main(["--lib", str(FLOP_LIBERTY), "--out", str(tmp_path / "v"), "brenka_dfsp_9"]) == 1
 
 
 def test_missing_liberty_fails(tmp_path):

@@ -8,9 +8,9 @@ module brenka_a21oi_2 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.129, 0.108);
-    (A2 => Y) = (0.136, 0.111);
-    (B1 => Y) = (0.128, 0.078);
+    (A1 => Y) = (0.197, 0.156);
+    (A2 => Y) = (0.204, 0.159);
+    (B1 => Y) = (0.196, 0.104);
   endspecify
 endmodule
 `endcelldefine

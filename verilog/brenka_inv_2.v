@@ -6,7 +6,7 @@ module brenka_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.082, 0.076);
+    (A => Y) = (0.114, 0.102);
   endspecify
 endmodule
 `endcelldefine

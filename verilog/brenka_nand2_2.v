@@ -7,8 +7,8 @@ module brenka_nand2_2 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.084, 0.101);
-    (B => Y) = (0.087, 0.104);
+    (A => Y) = (0.117, 0.148);
+    (B => Y) = (0.120, 0.152);
   endspecify
 endmodule
 `endcelldefine

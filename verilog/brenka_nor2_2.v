@@ -7,8 +7,8 @@ module brenka_nor2_2 (Y, A, B);
   input B;
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.126, 0.080);
-    (B => Y) = (0.121, 0.078);
+    (A => Y) = (0.193, 0.106);
+    (B => Y) = (0.189, 0.103);
   endspecify
 endmodule
 `endcelldefine

@@ -3,27 +3,18 @@ import itertools
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import asdict
 from multiprocessing import Pool
 from pathlib import Path
 
-import jinja2
-
 from brenka.catalog import CELLS, entry as catalog_entry
-from brenka.char import measure, netlist, setup
+from brenka.char import flop, measure, netlist, setup
+from brenka.char.spice import TEMPLATES, CharError, run_ngspice
 
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 RISE_AT_NS = 0.2
 SETTLE_NS = 20.0             # quiet time after each input ramp; the output must reach its rail within it
 CAPACITANCE_POINT = (1, 1)   # slew and load index where pin capacitance is taken
-
-
-class CharError(RuntimeError):
-    pass
 
 
 # LOGIC
@@ -85,7 +76,7 @@ def arc_deck(cell, corner, pin, output, side, ports, netlist_path, options):
     stop = round(fall_at + longest + SETTLE_NS, 6)
     text = TEMPLATES.get_template("arc.sp.j2").render(
         cell=cell, pin=pin, corner=corner, side=side, models=setup.model_lines(corner), options=options,
-        netlist=netlist_path, loads=setup.LOADS_PF, nodes=nodes, ports=ports, steps=plan,
+        netlist=netlist_path, loads=setup.loads(entry.drive), nodes=nodes, ports=ports, steps=plan,
         rise_at=RISE_AT_NS, fall_at=fall_at, stop=stop)
     return text, plan, fall_at, stop
 
@@ -125,24 +116,6 @@ def leakage_deck(cell, corner, ports, netlist_path, options):
 
 
 # NGSPICE
-def run_ngspice(folder, text):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(setup.spiceinit())
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=setup.ngspice_environment(),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    problems = [line for line in log.splitlines() if re.search(r"\berror\b|aborted|singular|timestep too small", line, re.I)]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit code {result.returncode}"
-        raise CharError(f"ngspice failed in {folder}: {detail.strip()}")
-    return log
-
-
 def columns(count):
     names = ["time"]
     for k in range(1, count + 1):
@@ -156,13 +129,14 @@ def run_arc(job):
     text, plan, fall_at, stop = arc_deck(cell, corner, pin, output, side, ports, netlist_path, options)
     run_ngspice(folder, text)
     rising_first = sense == "positive_unate"
-    names = columns(len(setup.LOADS_PF))
+    loads = setup.loads(catalog_entry(cell).drive)
+    names = columns(len(loads))
     raw = []
     for step in plan:
         data = measure.read_table(Path(folder) / step["file"], names)
         time = data["time"]
         per_load = []
-        for k in range(1, len(setup.LOADS_PF) + 1):
+        for k in range(1, len(loads) + 1):
             vin, vout = data[f"v(in{k})"], data[f"v(out{k})"]
             windows = ((RISE_AT_NS * 1e-9, fall_at * 1e-9, True), (fall_at * 1e-9, stop * 1e-9, False))
             figures = {}
@@ -172,7 +146,7 @@ def run_arc(job):
                     delay, slew = measure.edge(time, vin, vout, corner.vdd, start, end, input_rising, output_rising)
                 except measure.MeasureError as error:
                     raise CharError(f"{cell} {pin} at {corner.name}, slew {step['slew']} ns, "
-                                    f"load {setup.LOADS_PF[k - 1]} pF: {error}") from None
+                                    f"load {loads[k - 1]} pF: {error}") from None
                 supply = -corner.vdd * measure.integral(time, data[f"i(vdd{k})"], start, end)
                 charge = measure.pin_charge(time, data[f"i(vin{k})"], start, end)
                 edge = "rise" if output_rising else "fall"
@@ -224,6 +198,8 @@ def parse_leakage(log, states, vdd):
 
 def run_job(job):
     kind, arguments = job
+    if kind == "flop":
+        return flop.run_job(*arguments)
     return run_arc(arguments) if kind == "arc" else run_leakage(arguments)
 
 
@@ -250,6 +226,7 @@ def leakage_at(leakage, levels):
 def tables(cell, corner, arc_results, leakage):
     """Liberty tables (ns, pF, pJ) for one cell at one corner from the raw runs."""
     entry = catalog_entry(cell)
+    loads = setup.loads(entry.drive)
     arcs = []
     capacitance = {}
     for pin in entry.inputs:
@@ -269,7 +246,7 @@ def tables(cell, corner, arc_results, leakage):
                         row = []
                         for j, figures in enumerate(per_load):
                             point = dict(figures[edge])
-                            load_f = setup.LOADS_PF[j] * 1e-12
+                            load_f = loads[j] * 1e-12
                             state = dict(run["side"])
                             before = leakage_at(leakage, {**state, pin: 0 if point["input_rising"] else 1})
                             after = leakage_at(leakage, {**state, pin: 1 if point["input_rising"] else 0})
@@ -297,7 +274,7 @@ def tables(cell, corner, arc_results, leakage):
                     capacitance.setdefault(pin, {}).setdefault(key, 0.0)
                     capacitance[pin][key] = max(capacitance[pin][key], round(value, 9))
     states = [{"when": name, "value_pw": round(value["watts"] * 1e12, 6)} for name, value in leakage.items()]
-    return {"cell": cell, "corner": asdict(corner), "slews_ns": list(setup.SLEWS_NS), "loads_pf": list(setup.LOADS_PF),
+    return {"cell": cell, "corner": asdict(corner), "slews_ns": list(setup.SLEWS_NS), "loads_pf": list(loads),
             "arcs": arcs, "pins": capacitance, "leakage": states}
 
 
@@ -310,9 +287,10 @@ def jobs_for(cells, corners, extracted, out, options):
             entry = catalog_entry(cell)
             if entry.kind == "fill":
                 raise CharError(f"{cell} is a fill cell and has nothing to characterise")
-            if entry.kind == "flop":
-                raise CharError(f"{cell} is a flop, and the characteriser has no clocked arcs yet")
             base = Path(out, corner.name, cell).resolve()
+            if entry.kind == "flop":
+                jobs += [("flop", job) for job in flop.jobs(cell, corner, netlist_path, options, str(base))]
+                continue
             jobs.append(("leakage", (cell, corner, netlist_path, options, str(base / "leakage"))))
             for pin in entry.inputs:
                 for output in entry.outputs:
@@ -329,17 +307,21 @@ def characterise(cells, corners, extracted, out, options, processes):
         except KeyError as error:
             raise CharError(str(error)) from None
         netlist.ports(Path(extracted, f"{cell}.spice"), cell)
-    jobs = jobs_for(cells, corners, extracted, out, options)
+    # The flops' searches are the longest jobs, so they start first
+    jobs = sorted(jobs_for(cells, corners, extracted, out, options), key=lambda job: job[0] != "flop")
     with Pool(processes) as pool:
         results = pool.map(run_job, jobs, chunksize=1)
     written = []
     for corner in corners:
         for cell in cells:
             mine = [r for r in results if r["cell"] == cell and r["corner"] == corner.name]
-            leakage = next(r["leakage"] for r in mine if "leakage" in r)
-            arcs = [r for r in mine if "raw" in r]
+            if catalog_entry(cell).kind == "flop":
+                result = flop.tables(cell, corner, mine)
+            else:
+                leakage = next(r["leakage"] for r in mine if "leakage" in r)
+                result = tables(cell, corner, [r for r in mine if "raw" in r], leakage)
             path = Path(out, corner.name, f"{cell}.json")
-            path.write_text(json.dumps(tables(cell, corner, arcs, leakage), indent=1) + "\n")
+            path.write_text(json.dumps(result, indent=1) + "\n")
             written.append(path)
     return written
 

@@ -16,6 +16,13 @@ class SetupError(RuntimeError):
     pass
 
 
+def loads(drive):
+    """Load index of a cell of the given drive: the kit scales all but the first load with drive."""
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise SetupError(f"drive {drive!r} is not a whole number of at least 1")
+    return (LOADS_PF[0],) + tuple(round(load * drive, 6) for load in LOADS_PF[1:])
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str

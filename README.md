@@ -2,7 +2,7 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The single-phase flip-flop brenka_dfsp_1 has its schematic, a circuit study, layout, LEF, a Verilog model and a clock-edge bench, and its Liberty comes with the sequential characterisation. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The flip-flop's Liberty, the other flip-flops and the studies are open items in `signoff/pending`, and so is the area goal of brenka_a21oi_2, which takes 9 sites against 8. `doc/datasheet.rst` is the draft datasheet.
+This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The single-phase flip-flop brenka_dfsp_1 has its schematic, a circuit study, layout, LEF, a Verilog model and a clock-edge bench, and its Liberty comes with the sequential characterisation. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The flip-flop's Liberty, the other flip-flops and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
@@ -54,6 +54,8 @@ A hand-ordered recipe may also give the height of each long net's Metal1 trunk i
 
 brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. A scratch search outside the project, over the order of the seven leader slots with the channel's five heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and D and CLK entering from the cell's left end, showed which orders have a track assignment at all. The recipe takes one of them, and `signoff run signoff/brenka.toml` passes drc, lvs, pex, lef, abutment and original on it.
 
+brenka_a21oi_2 gives its strips as well, B1 B1 A2 A1 A1 A2 in both rows, with the contact count of each column (`cuts` in the recipe, a negative count sitting at the channel side) and A1's pin as a horizontal piece. In two a21oi_1 networks in parallel, no order of unbroken strips keeps the two gates of every input side by side, so one input's gates lie apart: here A2's, joined by a Metal1 wire over the bottom edge of the pMOS strip. The Y wire joins Y's nMOS columns over the top edge of the nMOS strip, and p1 joins its four pMOS columns above Y's contacts and below VDD's, so each column that a wire crosses keeps contacts only at its far end: 7 of the 10 nMOS contacts and 14 of the 21 pMOS contacts of full columns. With those counts given, the maze routes the rest; the Euler search with the contact modes and the give-back had found no wiring in 8 to 10 sites. The cell is 8 sites wide, as the kit's is.
+
 Build times of the cells at commit 49fe040 (`python3 -m brenka.build`, each cell in its own process, four at a time on four cores of an 8-core machine whose other cores ran the unit tests and sign-off), in seconds of wall time and of one core:
 
 | cell | wall | core | cell | wall | core |
@@ -72,7 +74,7 @@ The 16 cells take 224 s of one core, 14.0 s a cell on average, against a budget 
 
 A Metal2 access point of a pin is a Via1 centre on (0.48 i, 0.42 j) whose Via1 and Metal1 enclosure (0.01 um on two opposite sides, 0.05 um on the other two) fit inside the pin's Metal1, with its Metal2 landing 0.21 um clear of every Metal2 obstruction. Only brenka_dfsp_1 has Metal2, so the landing condition matters only there. A strip 0.21 um wide takes a Via1 (0.19 um) with 0.01 um at the sides, so its centre must lie on the strip's centre line, and it needs 0.145 um of strip above and below the centre.
 
-Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 1.535 to 2.245 (points at 1.68 and 2.10) in the channel. Output pins are strips over an output column, in the pMOS row (points at 2.52 and 2.94) or in the nMOS row (points at 0.84 and 1.26). `python3 -m brenka.access --lef-dir build/lef` counts the points of every signal pin from the LEF, with the Metal2 landing (0.20 by 0.72 um) kept 0.21 um from every Metal2 obstruction, and prints the least count, the least count of tracks and the cells with a pin below two. The table below is its output for `lef/` at commit 731e1fd. Every pin has two points on one Metal2 track, so the stretch goal of two tracks is not met.
+Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 1.535 to 2.245 (points at 1.68 and 2.10) in the channel. Output pins are strips over an output column, in the pMOS row (points at 2.52 and 2.94) or in the nMOS row (points at 0.84 and 1.26). `python3 -m brenka.access --lef-dir build/lef` counts the points of every signal pin from the LEF, with the Metal2 landing (0.20 by 0.72 um) kept 0.21 um from every Metal2 obstruction, and prints the least count, the least count of tracks and the cells with a pin below two. The table below is its output for `lef/` at commit 731e1fd, with the rows of brenka_a21oi_2 from `lef/` at 4796c9b. Every pin of the combinational cells but brenka_a21oi_2's A1 has two points on one Metal2 track, so the stretch goal of two tracks is not met. A1 of brenka_a21oi_2 is a horizontal piece in the channel at y = 1.68 um, because A2's wire passes above A1's gates and the Y wire below them, and its two points lie on the tracks at x = 2.40 and 2.88 um.
 
 | cell | pin | points (x, y) in um | count |
 |---|---|---|---|
@@ -80,10 +82,10 @@ Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 
 | brenka_a21oi_1 | A2 | (1.92, 1.26), (1.92, 1.68) | 2 |
 | brenka_a21oi_1 | B1 | (0.96, 1.68), (0.96, 2.1) | 2 |
 | brenka_a21oi_1 | Y | (0.48, 2.52), (0.48, 2.94) | 2 |
-| brenka_a21oi_2 | A1 | (3.36, 1.26), (3.36, 1.68) | 2 |
-| brenka_a21oi_2 | A2 | (3.84, 1.26), (3.84, 1.68) | 2 |
-| brenka_a21oi_2 | B1 | (2.4, 1.26), (2.4, 1.68) | 2 |
-| brenka_a21oi_2 | Y | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_a21oi_2 | A1 | (2.4, 1.68), (2.88, 1.68) | 2 |
+| brenka_a21oi_2 | A2 | (3.36, 1.26), (3.36, 1.68) | 2 |
+| brenka_a21oi_2 | B1 | (0.48, 1.26), (0.48, 1.68) | 2 |
+| brenka_a21oi_2 | Y | (0.96, 0.84), (0.96, 1.26) | 2 |
 | brenka_buf_1 | A | (0.48, 1.68), (0.48, 2.1) | 2 |
 | brenka_buf_1 | X | (1.44, 2.52), (1.44, 2.94) | 2 |
 | brenka_buf_2 | A | (0.48, 1.68), (0.48, 2.1) | 2 |
