@@ -119,12 +119,12 @@ Before the flip-flop work, a further reading of the requirements and the archite
      - One transient of a 22-device flip-flop takes about 0.6 s, and six bisection steps over 320 searches per corner come to about 37 minutes on two cores against 15 minutes for all characterisation.
      - high
      - Seeded secant searches inside a bracket, short transients around the capturing edge, and a cost per search measured on brenka_dfsp_1 before the other flip-flops are characterised.
-     - Not built yet. Sequential characterisation comes with the Liberty of brenka_dfsp_1 (``brenka:liberty``, ``brenka:arcs``).
+     - ``brenka/char/flop.py`` seeds each search from its neighbouring grid point, runs four copies a step around a secant point and stops at a resolution or fails after seven steps (findings 19 and 20). One search of brenka_dfsp_1 costs 5.9 s of one core (README, CI time), and signoff's arcs check passes its setup, hold and pulse widths at tt and ss. Transients still begin with a priming pulse rather than just before the capturing edge, so the hardened flip-flops need cheaper searches before they fit the budget.
    * - 11
      - CTS can leave a register clock pin slower than the cell's CLK max_transition, or a path with negative hold slack, while every CI step passes.
      - medium
      - Locked spec rows block_setup_slack, block_hold_slack and block_clock_slew from a bench that reads OpenSTA's reports of the routed block.
-     - Not built yet. The block has no registers until brenka_dfsp_1 has its Liberty (``brenka:spec:block_setup_slack``, ``brenka:spec:block_hold_slack``, ``brenka:spec:block_clock_slew``).
+     - The block's registers are brenka_dfsp_1 behind a clock tree of brenka_buf_2, and ``python3 -m brenka.block_sta`` reads OpenSTA's reports of the routed block at tt and ss in ``make checks``: no negative slack and no register clock pin over CLK max_transition (README, Routed block). signoff cannot judge the three rows yet, so they stand as tool rows in ``signoff/pending``. ``tests/test_block_sta.py`` fails a report with a negative path, no paths, a missing section or a garbled number.
    * - 12
      - A one-minute router limit per cell over 19 cells is 9.5 minutes on two cores against 3 minutes for cells, LEF and extraction, and four faults that rebuild the library would take 38 of the sign-off step's 25 minutes.
      - medium

@@ -12,6 +12,7 @@ PAIRS = tuple((f"brenka_{name}", f"sg13g2_{name}") for name in (
 FLOPS = ("brenka_dfsp_1", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_1")
 CONSTRAINT_POINTS = (0, 1)   # D and CLK slew index of the setup and hold columns
 ENERGY_SLEW = 1              # CLK slew index of the clock energy
+STATIC_STATES = ("!D&!Q", "D&Q")
 
 
 class CompareError(RuntimeError):
@@ -64,7 +65,9 @@ def flop_rows(results, cell):
     clock = results["pins"]["CLK"]
     capacitance = (clock["rise_capacitance"] + clock["fall_capacitance"]) / 2 * 1e3
     energies = [edges["rise"][ENERGY_SLEW] + edges["fall"][ENERGY_SLEW]
-                for edges in results["pin_power"]["CLK"].values()]
+                for when, edges in results["pin_power"]["CLK"].items() if when in STATIC_STATES]
+    if len(energies) != len(STATIC_STATES):
+        raise CompareError(f"{cell}: CLK energy with D static is not given in both stored states")
     leakage = sum(state["value_pw"] for state in results["leakage"]) / len(results["leakage"])
     found = []
     for (i, j), k in zip(POINTS, CONSTRAINT_POINTS):

@@ -2,7 +2,7 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. A small routed block in `block/` uses every row cell. The single-phase flip-flop brenka_dfsp_1 has its schematic, a circuit study, layout, LEF, a Verilog model and a clock-edge bench, and its Liberty comes with the sequential characterisation. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The flip-flop's Liberty, the other flip-flops and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
+This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the single-phase flip-flop brenka_dfsp_1, the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. brenka_dfsp_1 also has its schematic, a circuit study and a clock-edge bench. A small routed block in `block/` keeps its registers on brenka_dfsp_1 and uses every row cell. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The other flip-flops and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
@@ -21,11 +21,11 @@ make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/
 | KLayout (Python module `klayout`, and `klayout` for the PCell load test) | PCells, router, LEF writer |
 | Magic, Netgen, ngspice | run by signoff for LVS, extraction and simulation |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rules, layer map, LEF, GDS and models |
-| OpenSTA (`sta`) | a unit test reads the Liberty writer's output |
+| OpenSTA (`sta`) | the routed block's timing at tt and ss, and a unit test of the Liberty writer's output |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the routed block |
 | GNU time (`/usr/bin/time`) | step times in the make log |
 
-`signoff run signoff/brenka.toml` ends in `SIGNOFF OPEN` while `signoff/pending` holds rows, and CI prints that list and `tests/misses.txt` at the end of every run. signoff cannot judge the two pin-access rows of the specification yet (their pending rows say why), so `make checks` holds the count and the router log to those rows' bounds.
+`signoff run signoff/brenka.toml` ends in `SIGNOFF OPEN` while `signoff/pending` holds rows, and CI prints that list and `tests/misses.txt` at the end of every run. signoff cannot judge the two pin-access rows and the block's three timing rows of the specification yet (their pending rows say why), so `make checks` holds the access count, the router log and OpenSTA's reports to those rows' bounds.
 
 ## Row template
 
@@ -56,19 +56,19 @@ brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for
 
 brenka_a21oi_2 gives its strips as well, B1 B1 A2 A1 A1 A2 in both rows, with the contact count of each column (`cuts` in the recipe, a negative count sitting at the channel side) and A1's pin as a horizontal piece. In two a21oi_1 networks in parallel, no order of unbroken strips keeps the two gates of every input side by side, so one input's gates lie apart: here A2's, joined by a Metal1 wire over the bottom edge of the pMOS strip. The Y wire joins Y's nMOS columns over the top edge of the nMOS strip, and p1 joins its four pMOS columns above Y's contacts and below VDD's, so each column that a wire crosses keeps contacts only at its far end: 7 of the 10 nMOS contacts and 14 of the 21 pMOS contacts of full columns. With those counts given, the maze routes the rest; the Euler search with the contact modes and the give-back had found no wiring in 8 to 10 sites. The cell is 8 sites wide, as the kit's is.
 
-Build times of the cells at commit 49fe040 (`python3 -m brenka.build`, each cell in its own process, four at a time on four cores of an 8-core machine whose other cores ran the unit tests and sign-off), in seconds of wall time and of one core:
+Build times of the cells at commit 74483c1 (`python3 -m brenka.build`, each cell in its own process, four at a time on four otherwise idle cores of an 8-core machine), in seconds of wall time and of one core:
 
 | cell | wall | core | cell | wall | core |
 |---|---|---|---|---|---|
-| brenka_inv_1 | 2.2 | 2.1 | brenka_nor2_2 | 35.8 | 35.5 |
-| brenka_inv_2 | 3.0 | 2.8 | brenka_a21oi_1 | 9.8 | 10.1 |
-| brenka_buf_1 | 12.6 | 12.2 | brenka_a21oi_2 | 87.8 | 85.5 |
-| brenka_buf_2 | 9.8 | 9.6 | brenka_tiehi | 1.6 | 1.8 |
-| brenka_nand2_1 | 4.7 | 4.9 | brenka_tielo | 1.4 | 1.7 |
-| brenka_nand2_2 | 47.0 | 46.3 | brenka_fill_1, _2, _4 | 0.9 to 1.0 | 1.0 to 1.1 |
-| brenka_nor2_1 | 4.8 | 4.9 | brenka_dfsp_1 | 3.7 | 3.8 |
+| brenka_inv_1 | 1.4 | 1.4 | brenka_nor2_2 | 18.7 | 18.6 |
+| brenka_inv_2 | 2.0 | 1.9 | brenka_a21oi_1 | 6.7 | 6.4 |
+| brenka_buf_1 | 7.6 | 7.2 | brenka_a21oi_2 | 1.6 | 1.7 |
+| brenka_buf_2 | 6.6 | 6.5 | brenka_tiehi | 1.3 | 1.5 |
+| brenka_nand2_1 | 2.6 | 2.7 | brenka_tielo | 1.2 | 1.4 |
+| brenka_nand2_2 | 26.4 | 25.8 | brenka_fill_1, _2, _4 | 0.6 to 0.8 | 0.7 to 0.8 |
+| brenka_nor2_1 | 3.0 | 3.2 | brenka_dfsp_1 | 2.4 | 2.5 |
 
-The 16 cells take 224 s of one core, 14.0 s a cell on average, against a budget of 15 s. In single builds of the same commit, giving contacts back took 0.8 to 1.9 s in brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 and 14 s in brenka_a21oi_2, whose 33 tries each route the cell again, and nothing in a cell that keeps every contact. At 40bffdb the 15 cells without it took 188 s. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout: brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_2 differ only on Cont and Metal1, where they gain 3, 10, 9 and 11 contacts, and the other eleven are equal.
+The 16 cells take 83 s of one core, 5.2 s a cell on average, against a budget of 15 s. Giving contacts back (README, Row template) runs in the cells whose order the router finds; brenka_a21oi_2 and brenka_dfsp_1 give their strips and keep the contacts their recipes give. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout at 49fe040: brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 differ only on Cont and Metal1, where they gain 3, 10 and 9 contacts, brenka_a21oi_2 differed there too before it was redrawn, and the other eleven are equal.
 
 ## Pin access
 
@@ -118,17 +118,65 @@ The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, 
 
 ## Routed block
 
-`block/` holds a small design in `brenka_block.v`: a CRC-8 update of one byte, two steps of a 16-bit LFSR, and a structural section with one instance of every row cell. `make block` copies the ihp-sg13g2 platform of OpenROAD-flow-scripts into `build/platform`, replaces its `config.mk` with `block/platform.mk` (our site LEF, cell LEFs, tt Liberty, GDS, fill and tie cells, tracks as in the technology LEF) and runs the flow from Yosys to the final GDS. The core starts at (4.8, 4.2) um on the 0.48 by 0.42 um grid, `block/keep.tcl` makes the structural instances dont_touch, and `block/pdn.tcl` uses Metal1 followpins under Metal4 straps because the block is too small for the platform's TopMetal ring.
+`block/` holds a small design in `brenka_block.v`: an 8-bit CRC register that takes one byte a cycle, a 16-bit LFSR register that steps twice a cycle, both loaded from inputs and without reset, and a structural section with one instance of every row cell. `block/constraint.sdc` clocks it at 4 ns with 0.8 ns of input and output delay. `make block` copies the ihp-sg13g2 platform of OpenROAD-flow-scripts into `build/platform`, replaces its `config.mk` with `block/platform.mk` (our site LEF, cell LEFs, tt Liberty, GDS, fill and tie cells, tracks as in the technology LEF) and runs the flow from Yosys to the final GDS. The core starts at (4.8, 4.2) um on the 0.48 by 0.42 um grid, `block/keep.tcl` makes the structural instances dont_touch, clock tree synthesis takes brenka_buf_2 and brenka_buf_1, and `block/pdn.tcl` uses Metal1 followpins under Metal4 straps because the block is too small for the platform's TopMetal ring. `make block-sta` then runs `block/sta.tcl` in OpenSTA on the final netlist and SPEF with our Liberty at tt and at ss. The SPEF comes from OpenROAD's extraction with the platform's rules, one corner for both.
 
-Yosys mapped the design onto 169 Brenka cells, 13 of them the structural instances, among them one brenka_dfsp_1 on its own clock and data inputs. It reads that cell's ports from `block/brenka_dfsp_1_ports.v` until the cell has a Liberty, so the flow places and routes it from its LEF without timing it. After placement and timing repair the netlist holds 193 cells, and 403 instances with the fill cells. At commit b7c259f signoff's routed check found no DRC violation and matched all 902 devices in LVS, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). `block/picture.py` drew the picture below from the final GDS.
+In the build of commit 74483c1 the final netlist holds 315 Brenka cells and 336 fill cells. Its 24 registers and the structural instance are brenka_dfsp_1, and the clock tree is three brenka_buf_2. Repair found no setup or hold violation. signoff's routed check passed, and the detailed router reported no pin without an access point (`python3 -m brenka.route_log`). OpenSTA's reports, read by `python3 -m brenka.block_sta`, give:
+
+| corner | worst setup slack | worst hold slack | register clock pins over CLK max_transition | worst register clock slew |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 1.946 ns | 0.212 ns | 0 | 0.164 ns |
+| ss, 1.08 V, 125 C | 1.247 ns | 0.275 ns | 0 | 0.251 ns |
+
+`block/picture.py` drew the picture below from the final GDS.
 
 ![routed block](doc/brenka_block.png)
 
+## Using Brenka in your own design
+
+Brenka's cells use the kit's CoreSite rows, so a design can keep the ihp-sg13g2 platform of OpenROAD-flow-scripts and add Brenka's views beside sg13g2_stdcell. We tried this on the platform's gcd design, from synthesis through `make drc` on two cores, with OpenROAD 26Q2 and Yosys 0.69. The Brenka views were those built shortly before commit 74483c1, whose minimum pulse widths took only a stored 1. The design's `config.mk` takes these lines, where `<cell>` stands for every Brenka cell but the fill cells:
+
+| variable | value | why |
+|---|---|---|
+| ADDITIONAL_LEFS | `lef/brenka_<cell>.lef` | Brenka's macros use the kit's CoreSite, so `lef/brenka_site.lef` is not needed (OpenROAD drops its CoreSite as a duplicate) |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | `lib/brenka_tt_1p20V_25C.lib`, `lib/brenka_ss_1p08V_125C.lib` | the platform builds its Liberty list from these and never from ADDITIONAL_LIBS; with ADDITIONAL_LIBS, Yosys found no Brenka cell |
+| ADDITIONAL_GDS | `build/gds/brenka_<cell>.gds` | merged into 6_final.gds; without it the merge fails on cells with no GDS |
+| DONT_USE_CELLS | `sg13g2_<function>` for inv_1, inv_2, buf_1, buf_2, nand2_1, nand2_2, nor2_1, nor2_2, a21oi_1, a21oi_2, tiehi and tielo | synthesis and repair then take Brenka's cell for these functions |
+| TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT, MIN_BUF_CELL_AND_PORTS | `brenka_tiehi L_HI`, `brenka_tielo L_LO`, `brenka_buf_1 A X` | as `override export`, because the platform sets them after the design's config is read |
+| BUFFER_PORTS_ARGS | `-buffer_cell brenka_buf_1` | Brenka's footprints (`brenka_buf` and so on) differ from the kit's, so no buffer footprint has a majority and port buffering otherwise takes sg13g2_dlygate4sd3_1 |
+| CTS_BUF_LIST | `brenka_buf_1 brenka_buf_2` | otherwise the clock tree is built from sg13g2_buf_8 and sg13g2_buf_16 |
+| MAKE_TRACKS | a script with Metal1, 3 and 5 at 0.42 um in y, Metal2 and 4 at 0.48 um in x, offset 0 (as `block/make_tracks.tcl`) | the platform's own script lays the two pitches the other way round from the technology LEF |
+
+Brenka's access points lie on 0.48 um in x and 0.42 um in y from the cell origin. The floorplan snapped gcd's core origin onto that grid from a CORE_MARGIN of 16.8 and of 17.5 um, and a design that gives CORE_AREA should keep its origin on multiples of 0.48 and 0.42 um. With the technology LEF's tracks all 389 preferred access points of Brenka pins in the routed gcd lay on a Metal1 and a Metal2 track. With the platform's track script every pin still had an access point, but only 58 of 289 points lay on both tracks and detailed routing took twice the time.
+
+Because Brenka's Liberty holds brenka_dfsp_1, a design that reads it must also add that cell's LEF and GDS, or list brenka_dfsp_1 in DONT_USE_CELLS to keep the kit's flip-flops; with neither, the flow stops at 1_synth.odb (ORD-2013). Yosys then mapped all 35 registers of gcd onto brenka_dfsp_1 with no kit flip-flop made dont_use. gcd's synchronous reset and enables became logic on D, as they do with sg13g2_dfrbpq_1. Clock tree synthesis still adds dummy loads, two of them kit inverters, unless CTS_ARGS passes `-dont_use_dummy_load`.
+
+| gcd at a 2.8 ns clock | kit cells only | with Brenka and CTS_BUF_LIST |
+|---|---|---|
+| cells in 6_final.v, Brenka / kit | 0 / 399 | 183 / 197 |
+| flip-flops | 35 sg13g2_dfrbpq_1 | 35 brenka_dfsp_1 |
+| clock buffers | 9 sg13g2_buf_8 | 5 brenka_buf_2 |
+| worst setup / hold slack | 0.541 / 0.299 ns | 0.327 / 0.216 ns |
+| hold buffers, pins without access point | 0, 0 | 0, 0 |
+| `make drc` results | 9 | 8 |
+
+The kit cells that remain are functions Brenka has not, among them mux2, xor2 and o21ai. The DRC results of both runs are the global density and fill coverage rules, and the kit-only run has one Metal1 space error besides. The flow's `make lvs` was not run, because it fails as installed.
+
 ## brenka_dfsp_1
 
-brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and builds in 3.7 s (build-time table, 49fe040). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter B and coupling element AC2, the leader inverter A and coupling element AC1, the input inverter, the two clocked pass pairs, the follower and the output inverter. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
+brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and builds in 2.4 s (build-time table, 74483c1). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter B and coupling element AC2, the leader inverter A and coupling element AC1, the input inverter, the two clocked pass pairs, the follower and the output inverter. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
 
 It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At b7c259f no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass. The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.33% of the supply at tt, 0.44% at ss, 0.29% at ff 125 C, 0.25% at ff -40 C, 0.35% at fs and 0.74% at 0.70 V. On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
+
+Its Liberty, from the characterisation of commit 74483c1 (README, Characterisation), gives at tt:
+
+| figure | at slews of 0.0186 ns | at slews of 2.5074 ns |
+|---|---|---|
+| clock to Q, rise / fall, 1 fF | 175 / 234 ps | 1247 / 1355 ps |
+| setup, stored 1 / stored 0 | 321 / 494 ps | 2395 / 1458 ps |
+| hold, stored 1 / stored 0 | 185 / 53 ps | 2673 / 2029 ps |
+| minimum pulse width, high / low | 202 / 374 ps | 2325 / 1443 ps |
+
+Setup and hold both grow with the slews, so the window in which D must be still is about 0.5 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 4.0 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 725 ps, because the pMOS pass devices pull the leader down slowly. In the routed block both rows of slack still meet at a 4 ns clock with no hold buffer (README, Routed block).
 
 ## Inner-node labels
 
@@ -138,17 +186,28 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 
 `brenka.char.run` characterises the netlists that `signoff extract` writes to `build/extracted`, with the kit's ngspice models and the `[spice]` options of `signoff/brenka.toml`, at the corners of the locked limits (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). `brenka.views.liberty` writes `lib/brenka_tt_1p20V_25C.lib` and `lib/brenka_ss_1p08V_125C.lib`, and `brenka.views.verilog` takes the specify delays of `verilog/` from the tt Liberty at its second slew (0.0966 ns) and second load (0.0234 pF). Signoff's rebuilt check compares the committed views with the ones just built.
 
-- Tables use the kit's 7 x 7 grid (slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). The input is a straight ramp whose 20 to 80% time is the index value, delay is taken at 50% and slew from 20 to 80%.
+- Tables use the kit's 7 x 7 grid: slew 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for the _1 cells and the flip-flop and 0.001 to 0.6 pF for the _2 cells, whose max_capacitance is 0.6 pF as the kit's _2 cells state. The input is a straight ramp whose 20 to 80% time is the index value, delay is taken at 50% and slew from 20 to 80%.
 - One ngspice run covers one arc at one corner. It holds seven copies of the cell, one per load, each on its own supply and input source, and steps through the seven slews with `alterparam` and `reset`. Each copy sees a rising and then a falling input edge, 20 ns apart. Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`.
 - Internal energy is the supply energy of an edge less the leakage over the window, and less C V^2 of the load on a rising output. Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
 - Where an arc has several side states, each point takes the slowest state, with its slew and energy.
 - `tests/test_char_crosscheck.py` runs the characteriser on the kit's sg13g2_inv_1 and a separate deck of `.meas` statements at slew 0.3294 ns and load 64.8 fF. Delay agrees within 1%, slew within 2%, internal energy within 5% (or 0.02 fJ), and pin capacitance within a factor of 1.43 of an AC small-signal run.
 
+A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, models and options. Every transient holds one or more copies of the cell on their own supplies. Each copy first stores the old level with a fast CLK pulse (slew 0.0186 ns), and the measured edges follow.
+
+- Clock to Q is a 7 x 7 table over CLK slew and load. One transient for each CLK slew holds one copy a load, and Q rises at one edge and falls at the next. Q's internal power related to CLK is the supply energy of that rising CLK edge, less leakage and, for a rising Q, less the load's C V^2.
+- Setup and hold are 4 x 4 tables over D slew and CLK slew on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns), with Q loaded by 0.0234 pF. An offset passes when Q ends at the stored level and its clock to Q is at most 1.10 times the relaxed value, taken in the same transient with D settled 2 ns before the edge. The hold of a stored 1 is Liberty's fall_constraint, because D falls after the edge. Minimum pulse width, high and low, is the wider of the widths that store a 0 and a 1.
+- Each search takes a bracket around the answer of its neighbouring grid point, widens it twice at most, and fails with no number when it still does not hold the answer. Every step runs one transient of four copies: the secant point between the bracket's ends and three points that split it evenly, because clock to Q can jump from a passing value to a failed capture within 0.1 ps. Steps go on until the bracket is a tenth of the answer, or 1 ps near zero, and the search fails after seven. The answer is the last passing offset plus 2 ps, about how far the failing edge moves with ngspice's time steps.
+- CLK's internal power is taken with D static at Q (rise and fall), and for a falling CLK with D opposite Q, which writes the leader. D's internal power is taken with CLK static low and high. Pin capacitance is the source's charge over vdd at slew 0.0966 ns, the larger over those states.
+- Leakage is given for all eight levels of CLK, D and Q, read over the last 0.1 ms of a 1 ms transient. A state whose supply current still moves by more than 1% in the last half millisecond fails, because a node held through a coupling device settles within about 100 us.
+- `tests/test_flop_crosscheck.py` runs the characteriser on the kit's sg13g2_dfrbpq_1 at tt against two separate decks. Clock to Q at CLK slew 0.0966 ns and load 23.4 fF agrees within 2% on both edges (244.3 and 229.2 ps against 245.0 and 229.7 ps). The setup of a stored 1 at D and CLK slews of 0.51636 ns, 192.4 ps, lies within 0.4 ps of the least passing offset of a deck that steps the offset by 2 ps.
+
+In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search.
+
 ## Comparison with the kit
 
-The table comes from one run of `make compare` at commit 49fe040 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes them 5 to 8% faster at 0.0966 ns and 23.4 fF. brenka_a21oi_2 is buffered (see the datasheet): at 0.0966 ns and 23.4 fF it is 34 to 82% slower than sg13g2_a21oi_2 and takes 1.9 to 2.7 times the energy, and at 0.3294 ns and 180 fF it is 22 to 32% faster on most edges, because its output inverter has no devices in series, though B1 to a falling Y is 5% slower.
+The tables come from one run of `make compare` on the tree of commit 74483c1 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. The flip-flop table was printed from that run's results by `brenka.char.compare` as it stands now, which reads the clock energy with D static from the states D = Q only. Loads follow each cell's drive, so the _2 cells are compared at 46.8 and 360 fF.
 
-Against the run of 65e8830, brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and brenka_a21oi_2 have the contacts that the router gives back (README, Row template). The extraction carries wiring capacitance and no resistance, so the added contacts show only as a little more capacitance: brenka_nand2_2 is up to 1.0 ps slower and takes up to 9% more energy at 23.4 fF, and brenka_nor2_2 up to 1.1 ps and 5%. Their lower contact resistance is not in these figures.
+Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes brenka_buf_2 6% faster at 0.0966 ns and 46.8 fF. brenka_a21oi_2 is now two a21oi_1 networks in parallel in the kit's 8 sites: its delays lie within 1.3% of sg13g2_a21oi_2's, and it takes 4 to 6% less energy. The buffered cell that it replaces was 34 to 82% slower at light load in the run of commit 49fe040 and took 1.9 to 2.7 times the energy. The extraction carries wiring capacitance and no resistance, so the contacts that the router gives back to the X2 cells (README, Row template) show only as a little more capacitance, and their lower resistance is not in these figures.
 
 | cell | area (um2) | arc | input slew, load | delay rise / fall (ps) | slew rise / fall (ps) | energy rise + fall (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|
@@ -156,18 +215,18 @@ Against the run of 65e8830, brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and bren
 | brenka_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.3 / 552.5 | 726.8 / 539.9 | 3.740 | 58.0 |
 | sg13g2_inv_1 | 5.4432 | A to Y | 0.0966 ns, 23.4 fF | 115.3 / 102.7 | 102.8 / 77.3 | 3.443 | 58.0 |
 | sg13g2_inv_1 | 5.4432 | A to Y | 0.3294 ns, 180 fF | 648.2 / 552.5 | 726.9 / 540.0 | 3.755 | 58.0 |
-| brenka_inv_2 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 81.6 / 75.6 | 59.8 / 47.3 | 5.264 | 116.0 |
-| brenka_inv_2 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 399.4 / 354.5 | 368.7 / 277.7 | 6.088 | 116.0 |
-| sg13g2_inv_2 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 81.8 / 75.8 | 60.0 / 47.5 | 5.510 | 116.0 |
-| sg13g2_inv_2 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 399.5 / 354.6 | 369.2 / 277.9 | 6.323 | 116.0 |
+| brenka_inv_2 | 7.2576 | A to Y | 0.0966 ns, 46.8 fF | 114.2 / 101.8 | 100.9 / 76.0 | 5.598 | 116.0 |
+| brenka_inv_2 | 7.2576 | A to Y | 0.3294 ns, 360 fF | 647.1 / 551.5 | 725.1 / 538.7 | 6.257 | 116.0 |
+| sg13g2_inv_2 | 7.2576 | A to Y | 0.0966 ns, 46.8 fF | 114.4 / 101.9 | 101.4 / 76.3 | 5.838 | 116.0 |
+| sg13g2_inv_2 | 7.2576 | A to Y | 0.3294 ns, 360 fF | 647.3 / 551.6 | 725.5 / 538.9 | 6.488 | 116.0 |
 | brenka_buf_1 | 7.2576 | A to X | 0.0966 ns, 23.4 fF | 133.9 / 126.1 | 102.6 / 78.0 | 11.695 | 116.0 |
 | brenka_buf_1 | 7.2576 | A to X | 0.3294 ns, 180 fF | 614.8 / 517.8 | 728.0 / 542.6 | 13.116 | 116.0 |
 | sg13g2_buf_1 | 7.2576 | A to X | 0.0966 ns, 23.4 fF | 141.7 / 134.0 | 104.1 / 79.6 | 11.503 | 100.9 |
 | sg13g2_buf_1 | 7.2576 | A to X | 0.3294 ns, 180 fF | 630.5 / 533.2 | 729.3 / 543.9 | 12.511 | 100.9 |
-| brenka_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 111.4 / 112.7 | 55.6 / 45.7 | 17.775 | 174.0 |
-| brenka_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 388.9 / 347.2 | 368.4 / 277.0 | 19.432 | 174.0 |
-| sg13g2_buf_2 | 9.0720 | A to X | 0.0966 ns, 23.4 fF | 120.2 / 121.2 | 57.2 / 48.0 | 19.265 | 166.8 |
-| sg13g2_buf_2 | 9.0720 | A to X | 0.3294 ns, 180 fF | 406.1 / 363.0 | 369.5 / 278.5 | 20.828 | 166.8 |
+| brenka_buf_2 | 9.0720 | A to X | 0.0966 ns, 46.8 fF | 144.2 / 139.3 | 102.1 / 79.4 | 18.160 | 174.0 |
+| brenka_buf_2 | 9.0720 | A to X | 0.3294 ns, 360 fF | 636.5 / 544.2 | 727.5 / 543.3 | 19.666 | 174.0 |
+| sg13g2_buf_2 | 9.0720 | A to X | 0.0966 ns, 46.8 fF | 153.1 / 148.3 | 103.6 / 81.4 | 19.718 | 166.8 |
+| sg13g2_buf_2 | 9.0720 | A to X | 0.3294 ns, 360 fF | 653.8 / 560.0 | 728.6 / 544.9 | 21.104 | 166.8 |
 | brenka_nand2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 117.8 / 150.1 | 104.8 / 140.9 | 4.509 | 73.7 |
 | brenka_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 650.7 / 880.1 | 729.3 / 987.7 | 4.840 | 73.7 |
 | brenka_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.3 / 152.2 | 107.5 / 140.9 | 5.728 | 73.7 |
@@ -176,14 +235,14 @@ Against the run of 65e8830, brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and bren
 | sg13g2_nand2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 651.1 / 880.7 | 729.7 / 988.3 | 5.032 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 120.8 / 152.7 | 108.3 / 141.5 | 5.905 | 73.7 |
 | sg13g2_nand2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 653.7 / 875.2 | 733.1 / 988.3 | 6.125 | 73.7 |
-| brenka_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 83.9 / 100.6 | 62.0 / 78.1 | 7.603 | 147.3 |
-| brenka_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 401.8 / 512.6 | 371.4 / 499.2 | 8.444 | 147.3 |
-| brenka_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 87.5 / 104.2 | 64.3 / 76.9 | 10.837 | 147.3 |
-| brenka_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 405.5 / 508.8 | 375.2 / 499.3 | 11.415 | 147.3 |
-| sg13g2_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 84.3 / 102.8 | 62.0 / 80.3 | 7.834 | 145.4 |
-| sg13g2_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 402.2 / 524.8 | 371.6 / 514.8 | 8.697 | 145.4 |
-| sg13g2_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 87.6 / 106.7 | 64.5 / 79.2 | 11.008 | 145.4 |
-| sg13g2_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 405.7 / 521.2 | 375.3 / 514.7 | 11.583 | 145.4 |
+| brenka_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 46.8 fF | 116.6 / 148.3 | 103.9 / 139.2 | 8.028 | 147.3 |
+| brenka_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 360 fF | 649.5 / 878.1 | 728.1 / 986.0 | 8.669 | 147.3 |
+| brenka_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 46.8 fF | 120.2 / 152.2 | 107.2 / 139.2 | 11.135 | 147.3 |
+| brenka_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 360 fF | 653.3 / 874.8 | 732.1 / 986.0 | 11.556 | 147.3 |
+| sg13g2_nand2_2 | 10.8864 | A to Y | 0.0966 ns, 46.8 fF | 116.9 / 152.2 | 103.9 / 143.6 | 8.279 | 145.4 |
+| sg13g2_nand2_2 | 10.8864 | A to Y | 0.3294 ns, 360 fF | 650.0 / 901.6 | 728.3 / 1016.5 | 8.941 | 145.4 |
+| sg13g2_nand2_2 | 10.8864 | B to Y | 0.0966 ns, 46.8 fF | 120.4 / 156.2 | 107.4 / 143.7 | 11.308 | 145.4 |
+| sg13g2_nand2_2 | 10.8864 | B to Y | 0.3294 ns, 360 fF | 653.5 / 898.4 | 732.3 / 1016.5 | 11.737 | 145.4 |
 | brenka_nor2_1 | 7.2576 | A to Y | 0.0966 ns, 23.4 fF | 193.3 / 106.4 | 207.4 / 80.9 | 5.796 | 75.9 |
 | brenka_nor2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 1165.7 / 556.5 | 1460.9 / 544.2 | 5.996 | 75.9 |
 | brenka_nor2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 191.4 / 104.2 | 207.4 / 78.3 | 4.381 | 75.9 |
@@ -192,14 +251,14 @@ Against the run of 65e8830, brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and bren
 | sg13g2_nor2_1 | 7.2576 | A to Y | 0.3294 ns, 180 fF | 1165.5 / 556.4 | 1461.8 / 544.4 | 6.010 | 75.9 |
 | sg13g2_nor2_1 | 7.2576 | B to Y | 0.0966 ns, 23.4 fF | 192.1 / 104.5 | 208.4 / 78.7 | 4.550 | 75.9 |
 | sg13g2_nor2_1 | 7.2576 | B to Y | 0.3294 ns, 180 fF | 1176.4 / 554.4 | 1461.8 / 541.7 | 4.847 | 75.9 |
-| brenka_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 125.6 / 80.4 | 111.9 / 50.5 | 11.169 | 151.7 |
-| brenka_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 649.4 / 359.4 | 738.1 / 282.3 | 11.684 | 151.7 |
-| brenka_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 121.4 / 77.5 | 112.7 / 48.2 | 7.424 | 151.7 |
-| brenka_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 657.2 / 356.3 | 738.1 / 279.2 | 8.217 | 151.7 |
-| sg13g2_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 23.4 fF | 125.8 / 80.5 | 112.7 / 50.6 | 11.261 | 151.7 |
-| sg13g2_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 180 fF | 649.7 / 359.5 | 738.6 / 282.5 | 11.786 | 151.7 |
-| sg13g2_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 23.4 fF | 121.9 / 77.7 | 113.2 / 48.5 | 7.713 | 151.7 |
-| sg13g2_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 180 fF | 657.7 / 356.5 | 738.5 / 279.5 | 8.499 | 151.7 |
+| brenka_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 46.8 fF | 193.2 / 106.3 | 205.1 / 80.5 | 11.453 | 151.7 |
+| brenka_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 360 fF | 1165.9 / 556.5 | 1458.6 / 544.0 | 11.843 | 151.7 |
+| brenka_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 46.8 fF | 189.1 / 103.5 | 205.1 / 77.5 | 7.868 | 151.7 |
+| brenka_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 360 fF | 1173.3 / 553.3 | 1458.6 / 540.5 | 8.437 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | A to Y | 0.0966 ns, 46.8 fF | 193.4 / 106.4 | 205.7 / 80.7 | 11.542 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | A to Y | 0.3294 ns, 360 fF | 1166.1 / 556.6 | 1459.1 / 544.1 | 11.937 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | B to Y | 0.0966 ns, 46.8 fF | 189.5 / 103.7 | 205.6 / 77.8 | 8.151 | 151.7 |
+| sg13g2_nor2_2 | 10.8864 | B to Y | 0.3294 ns, 360 fF | 1173.7 / 553.5 | 1459.1 / 540.8 | 8.721 | 151.7 |
 | brenka_a21oi_1 | 9.0720 | A1 to Y | 0.0966 ns, 23.4 fF | 198.3 / 157.5 | 208.0 / 148.2 | 6.879 | 104.7 |
 | brenka_a21oi_1 | 9.0720 | A1 to Y | 0.3294 ns, 180 fF | 1171.5 / 888.2 | 1461.5 / 995.7 | 7.091 | 104.7 |
 | brenka_a21oi_1 | 9.0720 | A2 to Y | 0.0966 ns, 23.4 fF | 204.6 / 160.0 | 214.5 / 148.2 | 8.160 | 104.7 |
@@ -212,35 +271,48 @@ Against the run of 65e8830, brenka_buf_2, brenka_nand2_2, brenka_nor2_2 and bren
 | sg13g2_a21oi_1 | 9.0720 | A2 to Y | 0.3294 ns, 180 fF | 1178.2 / 883.6 | 1468.9 / 996.0 | 8.358 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.0966 ns, 23.4 fF | 198.8 / 104.7 | 214.7 / 82.5 | 5.970 | 104.7 |
 | sg13g2_a21oi_1 | 9.0720 | B1 to Y | 0.3294 ns, 180 fF | 1183.5 / 555.3 | 1468.9 / 545.6 | 6.267 | 104.7 |
-| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.0966 ns, 23.4 fF | 177.3 / 165.5 | 56.5 / 46.3 | 30.307 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | A1 to Y | 0.3294 ns, 180 fF | 446.4 / 406.0 | 368.3 / 276.3 | 31.283 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.0966 ns, 23.4 fF | 184.7 / 167.4 | 56.5 / 46.3 | 31.719 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | A2 to Y | 0.3294 ns, 180 fF | 458.2 / 404.0 | 368.3 / 276.3 | 32.488 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.0966 ns, 23.4 fF | 178.2 / 142.3 | 56.5 / 45.9 | 29.177 | 283.8 |
-| brenka_a21oi_2 | 16.3296 | B1 to Y | 0.3294 ns, 180 fF | 459.1 / 374.2 | 368.2 / 276.4 | 30.595 | 283.8 |
-| sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.0966 ns, 23.4 fF | 130.2 / 108.8 | 113.4 / 85.0 | 13.175 | 209.4 |
-| sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.3294 ns, 180 fF | 654.5 / 522.1 | 739.5 / 507.8 | 13.717 | 209.4 |
-| sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.0966 ns, 23.4 fF | 138.4 / 113.0 | 119.6 / 84.2 | 16.343 | 209.4 |
-| sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.3294 ns, 180 fF | 663.2 / 518.7 | 746.7 / 507.8 | 16.692 | 209.4 |
-| sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.0966 ns, 23.4 fF | 129.5 / 78.0 | 119.7 / 52.7 | 10.731 | 209.4 |
-| sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.3294 ns, 180 fF | 665.9 / 356.9 | 746.8 / 283.8 | 11.496 | 209.4 |
+| brenka_a21oi_2 | 14.5152 | A1 to Y | 0.0966 ns, 46.8 fF | 196.7 / 156.1 | 205.4 / 146.5 | 12.894 | 209.4 |
+| brenka_a21oi_2 | 14.5152 | A1 to Y | 0.3294 ns, 360 fF | 1169.8 / 886.9 | 1458.8 / 994.1 | 13.306 | 209.4 |
+| brenka_a21oi_2 | 14.5152 | A2 to Y | 0.0966 ns, 46.8 fF | 203.6 / 159.3 | 211.9 / 146.5 | 15.631 | 209.4 |
+| brenka_a21oi_2 | 14.5152 | A2 to Y | 0.3294 ns, 360 fF | 1176.8 / 882.5 | 1465.9 / 994.1 | 15.882 | 209.4 |
+| brenka_a21oi_2 | 14.5152 | B1 to Y | 0.0966 ns, 46.8 fF | 195.9 / 103.5 | 211.8 / 81.4 | 10.568 | 209.4 |
+| brenka_a21oi_2 | 14.5152 | B1 to Y | 0.3294 ns, 360 fF | 1180.4 / 554.0 | 1465.9 / 544.3 | 11.105 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.0966 ns, 46.8 fF | 198.0 / 156.8 | 206.6 / 147.2 | 13.503 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A1 to Y | 0.3294 ns, 360 fF | 1171.1 / 887.7 | 1460.1 / 994.9 | 13.916 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.0966 ns, 46.8 fF | 206.1 / 161.3 | 213.3 / 147.3 | 16.558 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | A2 to Y | 0.3294 ns, 360 fF | 1179.6 / 884.7 | 1467.4 / 994.9 | 16.825 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.0966 ns, 46.8 fF | 197.4 / 103.9 | 213.3 / 82.1 | 11.169 | 209.4 |
+| sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.3294 ns, 360 fF | 1182.0 / 554.3 | 1467.4 / 545.1 | 11.717 | 209.4 |
+
+brenka_dfsp_1 is 21% smaller than sg13g2_dfrbp_1 and 15% smaller than sg13g2_dfrbpq_1, which has no Q_N, and leaks 2 to 2.3 times less. A clock edge with D static at Q costs it about nothing from its supply, because CLK drives only the gates of its pass devices, where the kit's flip-flops take 21 fJ a clock cycle; its CLK pin is 21% larger, 4.0 against 3.3 fF, and that charge comes from the clock driver. It is 20 to 60% slower from CLK to Q at light load and much slower to set up, and its hold times are positive where the kit's are negative (README, brenka_dfsp_1).
+
+| cell | area (um2) | CLK slew, Q load | clock to Q rise / fall (ps) | D and CLK slew | setup rise / fall (ps) | hold rise / fall (ps) | CLK capacitance (fF) | CLK energy rise + fall, D static (fJ) | leakage, mean of states (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| brenka_dfsp_1 | 41.7312 | 0.0966 ns, 23.4 fF | 311.4 / 372.6 | 0.0186 ns | 321.2 / 494.3 | 52.6 / 184.7 | 4.01 | -0.012 | 233.8 |
+| brenka_dfsp_1 | 41.7312 | 0.3294 ns, 180 fF | 861.2 / 864.2 | 0.51636 ns | 658.6 / 703.6 | 435.4 / 641.2 | 4.01 | -0.012 | 233.8 |
+| sg13g2_dfrbp_1 | 52.6176 | 0.0966 ns, 23.4 fF | 257.6 / 246.6 | 0.0186 ns | 161.6 / 148.1 | -27.2 / -34.6 | 3.31 | 21.331 | 545.6 |
+| sg13g2_dfrbp_1 | 52.6176 | 0.3294 ns, 180 fF | 756.4 / 656.7 | 0.51636 ns | 240.4 / 218.6 | -115.0 / -111.0 | 3.31 | 21.331 | 545.6 |
+| sg13g2_dfrbpq_1 | 48.9888 | 0.0966 ns, 23.4 fF | 231.2 / 232.4 | 0.0186 ns | 162.6 / 148.1 | -38.6 / -39.8 | 3.31 | 21.304 | 487.6 |
+| sg13g2_dfrbpq_1 | 48.9888 | 0.3294 ns, 180 fF | 729.6 / 642.1 | 0.51636 ns | 240.6 / 217.2 | -134.9 / -115.8 | 3.31 | 21.304 | 487.6 |
 
 ## CI time
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 04dce0b, with shared/ beside it and pinned to two cores with `taskset -c 0,1`, while cell builds and unit tests ran on the machine's other six cores for part of the time. The budget column is the two-core budget for the full library. `make cells` builds the cells two at a time on two cores. Their build times in that run add up to 244 s, and a separate run of `make cells lef` in the same clone, on the same two cores with the machine otherwise idle, took 152 s of wall time (226 s of cell builds). Characterisation is the longest step, and it took 743 s in the run of 24cb165.
+The figures below come from one run of `.ci/run` on a clean clone of commit 74483c1, with shared/ beside it, pinned to two cores with `taskset -c 0,1` while `make compare` ran on six of the machine's other cores. The cell builds of that run add up to 86 s of the two cores. Characterisation is the longest step, and by the search cost below the flip-flop takes more than a third of it.
+
+One search of brenka_dfsp_1 costs 5.9 s of one core at tt and at ss, with 2.4 to 2.6 transients a search of up to six copies each. That was measured on one otherwise idle core by running the 16 setup searches of a stored 1 as one chain at each corner; the 16 hold searches of a stored 0 at tt took 6.9 s each. The flip-flop's 160 searches therefore take about 16 minutes of one core, eight on two. The budget column is the two-core budget renewed from that figure: characterisation gets 25 minutes and the block and signoff steps give up the time they have not used. The hardened flip-flops would bring the searches to about 640, which at this cost would take 31 minutes on two cores, so their searches must become cheaper first (doc/design_review.rst, finding 19).
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (619 tests) | 106 s | 3 min |
-| cells and LEF (16 cells), extract | 152 s and 8 s | 3 min |
-| characterisation, tt and ss (12 cells, 44 arc runs, 24 leakage runs) | 858 s | 15 min |
-| block, synthesis to route | 62 s | 8 min |
-| signoff brenka (with two faults) | 103 s | 25 min |
+| install and pytest (754 tests) | 106 s | 3 min |
+| cells and LEF (16 cells), extract | 86 s of cell builds, 5 s | 3 min |
+| characterisation, tt and ss (12 cells with 44 arc runs and 24 leakage runs; brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs) | 1375 s | 25 min |
+| block, synthesis to route, and its OpenSTA runs | 47 s | 5 min |
+| signoff brenka (with two faults) | 79 s | 18 min |
 | signoff pcells | 1 s | 3 min |
-| signoff clocking (extracted brenka_dfsp_1, six corners) | 88 s | 2 min |
-| whole `.ci/run` | 1420 s | 60 min |
+| signoff clocking (extracted brenka_dfsp_1, six corners) | 52 s | 2 min |
+| whole `.ci/run` | 1738 s | 60 min |
 
 The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell, and takes about as long as it took on the schematic.
 
