@@ -115,7 +115,7 @@ We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um pe
      - at the rails
      - at the rails
 
-The low-voltage function bench of the specification (0.9, 0.8 and 0.7 V with the kit's cells beside ours) is not written yet and stands in ``signoff/pending``.
+The low-voltage function bench of the specification drives every cell through its vectors on the extracted netlists (README, Low-voltage function). At commit b7caebe every cell works at tt from 0.9 V down to 0.4 V and at ss from 0.9 V down to 0.7 V.
 
 brenka_dfsp_1
 -------------

@@ -178,6 +178,76 @@ Its Liberty, from the characterisation of commit 74483c1 (README, Characterisati
 
 Setup and hold both grow with the slews, so the window in which D must be still is about 0.5 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 4.0 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 725 ps, because the pMOS pass devices pull the leader down slowly. In the routed block both rows of slack still meet at a 4 ns clock with no hold buffer (README, Routed block).
 
+## Low-voltage function
+
+`benches/lowv/lowv.sp`, written by `python3 -m benches.lowv.bench deck`, holds one copy of every Brenka cell and of the kit's sg13g2_inv_1 and sg13g2_dfrbp_1, each on its own supply and with 10 fF on every output. signoff runs it as the bench lowv on the extracted netlists, ours and the kit's alike, at every supply of the specification's rows. A combinational cell walks through its whole truth table one input at a time and back to its first state. A flip-flop captures 0, then 1 after 0, 0 after 1 and 1 after 0, with its CLK edges at its CLK max_transition, 2.5074 ns for both (for ours from `brenka/catalog.py`, for the kit's from its Liberty). Data edges take 0.1 ns, and D moves half a step after CLK falls.
+
+Each vector lasts one step, 20 ns at 0.9 V and three times longer for every 0.1 V below, so 180 ns at 0.7 V and 4.86 us at 0.4 V. The post script `python3 -m benches.lowv.bench judge` reads the deck's waves. Every output is read 95% into each step and fails if it lies more than 10% of the supply from the rail its function gives. It prints the count of failing Brenka cells (lowv.brenka_failures), each kit cell's failures under its own name, and for each cell its worst delay (input or CLK at 50% to output at 50%) and its supply energy from the second step on, divided by the count of output transitions, so it includes the cell's leakage over those steps.
+
+The tables come from `signoff run signoff/brenka.toml --only spec` at commit b7caebe. Every cell works at every supply, at tt down to 0.4 V and at ss down to 0.7 V, so spec row lowv_function and both stretch rows are met. Each entry gives the verdict, the worst delay and the energy per output transition.
+
+| cell | tt 0.9 V | tt 0.8 V | tt 0.7 V |
+|---|---|---|---|
+| brenka_a21oi_1 | works, 193 ps, 5.96 fJ | works, 266 ps, 4.73 fJ | works, 419 ps, 3.64 fJ |
+| brenka_a21oi_2 | works, 130 ps, 7.48 fJ | works, 176 ps, 5.96 fJ | works, 282 ps, 4.61 fJ |
+| brenka_buf_1 | works, 147 ps, 7.42 fJ | works, 204 ps, 5.91 fJ | works, 326 ps, 4.58 fJ |
+| brenka_buf_2 | works, 144 ps, 9.18 fJ | works, 198 ps, 7.31 fJ | works, 313 ps, 5.64 fJ |
+| brenka_dfsp_1 | works, 2.14 ns, 33.94 fJ | works, 2.64 ns, 19.05 fJ | works, 3.65 ns, 12.69 fJ |
+| brenka_inv_1 | works, 99 ps, 5.06 fJ | works, 130 ps, 4.03 fJ | works, 192 ps, 3.10 fJ |
+| brenka_inv_2 | works, 70 ps, 5.60 fJ | works, 89 ps, 4.49 fJ | works, 127 ps, 3.49 fJ |
+| brenka_nand2_1 | works, 154 ps, 5.81 fJ | works, 225 ps, 4.61 fJ | works, 386 ps, 3.55 fJ |
+| brenka_nand2_2 | works, 105 ps, 7.37 fJ | works, 149 ps, 5.89 fJ | works, 248 ps, 4.56 fJ |
+| brenka_nor2_1 | works, 190 ps, 5.42 fJ | works, 262 ps, 4.31 fJ | works, 408 ps, 3.32 fJ |
+| brenka_nor2_2 | works, 132 ps, 6.72 fJ | works, 179 ps, 5.38 fJ | works, 274 ps, 4.18 fJ |
+| brenka_tiehi | works | works | works |
+| brenka_tielo | works | works | works |
+| sg13g2_inv_1 | works, 99 ps, 5.07 fJ | works, 130 ps, 4.03 fJ | works, 192 ps, 3.10 fJ |
+| sg13g2_dfrbp_1 | works, 1.14 ns, 19.85 fJ | works, 1.58 ns, 17.84 fJ | works, 2.3 ns, 13.67 fJ |
+
+With CLK edges of 2.5074 ns, brenka_dfsp_1 takes 1.6 to 1.9 times as long as sg13g2_dfrbp_1 from CLK to Q, and more energy per output transition at 0.9 and 0.8 V but less at 0.7 V. brenka_inv_1 and sg13g2_inv_1 agree within 1 ps and 0.01 fJ.
+
+The stretch rows at the ss corner (slow devices at 125 C), at the same supplies:
+
+| cell | ss 0.9 V | ss 0.8 V | ss 0.7 V |
+|---|---|---|---|
+| brenka_a21oi_1 | works, 236 ps, 6.02 fJ | works, 324 ps, 4.80 fJ | works, 500 ps, 3.73 fJ |
+| brenka_a21oi_2 | works, 157 ps, 7.59 fJ | works, 212 ps, 6.10 fJ | works, 329 ps, 4.79 fJ |
+| brenka_buf_1 | works, 177 ps, 7.44 fJ | works, 244 ps, 5.94 fJ | works, 382 ps, 4.62 fJ |
+| brenka_buf_2 | works, 171 ps, 9.16 fJ | works, 235 ps, 7.30 fJ | works, 364 ps, 5.67 fJ |
+| brenka_dfsp_1 | works, 2.3 ns, 31.62 fJ | works, 2.86 ns, 18.29 fJ | works, 4.03 ns, 14.76 fJ |
+| brenka_inv_1 | works, 118 ps, 5.10 fJ | works, 154 ps, 4.06 fJ | works, 227 ps, 3.14 fJ |
+| brenka_inv_2 | works, 81 ps, 5.65 fJ | works, 103 ps, 4.53 fJ | works, 146 ps, 3.55 fJ |
+| brenka_nand2_1 | works, 186 ps, 5.86 fJ | works, 269 ps, 4.66 fJ | works, 450 ps, 3.61 fJ |
+| brenka_nand2_2 | works, 124 ps, 7.48 fJ | works, 175 ps, 5.99 fJ | works, 286 ps, 4.70 fJ |
+| brenka_nor2_1 | works, 232 ps, 5.49 fJ | works, 319 ps, 4.37 fJ | works, 490 ps, 3.40 fJ |
+| brenka_nor2_2 | works, 159 ps, 6.86 fJ | works, 216 ps, 5.52 fJ | works, 328 ps, 4.35 fJ |
+| brenka_tiehi | works | works | works |
+| brenka_tielo | works | works | works |
+| sg13g2_inv_1 | works, 117 ps, 5.10 fJ | works, 154 ps, 4.06 fJ | works, 227 ps, 3.14 fJ |
+| sg13g2_dfrbp_1 | works, 1.23 ns, 23.16 fJ | works, 1.69 ns, 18.02 fJ | works, 2.44 ns, 13.92 fJ |
+
+The stretch rows below 0.7 V at tt:
+
+| cell | tt 0.6 V | tt 0.5 V | tt 0.45 V | tt 0.4 V |
+|---|---|---|---|---|
+| brenka_a21oi_1 | works, 934 ps, 2.69 fJ | works, 3.4 ns, 1.90 fJ | works, 8.68 ns, 1.56 fJ | works, 26.7 ns, 1.27 fJ |
+| brenka_a21oi_2 | works, 616 ps, 3.43 fJ | works, 2.21 ns, 2.44 fJ | works, 5.64 ns, 2.02 fJ | works, 17.4 ns, 1.66 fJ |
+| brenka_buf_1 | works, 660 ps, 3.39 fJ | works, 2.02 ns, 2.38 fJ | works, 4.57 ns, 1.94 fJ | works, 12.8 ns, 1.56 fJ |
+| brenka_buf_2 | works, 617 ps, 4.16 fJ | works, 2 ns, 2.91 fJ | works, 4.72 ns, 2.38 fJ | works, 13.7 ns, 1.91 fJ |
+| brenka_dfsp_1 | works, 6.64 ns, 8.36 fJ | works, 20.4 ns, 5.63 fJ | works, 48.5 ns, 5.37 fJ | works, 142 ns, 4.11 fJ |
+| brenka_inv_1 | works, 389 ps, 2.29 fJ | works, 1.23 ns, 1.60 fJ | works, 2.88 ns, 1.30 fJ | works, 8.48 ns, 1.04 fJ |
+| brenka_inv_2 | works, 243 ps, 2.60 fJ | works, 733 ps, 1.83 fJ | works, 1.69 ns, 1.50 fJ | works, 4.95 ns, 1.21 fJ |
+| brenka_nand2_1 | works, 863 ps, 2.62 fJ | works, 3.15 ns, 1.84 fJ | works, 8.04 ns, 1.51 fJ | works, 24.7 ns, 1.22 fJ |
+| brenka_nand2_2 | works, 542 ps, 3.39 fJ | works, 1.96 ns, 2.39 fJ | works, 4.99 ns, 1.98 fJ | works, 15.3 ns, 1.62 fJ |
+| brenka_nor2_1 | works, 790 ps, 2.46 fJ | works, 2.25 ns, 1.73 fJ | works, 4.78 ns, 1.42 fJ | works, 12.2 ns, 1.15 fJ |
+| brenka_nor2_2 | works, 521 ps, 3.12 fJ | works, 1.46 ns, 2.21 fJ | works, 3.09 ns, 1.83 fJ | works, 7.88 ns, 1.51 fJ |
+| brenka_tiehi | works | works | works | works |
+| brenka_tielo | works | works | works | works |
+| sg13g2_inv_1 | works, 388 ps, 2.29 fJ | works, 1.23 ns, 1.60 fJ | works, 2.88 ns, 1.30 fJ | works, 8.47 ns, 1.04 fJ |
+| sg13g2_dfrbp_1 | works, 3.82 ns, 10.12 fJ | works, 9.66 ns, 6.28 fJ | works, 21.3 ns, 5.95 fJ | works, 59.2 ns, 4.83 fJ |
+
+`tests/test_lowv.py` cuts the bench's deck down to the kit's sg13g2_inv_1 from its SPICE netlist and runs it at 0.7 V beside a separate deck of `.meas` statements: the bench's worst delay, 194.0 ps, agrees with the hand deck's falling delay within 0.01 ps. The same test reads the waves at each sampling time and finds every level within 10% of its rail, as the bench's verdict says.
+
 ## Inner-node labels
 
 The router can label an inner node as text on Metal1.text (8/25) with no pin shape. At commit 15e6051, a copy of the project placed such a label on the stack midpoint n1 of brenka_nand2_1, which has no Metal1 because a stack node carries no contact, and ran signoff's lvs, lef and pex on that cell. All three passed, but Magic did not attach the text to the node: its flat extraction named the node `a_154_118#`, and the `n1` in the extracted netlist comes from the schematic match. A label names a net only where the net's own Metal1 lies under it, so the router now refuses an inner label on a net without Metal1, and the shipped brenka_nand2_1 carries no inner label.
