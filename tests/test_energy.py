@@ -54,30 +54,38 @@ def test_energy_takes_the_drivers_own_energy_off(tmp_path):
     waves(tmp_path, supplies=supplies)
     found = bench.energies(tmp_path, VDD)
     period = bench.PERIOD_NS * 1e-9
-    assert found[("brenka_dfsp_1", "toggle")] == pytest.approx(VDD * (2e-6 + 1.5e-6 - 1.25e-6) * period, rel=1e-6)
-    assert found[("sg13g2_dfrbp_1", "static0")] == pytest.approx(VDD * 1e-6 * period, rel=1e-6)
+    assert found[("brenka_dfsp_1", "toggle")][0] == pytest.approx(VDD * (2e-6 + 1.5e-6 - 1.25e-6) * period, rel=1e-6)
+    assert found[("sg13g2_dfrbp_1", "static0")] == (pytest.approx(VDD * 1e-6 * period, rel=1e-6), [])
 
 
 @pytest.mark.parametrize("share, passes", [(0.09, True), (0.11, False)])
-def test_q_just_inside_and_just_outside_its_band(tmp_path, share, passes):
+def test_q_just_inside_and_just_outside_its_band(tmp_path, capsys, share, passes):
     waves(tmp_path, q_levels={("brenka_dfsp_1", "static1"): VDD * (1 - share)})
-    if passes:
-        assert bench.energies(tmp_path, VDD)
-    else:
-        with pytest.raises(bench.EnergyError, match="brenka_dfsp_1 with D static1 stores wrongly"):
-            bench.energies(tmp_path, VDD)
+    assert bench.main(["judge", "--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert ("dfsp_static_ratio = 1.0000" in lines) == passes
+    assert (f"dfsp_static_ratio = {bench.WRONG_CAPTURE_RATIO:.4f}" in lines) != passes
 
 
 def test_a_flop_that_never_stores_1_fails_its_figure(tmp_path, capsys):
     waves(tmp_path, q_levels={("brenka_dfsp_1", "toggle"): 0.0})
+    assert bench.main(["judge", "--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert f"dfsp_toggle_ratio = {bench.WRONG_CAPTURE_RATIO:.4f}" in lines
+    assert "dfsp_static_ratio = 1.0000" in lines
+    assert any(line.startswith("# brenka_dfsp_1 with D toggle stores wrongly in cycle") and "not 1" in line
+               for line in lines)
+
+
+def test_a_reference_that_stores_wrongly_fails_the_run(tmp_path, capsys):
+    waves(tmp_path, q_levels={("sg13g2_dfrbp_1", "static0"): VDD})
     assert bench.main(["judge", "--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
-    error = capsys.readouterr().err
-    assert "toggle stores wrongly" in error and "not 1" in error
+    assert "the reference sg13g2_dfrbp_1 with D static0 stores wrongly" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("ours, kit", [(1e-15, 4e-15), (4e-15, 1e-15)])
 def test_ratios_in_either_order_of_size(ours, kit):
-    found = {(flop, pattern): (ours if flop == "brenka_dfsp_1" else kit) for flop in bench.FLOPS
+    found = {(flop, pattern): (ours if flop == "brenka_dfsp_1" else kit, []) for flop in bench.FLOPS
              for pattern in bench.PATTERNS}
     lines = bench.report(found)
     assert f"dfsp_toggle_ratio = {ours / kit:.4f}" in lines
@@ -87,14 +95,14 @@ def test_ratios_in_either_order_of_size(ours, kit):
 
 @pytest.mark.parametrize("worse", ["static0", "static1"])
 def test_static_ratio_is_the_worse_of_d_held_at_0_and_at_1(worse):
-    found = {(flop, pattern): 2e-15 for flop in bench.FLOPS for pattern in bench.PATTERNS}
-    found[("brenka_dfsp_1", worse)] = 3e-15
+    found = {(flop, pattern): (2e-15, []) for flop in bench.FLOPS for pattern in bench.PATTERNS}
+    found[("brenka_dfsp_1", worse)] = (3e-15, [])
     assert "dfsp_static_ratio = 1.5000" in bench.report(found)
 
 
 def test_an_energy_that_is_not_positive_fails():
-    found = {(flop, pattern): 2e-15 for flop in bench.FLOPS for pattern in bench.PATTERNS}
-    found[("sg13g2_dfrbp_1", "static1")] = -1e-18
+    found = {(flop, pattern): (2e-15, []) for flop in bench.FLOPS for pattern in bench.PATTERNS}
+    found[("sg13g2_dfrbp_1", "static1")] = (-1e-18, [])
     with pytest.raises(bench.EnergyError, match="not a positive energy"):
         bench.report(found)
 

@@ -20,6 +20,9 @@ WINDOW_AT = -0.2             # the counted window starts and ends this far into 
 SAMPLE_AT = 0.45             # Q is read this far after a rising CLK, before CLK falls
 BAND = 0.10                  # share of vdd that Q may lie from its rail
 LOADS = 4                    # sg13g2_inv_1 inputs on Q
+# A ratio whose flip-flop stored a wrong level in any counted cycle is printed as this, above every row's limit,
+# so that the row fails; a flip-flop that misses captures switches less and would otherwise look frugal.
+WRONG_CAPTURE_RATIO = 1000.0
 DRIVER = "sg13g2_buf_2"
 LOAD = "sg13g2_inv_1"
 
@@ -146,24 +149,31 @@ def energies(folder, vdd):
         if flop is None:
             continue
         wrong = captures(data["time"], data[f"v(q{k})"], pattern, vdd)
-        if wrong:
-            raise EnergyError(f"{flop} with D {pattern} stores wrongly, so its energy is not counted: "
-                              + "; ".join(wrong[:3]))
-        found[(flop, pattern)] = (drawn(f"i(vff{k})") + drawn(f"i(vdrv{k})") - unloaded[pattern]) / COUNTED
+        if wrong and flop != FLOPS[0]:
+            raise EnergyError(f"the reference {flop} with D {pattern} stores wrongly: " + "; ".join(wrong[:3]))
+        energy = (drawn(f"i(vff{k})") + drawn(f"i(vdrv{k})") - unloaded[pattern]) / COUNTED
+        found[(flop, pattern)] = (energy, wrong)
     return found
 
 
 def report(found):
+    """Figure lines: each energy in fJ and the two ratios, a ratio with a wrong capture at WRONG_CAPTURE_RATIO."""
     ours, kit = FLOPS
-    for (flop, pattern), energy in found.items():
+    for (flop, pattern), (energy, _) in found.items():
         if energy <= 0:
             raise EnergyError(f"{flop} with D {pattern} draws {energy * 1e15:.4g} fJ a cycle, not a positive energy")
-    lines = [f"{'dfsp' if flop == ours else 'dfrbp'}_{pattern}_fj = {energy * 1e15:.4f}"
-             for (flop, pattern), energy in found.items()]
+    lines = [f"# {flop} with D {pattern} stores wrongly in {line}" for (flop, pattern), (_, wrong) in found.items()
+             for line in wrong]
+    lines += [f"{'dfsp' if flop == ours else 'dfrbp'}_{pattern}_fj = {energy * 1e15:.4f}"
+              for (flop, pattern), (energy, _) in found.items()]
+
+    def ratio(pattern):
+        energy, wrong = found[(ours, pattern)]
+        return WRONG_CAPTURE_RATIO if wrong else energy / found[(kit, pattern)][0]
+
     # The static ratio is the worse of D held at 0 and at 1
-    static = max(found[(ours, pattern)] / found[(kit, pattern)] for pattern in ("static0", "static1"))
-    lines.append(f"dfsp_static_ratio = {static:.4f}")
-    lines.append(f"dfsp_toggle_ratio = {found[(ours, 'toggle')] / found[(kit, 'toggle')]:.4f}")
+    lines.append(f"dfsp_static_ratio = {max(ratio('static0'), ratio('static1')):.4f}")
+    lines.append(f"dfsp_toggle_ratio = {ratio('toggle'):.4f}")
     return lines
 
 
