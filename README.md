@@ -248,6 +248,25 @@ The stretch rows below 0.7 V at tt:
 
 `tests/test_lowv.py` cuts the bench's deck down to the kit's sg13g2_inv_1 from its SPICE netlist and runs it at 0.7 V beside a separate deck of `.meas` statements: the bench's worst delay, 194.0 ps, agrees with the hand deck's falling delay within 0.01 ps. The same test reads the waves at each sampling time and finds every level within 10% of its rail, as the bench's verdict says.
 
+## Energy per cycle
+
+`benches/energy/energy.sp`, written by `python3 -m benches.energy.bench deck`, clocks brenka_dfsp_1 and sg13g2_dfrbp_1 at 100 MHz for 4 warm-up cycles and 16 counted cycles. Each flip-flop runs three times: with D held at 0, held at 1, and changing every cycle while CLK is low. CLK and D reach each copy through sg13g2_buf_2 cells on a supply of their own, and the energy that a pair of drivers with no load draws on the same waves is taken off theirs, so the charge of the flip-flop's pins is counted. Q drives four sg13g2_inv_1 inputs, whose own supply is not counted, and RESET_B of the kit's cell is tied to its supply. signoff runs it as the bench energy on the extracted netlists at 1.2, 0.9, 0.8 and 0.7 V (tt, 25 C).
+
+The post script `python3 -m benches.energy.bench judge` reads Q 4.5 ns after every counted rising edge. If our flip-flop stored a wrong level in any counted cycle, that ratio is printed as 1000 with the wrong cycles listed, so that its row fails: a flip-flop that misses captures switches less and would otherwise look frugal. A wrong capture of the kit's cell voids the run. The static ratio is the worse of D held at 0 and at 1. The fault dfsp_no_capture removes the leader pass device MPP1 from the recipe and the schematic. Its rebuilt cell never stores a 1, and signoff's faults check sees spec row energy_dfsp_toggle fail.
+
+The table comes from `signoff run signoff/brenka.toml --only faults,spec` at commit 4143342, in fJ a cycle:
+
+| supply | brenka_dfsp_1, D static 0 / 1 | sg13g2_dfrbp_1, D static 0 / 1 | static ratio | brenka_dfsp_1, D toggling | sg13g2_dfrbp_1, D toggling | toggle ratio |
+|---|---|---|---|---|---|---|
+| 1.2 V | 6.17 / 6.17 | 27.04 / 27.09 | 0.228 | 57.12 | 69.30 | 0.824 |
+| 0.9 V | 3.63 / 3.63 | 15.36 / 15.40 | 0.236 | 31.75 | 38.89 | 0.816 |
+| 0.8 V | 2.88 / 2.88 | 12.17 / 12.21 | 0.236 | 24.98 | 30.70 | 0.814 |
+| 0.7 V | 2.21 / 2.21 | 9.31 / 9.34 | 0.238 | 19.04 | 23.44 | 0.812 |
+
+With D static, brenka_dfsp_1 takes 76 to 77% less energy a cycle than sg13g2_dfrbp_1 at every supply, which meets spec row energy_dfsp_static (at most 0.6) and its stretch row (0.4). With D changing every cycle it takes 17.6 to 18.8% less, which meets energy_dfsp_toggle (at most 1.0). For comparison only: the ACFF paper reports a 77% saving against a transmission-gate flip-flop in 40 nm CMOS (cited in TRIGON, section I).
+
+As a hand check, the static energy at 1.2 V should be close to the CLK pin's charge from the Liberty, C V^2, plus the CLK internal energy with D static. For brenka_dfsp_1 that is 4.01 fF times 1.44 V^2, or 5.78 fJ, and -0.01 fJ of internal energy at 0.0966 ns, so 5.77 fJ against the bench's 6.17 fJ (7% above). For sg13g2_dfrbp_1, from `make compare`'s characterisation of the kit's extracted cell, it is 3.31 fF times 1.44 V^2, or 4.77 fJ, and 21.33 fJ, so 26.10 fJ against 27.04 fJ (4% above). The drivers' edges are slower than the Liberty's 0.0966 ns with a flip-flop on them, which may account for the rest.
+
 ## Inner-node labels
 
 The router can label an inner node as text on Metal1.text (8/25) with no pin shape. At commit 15e6051, a copy of the project placed such a label on the stack midpoint n1 of brenka_nand2_1, which has no Metal1 because a stack node carries no contact, and ran signoff's lvs, lef and pex on that cell. All three passed, but Magic did not attach the text to the node: its flat extraction named the node `a_154_118#`, and the `n1` in the extracted netlist comes from the schematic match. A label names a net only where the net's own Metal1 lies under it, so the router now refuses an inner label on a net without Metal1, and the shipped brenka_nand2_1 carries no inner label.
