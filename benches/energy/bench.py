@@ -1,8 +1,7 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
+from benches import command
 from benches.lowv.bench import LowvError, ports_of
 from brenka.char import measure
 
@@ -27,7 +26,7 @@ DRIVER = "sg13g2_buf_2"
 LOAD = "sg13g2_inv_1"
 
 
-class EnergyError(RuntimeError):
+class EnergyError(command.BenchError):
     pass
 
 
@@ -178,29 +177,8 @@ def report(found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Energy-per-cycle bench: write the deck, or judge a run")
-    parser.add_argument("action", choices=("deck", "judge"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=None)
-    args = parser.parse_args(argv)
-    try:
-        if args.action == "deck":
-            DECK.write_text(deck())
-            print(DECK)
-            return 0
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise EnergyError("no supply: give --vdd or run under signoff, which sets SIGNOFF_VDD")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise EnergyError(f"supply {vdd!r} is not a number") from None
-        for line in report(energies(args.folder, vdd)):
-            print(line)
-    except EnergyError as error:
-        print(f"energy: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command.main(argv, "energy", "Energy-per-cycle bench: write the deck, or judge a run", DECK, deck,
+                        lambda folder, vdd: report(energies(folder, vdd)))
 
 
 if __name__ == "__main__":

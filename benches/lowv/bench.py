@@ -1,10 +1,9 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from benches import command
 from brenka import tech
 from brenka.catalog import CELLS, CLK_MAX_TRANSITION, entry as catalog_entry
 from brenka.char import measure, netlist
@@ -29,7 +28,7 @@ SAMPLE = 0.95                # outputs are read this far into each step
 POINTS_PER_STEP = 500
 
 
-class LowvError(RuntimeError):
+class LowvError(command.BenchError):
     pass
 
 
@@ -251,29 +250,8 @@ def report(found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Low-voltage function bench: write the deck, or judge a run")
-    parser.add_argument("action", choices=("deck", "judge"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=None)
-    args = parser.parse_args(argv)
-    try:
-        if args.action == "deck":
-            DECK.write_text(deck())
-            print(DECK)
-            return 0
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise LowvError("no supply: give --vdd or run under signoff, which sets SIGNOFF_VDD")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise LowvError(f"supply {vdd!r} is not a number") from None
-        for line in report(results(args.folder, vdd)):
-            print(line)
-    except LowvError as error:
-        print(f"lowv: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command.main(argv, "lowv", "Low-voltage function bench: write the deck, or judge a run", DECK, deck,
+                        lambda folder, vdd: report(results(folder, vdd)))
 
 
 if __name__ == "__main__":

@@ -320,15 +320,26 @@ def _filler(entry):
             "  }"]
 
 
-def _cell(cell):
-    entry, slews, loads = cell["entry"], cell["slews"], cell["loads"]
+def _cell_head(cell):
+    """A cell's name, area, footprint and leakage."""
+    entry = cell["entry"]
     area = round(entry.sites * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)
     leakage = sum(value for _, value in cell["leakage"]) / len(cell["leakage"])
     lines = [f"  cell ({entry.name}) {{",
              f"    area : {area:.4f}".rstrip("0").rstrip(".") + ";",
              f'    cell_footprint : "{footprint(entry.name)}";',
              f"    cell_leakage_power : {number(leakage)};"]
-    lines += _leakage_lines(cell)
+    for when, value in cell["leakage"]:
+        lines += ["    leakage_power () {", f"      value : {number(value)};"]
+        if when:
+            lines.append(f'      when : "{when}";')
+        lines.append("    }")
+    return lines
+
+
+def _cell(cell):
+    entry, slews, loads = cell["entry"], cell["slews"], cell["loads"]
+    lines = _cell_head(cell)
 
     for output in entry.outputs:
         arcs = [arc for arc in cell["arcs"] if arc["output"] == output]
@@ -362,16 +373,6 @@ def _cell(cell):
     return lines
 
 
-def _leakage_lines(cell):
-    lines = []
-    for when, value in cell["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {number(value)};"]
-        if when:
-            lines.append(f'      when : "{when}";')
-        lines.append("    }")
-    return lines
-
-
 def _input_pin(name, capacitance, max_transition):
     rise, fall = capacitance
     return [f"    pin ({name}) {{",
@@ -396,13 +397,7 @@ def _flop_cell(cell):
     entry, slews, loads = cell["entry"], cell["slews"], cell["loads"]
     clock, data, stored = entry.clock, entry.next_state, entry.stored
     constraint_slews = cell["constraint_slews"]
-    area = round(entry.sites * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)
-    leakage = sum(value for _, value in cell["leakage"]) / len(cell["leakage"])
-    lines = [f"  cell ({entry.name}) {{",
-             f"    area : {area:.4f}".rstrip("0").rstrip(".") + ";",
-             f'    cell_footprint : "{footprint(entry.name)}";',
-             f"    cell_leakage_power : {number(leakage)};"]
-    lines += _leakage_lines(cell)
+    lines = _cell_head(cell)
     lines += ["    ff (IQ,IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
 
     # Q
