@@ -3,7 +3,7 @@ import pytest
 
 from brenka import tech
 from brenka.catalog import entry as catalog_entry
-from brenka.char import flop, measure, netlist, setup
+from brenka.char import flop, netlist, setup
 from brenka.char.spice import CharError
 
 VDD = 1.2
