@@ -179,7 +179,7 @@ The maze router found no wiring for the flip-flop's hand order, so the router to
 Review of the sequential characterisation
 -----------------------------------------
 
-The flip-flop characteriser, the load index by drive and the clocked block were reviewed by one reviewer who had the issue and the plan, with a description of the searches, waveforms, tables and block as first built and their first results. The reviewer worked the cases by hand, with small scripts and with an ngspice deck of their own on the kit's models.
+One reviewer looked for faults in the flip-flop characteriser, the load index by drive and the clocked block, given only the issue, the architecture and a description of the searches, waveforms, tables and block as first built, with their first results. The cases below were worked through step by step, with small scripts and with an ngspice deck of the reviewer's own on the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The flip-flop characteriser, the load index by drive and the clocked block were 
      - Fix
      - Covered by
    * - 19
-     - brenka_dfsp_1 needed 309 transients a corner, and its 287 s on eight processes put one transient at 2 to 4 s of one core. The flip-flop alone would take 10 to 19 minutes on two cores, where the plan gives 15 minutes to all characterisation, and three flip-flops would not fit at all. No cost of one search was given.
+     - brenka_dfsp_1 needed 309 transients a corner, and its 287 s on eight processes put one transient at 2 to 4 s of one core. The flip-flop alone would take 10 to 19 minutes on two cores, where the budget gave 15 minutes to all characterisation, and three flip-flops would not fit at all. No cost of one search was given.
      - high
      - The cost of one search is measured and the budget table renewed from a run pinned to two cores. Transients still start from a priming pulse rather than from node sets, because the kit's flip-flops of the comparison carry no labels to set.
      - The README's CI table and the search cost beside it. Starting transients from node sets on the labelled nodes of our own flip-flops is left for the hardened flip-flop, whose searches the budget cannot hold otherwise.
