@@ -173,13 +173,10 @@ def clock_to_q(wave, vdd, edge_at, start, value, stop):
         return moment - edge_at
 
 
-def prime(level_after_prime):
-    """A clock that stores the data pin's level with a fast pulse, ending low or high."""
+def prime(vdd):
+    """A clock that stores the data pin's level with a fast pulse and then stays low."""
     fast = ramp(FAST_SLEW)
-    clock = Wave(0.0).to(PRIME_AT, fast, 1.0)
-    if not level_after_prime:
-        clock.to(PRIME_AT + PRIME_HIGH, fast, 0.0)
-    return clock
+    return Wave(0.0).to(PRIME_AT, fast, vdd).to(PRIME_AT + PRIME_HIGH, fast, 0.0)
 
 
 class Probe:
@@ -219,8 +216,7 @@ class Probe:
             width = self.relaxed_width if x is None else x
             clock.pulse(edge_at - width, width, self.clock_ramp, 0.0)
             return clock, data
-        clock = prime(False)
-        clock.points = [(t, level * vdd) for t, level in clock.points]
+        clock = prime(vdd)
         if self.kind == "setup":
             lead = self.relaxed_setup if x is None else x
             data.to(edge_at - lead - self.d_ramp / 2, self.d_ramp, new)
@@ -400,7 +396,7 @@ def clock_to_q_run(job, slew_index):
     loads = setup.loads(entry.drive)
     copies = []
     for load in loads:
-        clock = Wave(0.0).to(PRIME_AT, fast, vdd).to(PRIME_AT + PRIME_HIGH, fast, 0.0)
+        clock = prime(vdd)
         data = Wave(0.0).to(PRIME_AT + fast + HOLD_MARGIN, fast, vdd)
         for k, edge_at in enumerate(edges):
             clock.to(edge_at - clock_ramp / 2, clock_ramp, vdd).to(edge_at + phase - clock_ramp / 2, clock_ramp, 0.0)
@@ -444,12 +440,12 @@ def power_run(job, slew_index):
     copies = []
     for when, moving, level in POWER_STATES:
         if moving == "clock":
-            clock = Wave(0.0).to(PRIME_AT, fast, vdd).to(PRIME_AT + PRIME_HIGH, fast, 0.0)
+            clock = prime(vdd)
             clock.to(rise_at - edge_ramp / 2, edge_ramp, vdd).to(rise_at + phase - edge_ramp / 2, edge_ramp, 0.0)
             data = Wave(vdd * level)
         elif moving == "overwrite":
             # A fast rise stores the level; D turns while CLK is high, and only the falling edge is measured
-            clock = Wave(0.0).to(PRIME_AT, fast, vdd).to(PRIME_AT + PRIME_HIGH, fast, 0.0)
+            clock = prime(vdd)
             clock.to(rise_at - edge_ramp / 2, fast, vdd).to(rise_at + phase - edge_ramp / 2, edge_ramp, 0.0)
             data = Wave(vdd * level).to(rise_at - edge_ramp / 2 + fast + HOLD_MARGIN, fast, vdd * (1 - level))
         else:
@@ -489,7 +485,7 @@ def leakage_run(job):
     fast = ramp(FAST_SLEW)
     copies = []
     for clock_level, data_level, stored in LEAKAGE_STATES:
-        clock = Wave(0.0).to(PRIME_AT, fast, vdd).to(PRIME_AT + PRIME_HIGH, fast, 0.0)
+        clock = prime(vdd)
         data = Wave(vdd * stored)
         # The clock rises before D moves, so that it stores nothing new
         settle = PRIME_AT + PRIME_HIGH + fast + HOLD_MARGIN
