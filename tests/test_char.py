@@ -84,8 +84,15 @@ def test_read_table_of_a_missing_file_fails(tmp_path):
 def test_read_table_with_other_columns_fails(tmp_path):
     path = tmp_path / "data.txt"
     path.write_text(" time v(b)\n" + "\n".join(f"{i} {i}" for i in range(20)) + "\n")
-    with pytest.raises(measure.MeasureError, match="columns"):
+    with pytest.raises(measure.MeasureError, match=r"column 2 is v\(b\), not the expected v\(a\)"):
         measure.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_with_a_column_missing_at_the_end_names_it(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" time v(a)\n" + "\n".join(f"{i} {i}" for i in range(20)) + "\n")
+    with pytest.raises(measure.MeasureError, match=r"column 3 is nothing, not the expected i\(vdd\)"):
+        measure.read_table(path, ["time", "v(a)", "i(vdd)"])
 
 
 def test_read_table_with_garbled_rows_fails(tmp_path):

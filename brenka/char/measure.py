@@ -18,7 +18,11 @@ def read_table(path, columns):
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
     if header != columns:
-        raise MeasureError(f"{path}: columns {header[:4]}... are not the expected {columns[:4]}...")
+        index = next((i for i, (a, b) in enumerate(zip(header, columns)) if a != b), min(len(header), len(columns)))
+        found = header[index] if index < len(header) else "nothing"
+        wanted = columns[index] if index < len(columns) else "nothing"
+        raise MeasureError(f"{path}: column {index + 1} is {found}, not the expected {wanted} "
+                           f"({len(header)} columns against {len(columns)})")
     if data.shape[0] < 10 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or values that are not finite")
     if np.any(np.diff(data[:, 0]) < 0):
