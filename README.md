@@ -7,11 +7,11 @@ This release holds the combinational central cells (brenka_inv, buf, nand2, nor2
 ## Commands
 
 ```
-make          # cells, LEF, extracted netlists, Liberty, Verilog and the routed block into build/
+make          # cells, LEF, extracted netlists, Liberty, Verilog, the routed block and its OpenSTA reports into build/
 make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/pcells.toml and signoff/clocking.toml, then make checks
 ```
 
-`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores); `make test` does not run it.
+`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), and `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit); `make test` runs neither.
 
 `make` installs the Python packages of `requirements.txt` when they are missing. The flow needs these tools on the path:
 
@@ -388,20 +388,20 @@ brenka_dfsp_1 is 21% smaller than sg13g2_dfrbp_1 and 15% smaller than sg13g2_dfr
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 74483c1, with shared/ beside it, pinned to two cores with `taskset -c 0,1` while `make compare` ran on six of the machine's other cores. The cell builds of that run add up to 86 s of the two cores. Characterisation is the longest step, and by the search cost below the flip-flop takes more than a third of it.
+The figures below come from one run of `.ci/run` on a clean clone of commit 644929b, with shared/ beside it, pinned to two cores with `taskset -c 0,1`. Unit tests and single runs of this work, not pinned, shared the machine for part of the time. The cell builds of that run add up to 148 s of the two cores. Characterisation is the longest step, and by the search cost below the flip-flop takes more than a third of it. The run of 74483c1, with `make compare` on six other cores, took 1375 s to characterise and 1738 s in all.
 
 One search of brenka_dfsp_1 costs 5.9 s of one core at tt and at ss, with 2.4 to 2.6 transients a search of up to six copies each. That was measured on one otherwise idle core by running the 16 setup searches of a stored 1 as one chain at each corner; the 16 hold searches of a stored 0 at tt took 6.9 s each. The flip-flop's 160 searches therefore take about 16 minutes of one core, eight on two. The budget column is the two-core budget renewed from that figure: characterisation gets 25 minutes and the block and signoff steps give up the time they have not used. The hardened flip-flops would bring the searches to about 640, which at this cost would take 31 minutes on two cores, so their searches must become cheaper first (doc/design_review.rst, finding 19).
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (754 tests) | 106 s | 3 min |
-| cells and LEF (16 cells), extract | 86 s of cell builds, 5 s | 3 min |
-| characterisation, tt and ss (12 cells with 44 arc runs and 24 leakage runs; brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs) | 1375 s | 25 min |
-| block, synthesis to route, and its OpenSTA runs | 47 s | 5 min |
-| signoff brenka (with two faults) | 79 s | 18 min |
+| install and pytest (798 tests) | 132 s | 3 min |
+| cells and LEF (16 cells), extract | 148 s of cell builds, 7 s | 3 min |
+| characterisation, tt and ss (12 cells with 44 arc runs and 24 leakage runs; brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs) | 1500 s | 25 min |
+| block, synthesis to route, and its OpenSTA runs | 53 s | 5 min |
+| signoff brenka (with 14 runs of the low-voltage and energy benches and three faults) | 589 s | 18 min |
 | signoff pcells | 1 s | 3 min |
-| signoff clocking (extracted brenka_dfsp_1, six corners) | 52 s | 2 min |
-| whole `.ci/run` | 1738 s | 60 min |
+| signoff clocking (extracted brenka_dfsp_1, six corners) | 53 s | 2 min |
+| whole `.ci/run` | 2442 s | 60 min |
 
 The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell, and takes about as long as it took on the schematic.
 
