@@ -3,7 +3,6 @@ TIMED = /usr/bin/time -f "time $(1): %e s"
 CELLS := brenka_inv_1 brenka_inv_2 brenka_buf_1 brenka_buf_2 brenka_nand2_1 brenka_nand2_2 \
 	brenka_nor2_1 brenka_nor2_2 brenka_a21oi_1 brenka_a21oi_2 brenka_tiehi brenka_tielo
 SEQ_CELLS := brenka_dfsp_1
-FLOPS := brenka_dfsp_1
 FILL := brenka_fill_1 brenka_fill_2 brenka_fill_4
 KIT_CELLS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_buf_1 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nand2_2 \
 	sg13g2_nor2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_a21oi_2 sg13g2_dfrbp_1 sg13g2_dfrbpq_1
@@ -64,7 +63,7 @@ liberty: $(LIBS)
 $(LIBS) &: build/char/.done brenka/views/liberty.py
 	$(PYTHON) -m brenka.views.liberty --char build/char --out build/lib
 
-verilog: $(CELLS:%=build/verilog/%.v) $(FLOPS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
+verilog: $(CELLS:%=build/verilog/%.v) $(SEQ_CELLS:%=build/verilog/%.v) $(FILL:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/brenka_tt_1p20V_25C.lib brenka/catalog.py brenka/views/verilog.py
 	$(PYTHON) -m brenka.views.verilog --lib build/lib/brenka_tt_1p20V_25C.lib --out build/verilog $*
@@ -74,7 +73,9 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/brenka_block/base
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
-$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) $(LIBS) $(filter-out block/sta.tcl,$(wildcard block/*))
+BLOCK_SOURCES := $(filter-out block/sta.tcl,$(wildcard block/*))
+
+$(BLOCK_RESULTS)/6_final.gds: $(GDS) $(SEQ_GDS) $(BUILD_LEF) $(SEQ_LEF) $(LIBS) $(BLOCK_SOURCES)
 	rm -rf build/platform build/block
 	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 build/platform
 	cp block/platform.mk build/platform/config.mk

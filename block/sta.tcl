@@ -1,4 +1,5 @@
-# Paths come from the environment: STA_CORNER (tt or ss) and STA_REPORT are required, STA_RESULTS (routed block results) and STA_SDC default to the flow's results folder and block/constraint.sdc.
+# Paths come from the environment: STA_CORNER (tt or ss) and STA_REPORT are required; STA_RESULTS and STA_SDC
+# default to the flow's results folder and block/constraint.sdc.
 
 # INPUTS
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -45,7 +46,8 @@ foreach clock [all_clocks] {
 }
 
 # REPORT
-# The report is written under a temporary name and renamed at the end, so a run that stops leaves no complete-looking report behind.
+# The report is written under a temporary name and renamed at the end, so a run that stops leaves no
+# complete-looking report behind.
 set report $::env(STA_REPORT)
 set partial "$report.partial"
 file delete -force $partial

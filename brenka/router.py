@@ -43,7 +43,6 @@ class Router(Placement, Channel, Drawing):
         self.layer_costs = LAYER_COSTS
         self.pin_pieces = {}
         self.cut_overrides = {}
-        self.given_cuts = {}
 
     def fail(self, net, reason):
         raise RouteError(self.recipe.name, net, reason)

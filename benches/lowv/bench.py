@@ -203,7 +203,8 @@ def judge(name, k, data, vdd):
             transitions += 1
             source = data[f"v(in{k}_{moved[0].lower()})"]
             try:
-                start = measure.crossing(time, source, vdd / 2, bool(inputs[moved[0]]), index * step, (index + 1) * step)
+                start = measure.crossing(time, source, vdd / 2, bool(inputs[moved[0]]), index * step,
+                                         (index + 1) * step)
                 end = measure.crossing(time, data[f"v(out{k}_{pin.lower()})"], vdd / 2, bool(expected), start,
                                        (index + SAMPLE) * step)
             except measure.MeasureError:

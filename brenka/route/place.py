@@ -279,7 +279,8 @@ class Placement:
                     self.fail(column.net or "*", f"contacts on {kind} column {index}, which takes none")
                 full = len(self.contact_rows(kind, 0, column.width))
                 if not isinstance(count, int) or count == 0 or abs(count) > full:
-                    self.fail(column.net or "*", f"{count!r} contacts on {kind} column {index}, which takes 1 to {full}")
+                    self.fail(column.net or "*",
+                              f"{count!r} contacts on {kind} column {index}, which takes 1 to {full}")
                 self.given_cuts[(kind, index)] = count
 
     def _trunk_clash(self, kind, column, y1, y2):
