@@ -103,3 +103,67 @@ KIT_CELLS = {cell.name: cell for cell in (
 # Largest CLK slew (20 to 80%, ns) at which the clock-edge bench of signoff/clocking.toml holds Q on a falling
 # edge and captures D on the next rising one at every corner of that file; the Liberty writer copies it.
 CLK_MAX_TRANSITION = {"brenka_dfsp_1": 2.5074}
+
+
+# THRESHOLD SUBSTITUTES
+FLAVOURS = ("high", "low")
+DEVICE_TYPES = ("nmos", "pmos")
+
+
+@dataclass(frozen=True)
+class ThresholdSubstitute:
+    paper_devices: tuple # TRIGON's devices of this flavour and type, empty if it has none
+    flavour: str         # high or low
+    type: str            # nmos or pmos
+    model: str           # kit device, empty where SG13G2 has no substitute
+    width: float         # um, each device
+    length: float        # um, each device
+    count: int           # devices in series
+    reason: str
+
+    def __post_init__(self):
+        self.check()
+
+    @property
+    def name(self):
+        return f"{self.flavour}_{self.type}"
+
+    def check(self):
+        """Refuses an entry that the schematic, the recipe or the threshold bench could not follow."""
+        if self.flavour not in FLAVOURS:
+            raise ValueError(f"threshold flavour {self.flavour!r} is not one of {', '.join(FLAVOURS)}")
+        if self.type not in DEVICE_TYPES:
+            raise ValueError(f"device type {self.type!r} is not one of {', '.join(DEVICE_TYPES)}")
+        if not isinstance(self.paper_devices, tuple) or not all(isinstance(name, str) and name
+                                                                 for name in self.paper_devices):
+            raise ValueError(f"{self.name}: paper devices {self.paper_devices!r} are not a tuple of names")
+        if not isinstance(self.reason, str) or not self.reason.strip():
+            raise ValueError(f"{self.name}: no reason")
+        if not self.model:
+            if (self.width, self.length, self.count) != (0.0, 0.0, 0):
+                raise ValueError(f"{self.name}: an entry without a device gives no width, length or count")
+            return
+        if self.model != f"sg13_lv_{self.type}":
+            raise ValueError(f"{self.name}: device {self.model!r} is not sg13_lv_{self.type}")
+        if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
+            raise ValueError(f"{self.name}: count {self.count!r} is not a whole number of at least 1")
+        for label, value, least in (("width", self.width, 0.15), ("length", self.length, 0.13)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value < least - 1e-9 or \
+                    abs(value * 200 - round(value * 200)) > 1e-6:
+                raise ValueError(f"{self.name}: {label} {value!r} um is below {least} um or off the 5 nm grid")
+
+
+THRESHOLD_SUBSTITUTES = (
+    ThresholdSubstitute(("T1",), "high", "nmos", "sg13_lv_nmos", 0.30, 0.13, 2,
+                        "A longer sg13_lv_nmos conducts and leaks more (reverse short-channel effect), "
+                        "so only a stack of minimum-length devices lowers both currents."),
+    ThresholdSubstitute(("T6",), "high", "pmos", "sg13_lv_pmos", 0.30, 0.35, 1,
+                        "A longer sg13_lv_pmos conducts and leaks less, but at this width and ss its off current "
+                        "drops below the plain device's only from L = 0.26 um, so L = 0.35 um keeps a clear margin."),
+    ThresholdSubstitute(("T4", "T5"), "low", "nmos", "sg13_lv_nmos", 0.30, 0.22, 1,
+                        "This length keeps the largest on-current gain over the plain device at the worse of "
+                        "tt and ss, and it leaks more as well."),
+    ThresholdSubstitute((), "low", "pmos", "", 0.0, 0.0, 0,
+                        "A longer sg13_lv_pmos conducts and leaks less and SG13G2 has one thin-oxide threshold, "
+                        "so no device conducts more than the plain pMOS."),
+)
