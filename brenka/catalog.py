@@ -155,15 +155,15 @@ class ThresholdSubstitute:
 
 THRESHOLD_SUBSTITUTES = (
     ThresholdSubstitute(("T1",), "high", "nmos", "sg13_lv_nmos", 0.30, 0.13, 2,
-                        "A longer sg13_lv_nmos conducts and leaks more (reverse short-channel effect), "
-                        "so only a stack of minimum-length devices lowers both currents."),
+                        "A longer sg13_lv_nmos leaks more at every length (reverse short-channel effect), so only a "
+                        "stack of minimum-length devices lowers both currents."),
     ThresholdSubstitute(("T6",), "high", "pmos", "sg13_lv_pmos", 0.30, 0.35, 1,
-                        "A longer sg13_lv_pmos conducts and leaks less, but at this width and ss its off current "
-                        "drops below the plain device's only from L = 0.26 um, so L = 0.35 um keeps a clear margin."),
+                        "A longer sg13_lv_pmos conducts less, and at this width its off current at ss drops below the "
+                        "plain device's only from L = 0.26 um, so L = 0.35 um keeps a 15% margin there."),
     ThresholdSubstitute(("T4", "T5"), "low", "nmos", "sg13_lv_nmos", 0.30, 0.22, 1,
                         "This length keeps the largest on-current gain over the plain device at the worse of "
-                        "tt and ss, and it leaks more as well."),
+                        "tt and ss, and the device leaks more as well."),
     ThresholdSubstitute((), "low", "pmos", "", 0.0, 0.0, 0,
-                        "A longer sg13_lv_pmos conducts and leaks less and SG13G2 has one thin-oxide threshold, "
-                        "so no device conducts more than the plain pMOS."),
+                        "A longer sg13_lv_pmos conducts less and SG13G2 has one thin-oxide threshold, so no device "
+                        "conducts more than the plain pMOS."),
 )

@@ -36,7 +36,7 @@ def right_way(entry):
 
 def write_waves(folder, currents, vdd=VDD, rows=None):
     """A waves file as ngspice's wrdata writes it, from each device's on and off current."""
-    devices = [device for _, substitute, plain in bench.pairs() for device in (substitute, plain)]
+    devices = bench.measured()
     low, high = [0.0], [vdd]
     for device in devices:
         on, off = currents[device.label]["on"], currents[device.label]["off"]
