@@ -156,9 +156,88 @@ The layout is 23 sites wide (11.04 by 3.78 um, 41.73 um2). D and CLK are Metal1 
 
 The Liberty of commit 74483c1 gives, at tt with slews of 0.0186 ns, a clock to Q of 175 ps rising and 234 ps falling into 1 fF, a setup of 321 ps for a stored 1 and 494 ps for a stored 0, a hold of 185 and 53 ps, and minimum pulse widths of 202 ps high and 374 ps low. Setup and hold both grow with the slews, to 2.4 and 2.7 ns at 2.5074 ns, so a clock tree must keep its edges sharp and a block needs hold margin where its data paths are short. D presents 17 fF while CLK is low, because it writes the leader through MPP1, and CLK presents 4.0 fF. Leakage ranges from 181 to 359 pW over the eight levels of CLK, D and Q at tt. CLK's internal energy with D static at Q is about -2.5 fJ on the rising edge and +2.5 fJ on the falling edge at 0.0966 ns: the clock moves charge into the cell's supply and back, and its pin charge comes from the clock driver. On the energy bench at 100 MHz (README, Energy per cycle) it takes 6.17 fJ a cycle at 1.2 V and 2.21 fJ at 0.7 V with D static, 23 to 24% of sg13g2_dfrbp_1's, and 57.1 and 19.0 fJ with D changing every cycle, 81 to 82% of the kit cell's.
 
+Threshold substitutions
+-----------------------
+
+SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold devices of TRIGON (sections III.A and III.B) become sg13_lv devices of another length or stacks of minimum-length devices. No cell of this release uses them, and brenka_dfdnu_1 will be the first. The table is ``THRESHOLD_SUBSTITUTES`` in ``brenka/catalog.py``, and ``doc/threshold_study.rst`` gives the device study behind each choice. The paper does not give every device's type, so T1 as an nMOS and T6 as a pMOS are our reading, which the circuit study of brenka_dfdnu_1 will confirm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paper device
+     - Flavour
+     - Our device
+     - W (um)
+     - L (um)
+     - In series
+     - Reason
+   * - T1
+     - high, nMOS
+     - sg13_lv_nmos
+     - 0.30
+     - 0.13
+     - 2
+     - a longer sg13_lv_nmos leaks more at every length (reverse short-channel effect), so only a stack of minimum-length devices lowers both currents
+   * - T6
+     - high, pMOS
+     - sg13_lv_pmos
+     - 0.30
+     - 0.35
+     - 1
+     - a longer sg13_lv_pmos conducts less, and at this width its off current at ss drops below the plain device's only from L = 0.26 um, so L = 0.35 um keeps a 15% margin there
+   * - T4, T5
+     - low, nMOS
+     - sg13_lv_nmos
+     - 0.30
+     - 0.22
+     - 1
+     - this length keeps the largest on-current gain over the plain device at the worse of tt and ss, and the device leaks more as well
+   * - none
+     - low, pMOS
+     - none
+     -
+     -
+     -
+     - a longer sg13_lv_pmos conducts less and SG13G2 has one thin-oxide threshold, so no device conducts more than the plain pMOS
+
+The threshold bench (``benches/threshold/threshold.sp``, written from the table) measures every substitute and the plain device of its type at W = 0.30 um and L = 0.13 um at 0.7 V. The on current is taken with gate and drain at the supply, and the off current with the gate off and the drain at the supply. A high-threshold substitute must carry less than the plain device in both, and a low-threshold one more, and spec row threshold_substitutes allows no substitute that fails this. The figures below come from ``signoff sim signoff/brenka.toml threshold`` at commit a337783, where the row was met at tt and ss (wrong_direction = 0 at both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Substitute
+     - Corner
+     - On current, substitute / plain (uA)
+     - Off current, substitute / plain (pA)
+   * - T1, two nMOS 0.30/0.13
+     - tt 25 C
+     - 5.626 / 12.765
+     - 1.1166 / 3.4999
+   * - T6, pMOS 0.30/0.35
+     - tt 25 C
+     - 4.2035 / 7.6989
+     - 2.0705 / 8.6769
+   * - T4 and T5, nMOS 0.30/0.22
+     - tt 25 C
+     - 19.082 / 12.765
+     - 13.517 / 3.4999
+   * - T1, two nMOS 0.30/0.13
+     - ss 125 C
+     - 4.4402 / 10.071
+     - 9.0356 / 26.944
+   * - T6, pMOS 0.30/0.35
+     - ss 125 C
+     - 3.3575 / 6.0715
+     - 61.465 / 72.464
+   * - T4 and T5, nMOS 0.30/0.22
+     - ss 125 C
+     - 13.489 / 10.071
+     - 164.55 / 26.944
+
+The smallest margin is the off current of T6's substitute at ss, 15% below the plain device's. The low-threshold substitute gains 34% of on current at ss and 49% at tt, at the price of 6.1 and 3.9 times the plain device's leakage.
+
 Layout notes
 ------------
 
 - Input pins are vertical Metal1 strips 0.21 um wide on x = 0.48 i in the channel between the nMOS and pMOS rows, either from y = 1.115 to 1.825 or from 1.535 to 2.245, each with two Via1 points on one Metal2 track. Output pins are strips of the same width over an output column in a row.
 - Where the router needs room for Metal1 over the diffusion, it keeps fewer contacts on a column (down to one), starting with the rail columns. brenka_nand2_2 and brenka_nor2_2 have one contact on every source and drain column, and the other cells keep one to three.
-- Threshold flavours are not used by any cell yet, so this draft lists no substitution.
