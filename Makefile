@@ -13,8 +13,8 @@ SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare study-dfsp unit test signoff \
-	checks clean
+.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare seu-compare study-dfsp unit \
+	test signoff checks clean
 
 all: requirements cells lef verilog block block-sta
 
@@ -101,6 +101,20 @@ compare: build/extracted/.done
 	signoff extract signoff/brenka.toml $(KIT_CELLS)
 	$(PYTHON) -m brenka.char.run --out build/char_compare $(filter-out brenka_tie%,$(CELLS)) $(SEQ_CELLS) $(KIT_CELLS)
 	$(PYTHON) -m brenka.char.compare --char build/char_compare
+
+# UPSET COMPARISON
+SEU_CELLS := brenka_dfsp_1 sg13g2_dfrbp_1
+
+seu-compare: build/extracted/.done
+	signoff extract signoff/brenka.toml sg13g2_dfrbp_1
+	rm -rf build/seu_compare && mkdir -p build/seu_compare
+	for cell in $(SEU_CELLS); do \
+		$(call TIMED,upsets $$cell) $(PYTHON) -m brenka.study.upset --cell $$cell --vdd 1.2 \
+			--netlist build/extracted/$$cell.spice --out build/seu_compare/$$cell \
+			--table build/seu_compare/$$cell.csv -j $(CELL_JOBS) > build/seu_compare/$$cell.txt || exit 1; \
+		grep -v "^# Q" build/seu_compare/$$cell.txt; \
+	done
+	$(PYTHON) -m brenka.study.upset --report $(SEU_CELLS:%=build/seu_compare/%.csv)
 
 # CIRCUIT STUDY
 study-dfsp: requirements

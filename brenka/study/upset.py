@@ -563,6 +563,55 @@ def read_pairs(path):
     return pairs
 
 
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise UpsetError(f"{path} does not exist")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    fields = ("cell", "vdd", "state", "phase", "nets", "flip at 100 fC", "critical charge")
+    if not rows or any(field not in rows[0] or rows[0][field] is None for field in fields):
+        raise UpsetError(f"{path} is not a table of the upset bench")
+    for row in rows:
+        if any(not row.get(field) for field in fields):
+            raise UpsetError(f"{path}: a row misses a field: {row}")
+        if not re.fullmatch(r"above 500 fC|\d+(\.\d+)? fC|not struck", row["critical charge"]):
+            raise UpsetError(f"{path}: critical charge {row['critical charge']!r}")
+    return rows
+
+
+def short_charge(text):
+    return {"above 500 fC": "> 500", "not struck": "?"}.get(text, text.replace(" fC", ""))
+
+
+def report(paths):
+    """Markdown tables, one a cell: critical charge (fC) per net and state, after a stopped-clock hold where it
+    differs."""
+    columns = [(stored, data, phase) for phase in PHASES for stored in (0, 1) for data in (0, 1)]
+    lines = []
+    for path in paths:
+        rows = read_table(path)
+        cell = rows[0]["cell"]
+        found = {}
+        for row in rows:
+            words = row["state"].split()
+            key = (int(words[0][1]), int(words[1][1]), row["phase"].split()[-1])
+            found.setdefault(row["nets"].rsplit(" at ", 1)[0], {}).setdefault(key, {})[
+                "stopped" if "stopped" in row["state"] else "plain"] = short_charge(row["critical charge"])
+        lines += [f"{cell} at {rows[0]['vdd']} V, critical charge in fC:", "",
+                  "| net | " + " | ".join(f"Q{s} D{d} CLK {p}" for s, d, p in columns) + " |",
+                  "|---" * (len(columns) + 1) + "|"]
+        for net in sorted(found, key=lambda name: (name.lower() != name, name.lower())):
+            entries = []
+            for column in columns:
+                value = found[net].get(column, {})
+                plain, stopped = value.get("plain", "-"), value.get("stopped", "-")
+                entries.append(plain if plain == stopped else f"{plain} ({stopped})")
+            lines.append(f"| {net} | " + " | ".join(entries) + " |")
+        lines.append("")
+    return lines
+
+
 def signoff_environment():
     names = ("SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
@@ -627,7 +676,8 @@ def run(netlist_path, cell, header, folder, vdd, workers, pairs=None, table=None
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Strike the nets of a flip-flop with a double-exponential current")
-    parser.add_argument("--cell", required=True)
+    parser.add_argument("--cell")
+    parser.add_argument("--report", nargs="+", metavar="CSV", help="print the tables of earlier runs")
     parser.add_argument("--netlist", help="a CDL schematic or a `signoff extract` netlist")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--out", help="run folder")
@@ -637,6 +687,11 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
+        if args.report:
+            print("\n".join(report(args.report)))
+            return 0
+        if not args.cell:
+            raise UpsetError("give --cell")
         pairs = None if args.pairs is None else ("all" if args.pairs == "all" else read_pairs(args.pairs))
         if args.signoff:
             setting = signoff_environment()
