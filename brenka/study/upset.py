@@ -466,6 +466,11 @@ class Bench:
 
     def cases(self, references, pairs=None):
         """(state, phase, ((net, held), ...)) for every sensitive net, or every sensitive pair."""
+        if pairs not in (None, "all"):
+            unknown = sorted({net for pair in pairs for net in pair} - set(self.candidates))
+            if unknown:
+                raise UpsetError(f"the pair list names {', '.join(unknown)}, which no strike on {self.cell.name} "
+                                 "can reach")
         found = []
         for state, reference in references.items():
             if state.hot:

@@ -1,0 +1,5 @@
+* a MOS device without its bulk
+.subckt brenka_dfsp_1 CLK D Q VDD VSS
+MN1 Q CLK VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP1 Q D VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+.ends
