@@ -299,7 +299,7 @@ def hot_header(header, folder):
         raise UpsetError(f"{header} sets no .temp")
     path = Path(folder) / "header_hot.spice"
     path.write_text(re.sub(r"^\.temp\s.*$", f".temp {HOT_C:g}", text, flags=re.M))
-    return str(path)
+    return str(path.resolve())
 
 
 # RUNS
