@@ -333,7 +333,7 @@ def test_least_charge_is_500_when_nothing_flips_at_500(values):
     assert upset.least_charge([{"qcrit": value} for value in values]) == upset.HIGH_CHARGE_FC == 500.0
 
 
-def test_only_cases_that_flip_at_500_are_bisected_from_their_bracket(bench, monkeypatch):
+def test_cases_that_flip_are_bisected_from_their_bracket(bench, monkeypatch):
     thresholds = {"early": 40.0, "late": 300.0, "never": 800.0}
     calls, brackets = [], []
     monkeypatch.setattr(bench, "strike", fake_strike(thresholds, calls))
@@ -351,6 +351,20 @@ def test_only_cases_that_flip_at_500_are_bisected_from_their_bracket(bench, monk
     assert 40.0 <= results[0]["qcrit"] <= 40.0 + 100.0 / 128
     assert 300.0 <= results[1]["qcrit"] <= 300.0 + 400.0 / 128
     assert results[2]["qcrit"] is None
+    assert upset.least_charge(results) == results[0]["qcrit"]
+
+
+def test_a_case_that_flips_at_100_but_not_at_500_is_bisected_below_100(bench, monkeypatch):
+    calls = []
+
+    def strike(cases, charges, lead=None):
+        calls.append(list(charges))
+        return [40.0 <= charge <= 200.0 for charge in charges]
+
+    monkeypatch.setattr(bench, "strike", strike)
+    results = upset.critical_charges(bench, ["window"], True)
+    assert (results[0]["test"], results[0]["high"]) == (True, False)
+    assert 40.0 <= results[0]["qcrit"] <= 40.0 + 100.0 / 2 ** upset.BISECTION_STEPS
     assert upset.least_charge(results) == results[0]["qcrit"]
 
 

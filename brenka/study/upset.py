@@ -379,7 +379,9 @@ def settle_ns(waves, columns, start, end, vdd):
         final = level_at(waves, column, end)
         away = np.nonzero(np.abs(waves[column][inside] - final) > SETTLE_BAND * vdd)[0]
         if away.size:
-            latest = max(latest, float(time_ns[inside][away[-1]]))
+            # the sample after the last one outside the band, so a long time step lengthens the settling
+            back = min(away[-1] + 1, np.count_nonzero(inside) - 1)
+            latest = max(latest, float(time_ns[inside][back]))
     return latest - start
 
 
@@ -424,6 +426,7 @@ class Bench:
         self.pins = pins(cell)
         self.header = str(Path(header).resolve())
         self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(vdd)
         self.workers = max(1, int(workers))
         self.count = 0
@@ -513,7 +516,8 @@ def critical_charges(bench, cases, with_high):
     if not with_high:
         return [{"test": flip, "qcrit": None, "high": None} for flip in at_test]
     at_high = bench.strike(cases, [HIGH_CHARGE_FC] * len(cases))
-    chosen = [k for k, flip in enumerate(at_high) if flip]
+    # A case that flips at 100 fC but not at 500 fC is bisected below 100 fC all the same
+    chosen = [k for k, (low, high) in enumerate(zip(at_test, at_high)) if low or high]
     low = [TEST_CHARGE_FC if not at_test[k] else 0.0 for k in chosen]
     high = [TEST_CHARGE_FC if at_test[k] else HIGH_CHARGE_FC for k in chosen]
     found = dict(zip(chosen, bench.critical([cases[k] for k in chosen], low, high)))

@@ -11,7 +11,7 @@ make          # cells, LEF, extracted netlists, Liberty, Verilog, the routed blo
 make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/pcells.toml and signoff/clocking.toml, then make checks
 ```
 
-`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), and `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit); `make test` runs neither.
+`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them.
 
 `make` installs the Python packages of `requirements.txt` when they are missing. The flow needs these tools on the path:
 
@@ -266,6 +266,61 @@ The table comes from `signoff run signoff/brenka.toml --only faults,spec` at com
 With D static, brenka_dfsp_1 takes 76 to 77% less energy a cycle than sg13g2_dfrbp_1 at every supply, which meets spec row energy_dfsp_static (at most 0.6) and its stretch row (0.4). With D changing every cycle it takes 17.6 to 18.8% less, which meets energy_dfsp_toggle (at most 1.0). For comparison only: the ACFF paper reports a 77% saving against a transmission-gate flip-flop in 40 nm CMOS (cited in TRIGON, section I).
 
 As a hand check, the static energy at 1.2 V should be close to the CLK pin's charge from the Liberty, C V^2, plus the CLK internal energy with D static. For brenka_dfsp_1 that is 4.01 fF times 1.44 V^2, or 5.78 fJ, and -0.01 fJ of internal energy at 0.0966 ns, so 5.77 fJ against the bench's 6.17 fJ (7% above). For sg13g2_dfrbp_1, from `make compare`'s characterisation of the kit's extracted cell, it is 3.31 fF times 1.44 V^2, or 4.77 fJ, and 21.33 fJ, so 26.10 fJ against 27.04 fJ (4% above). The drivers' edges are slower than the Liberty's 0.0966 ns with a flip-flop on them, which may account for the rest.
+
+## Threshold substitutes
+
+SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold devices of TRIGON become sg13_lv devices of another length or stacks of minimum-length devices. The choice rests on a device study at 0.7 V (`python3 -m benches.threshold.study`, `doc/threshold_study.rst`). A longer sg13_lv_nmos conducts more up to about L = 0.26 um and leaks more at every length, so a high-threshold nMOS becomes a stack of two minimum-length devices and a low-threshold nMOS a device of L = 0.22 um, the length with the largest on-current gain at the worse of tt and ss. A longer sg13_lv_pmos conducts and leaks less, so a high-threshold pMOS becomes a device of L = 0.35 um, and no pMOS substitute has a lower threshold. The table is `THRESHOLD_SUBSTITUTES` in `brenka/catalog.py`, and the datasheet lists it with each reason.
+
+`benches/threshold/threshold.sp`, written from that table by `python3 -m benches.threshold.bench deck`, holds each substitute beside the plain device of its type at the same width (0.30 um), and signoff runs it as the bench threshold at 0.7 V at tt and ss. The post script prints each on and off current and `wrong_direction`, the count of substitutes that do not move both currents the intended way. `signoff sim signoff/brenka.toml threshold` at commit a337783 gave 0 at both corners, so spec row threshold_substitutes is met. The smallest margin is the off current of the pMOS substitute at ss, 15% below the plain device's. signoff refuses a deck that holds no cell of the library, so the deck also carries one brenka_fill_1, which has no device, on its supply.
+
+## Upsets
+
+`brenka/study/upset.py` strikes the nets of a flip-flop with the current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), tr = 10 ps and tf = 200 ps, made by ngspice's EXP source with both delays equal. A net held at 1 with nMOS diffusion is pulled toward VSS and a net held at 0 with pMOS diffusion is pushed from VDD. The source reaches the net by its flattened name (`xdut.ld`). It reads a CDL schematic or a `signoff extract` netlist, runs every case in its own folder with one ngspice thread, and also runs under signoff (`--signoff`, reading `$SIGNOFF_NETLIST`, `$SIGNOFF_HEADER` and the supply). It joins `signoff/brenka.toml` as the benches seu and seu_pairs together with brenka_dfdnu_1, so the upset rows stay pending until then.
+
+- Each run stores a value with a rising CLK edge, moves D to its new level a quarter of the half period later, lets CLK fall and then rise again to capture D. CLK and D edges take 0.0186 ns. The half period is 6 ns at 1.2 V and grows with the cube of 1.2 V over the supply (30 ns at 0.7 V).
+- The states are both stored values, both clock phases and D = 0 and D = 1. A second set stops the clock for 1 ms in the struck phase before the strike, and that set also runs strike-free at 125 C. Each strike-free run must keep Q right at the end of both phases and after the capturing edge, otherwise the bench prints `reference_failures` and exits non-zero without counting a strike.
+- A strike lands half a phase before the edge that ends its phase. The strike-free runs measure how long the nets take to settle within 5% of the supply after D moves and after CLK falls, and the bench fails when the lead is shorter than the source's 1.5 ns decay plus that settling time. Settling ends at the first time step inside the band, so a long step lengthens it. At 0.7 V brenka_dfsp_1 settles 2.47 ns after CLK falls, so a strike needs 3.97 ns, and it lands 15 ns before its edge.
+- The sensitive nets of each state and phase come from the levels of the strike-free run at the strike moment and from the drains and sources of the netlist's devices. CLK, D, held inputs and the supplies are never struck.
+- A strike flips the cell when Q lies more than 10% of the supply from its value at the end of the struck phase or after the capturing edge. Every case is struck at 100 fC. At 1.2 V every case is also struck at 500 fC, and a case that flips there is bisected in 7 steps, between 0 and 100 fC when it flipped at 100 fC and between 100 and 500 fC otherwise.
+- `--pairs all` strikes every pair of nets that are sensitive in the same state and phase, two sources at once, each at the charge, and `--pairs FILE` strikes the pairs listed in a file.
+
+A strike inside the setup window is captured whatever the hardening, and `tests/test_upset.py` shows where that window ends on the extracted brenka_dfsp_1 at 0.7 V: 100 fC on ld with CLK low and D equal to the stored 1 leaves Q at 0 after the next rising edge when struck 2.5 ns before it, and Q is right when struck 3.0 ns before it. Q is already wrong at the end of the low phase in both runs, because the strike drives ld below VSS and opens the follower's nMOS pass device.
+
+`make seu-compare` strikes the extracted brenka_dfsp_1 and sg13g2_dfrbp_1 at 1.2 V (tt, 25 C). The tables come from its run at commit af619fa, which took 45 s and 106 s on eight cores. Each entry is the critical charge in fC, followed in parentheses by the value after the 1 ms stopped-clock hold where the two differ. A dash marks a net that is not sensitive in that state, and "> 500" a net that 500 fC does not flip.
+
+brenka_dfsp_1 (128 cases, 29 flip at 100 fC, least critical charge 14.1 fC):
+
+| net | Q0 D0 CLK high | Q0 D1 CLK high | Q1 D0 CLK high | Q1 D1 CLK high | Q0 D0 CLK low | Q0 D1 CLK low | Q1 D0 CLK low | Q1 D1 CLK low |
+|---|---|---|---|---|---|---|---|---|
+| dn | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
+| fd | 50.0 | 39.8 | 24.2 (21.9) | 32.0 | 35.2 | 35.2 | 14.1 | 14.1 |
+| fdn | 34.4 | 25.0 (24.2) | 43.8 | 53.1 | 16.4 | 16.4 | 37.5 | 37.5 |
+| ld | > 500 | 37.5 (36.7) | 26.6 (24.2) | 30.5 | > 500 | > 500 | > 500 | 66.4 |
+| ldn | 30.5 | 25.8 (25.0) | 39.8 (36.7) | > 500 | 60.2 | > 500 | > 500 | > 500 |
+| ldnx | > 500 | 92.2 (85.2) | 53.1 (50.0) | 82.8 | > 500 | > 500 | > 500 | > 500 |
+| ldx | 88.3 | 50.8 (50.0) | 115.6 (85.9) | > 500 | > 500 | > 500 | > 500 | > 500 |
+| Q | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
+
+sg13g2_dfrbp_1 (177 cases, 62 flip at 100 fC, least critical charge 17.2 fC):
+
+| net | Q0 D0 CLK high | Q0 D1 CLK high | Q1 D0 CLK high | Q1 D1 CLK high | Q0 D0 CLK low | Q0 D1 CLK low | Q1 D0 CLK low | Q1 D1 CLK low |
+|---|---|---|---|---|---|---|---|---|
+| clkneg | > 500 | 90.6 | 87.5 | > 500 | > 500 | 75.0 | 68.0 | > 500 |
+| clkpos | > 500 | 121.9 | 75.0 (75.8) | > 500 | > 500 | 112.5 | 85.2 | > 500 |
+| db | 68.8 (70.3) | > 500 | > 500 | 112.5 | > 500 | > 500 | > 500 | > 500 |
+| net1 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
+| net12 | - | - | - | - | - | - | 20.3 (21.1) | 20.3 (21.1) |
+| net2 | > 500 | > 500 | > 500 | > 500 | 26.6 | 26.6 | 25.8 (26.6) | 25.8 (26.6) |
+| net3 | - | - | - | - | 30.5 | 30.5 | - | - |
+| net4 | 106.2 (109.4) | 106.2 (109.4) | 76.6 (77.3) | 76.6 (77.3) | 190.6 | > 500 | > 500 | 137.5 |
+| net5 | 115.6 (118.8) | 115.6 (118.8) | 80.5 (81.2) | 80.5 (81.2) | 30.5 | 30.5 | 20.3 (21.1) | 20.3 (21.1) |
+| net6 | 17.2 (18.0) | 17.2 (18.0) | 21.9 | 21.9 | > 500 | > 500 | > 500 | > 500 |
+| net7 | - | - | 21.9 | 21.9 | - | - | - | - |
+| net9 | 17.2 (18.0) | 17.2 (18.0) | - | - | > 500 (-) | - | - | - |
+| Q | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
+| Q_N | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
+
+Neither flip-flop is hardened, and both flip at a few tens of fC, in the follower (fd, fdn) for ours and, while CLK is high, in the leader's storage nets (net6, net9) for the kit's. While CLK is low, ours holds 500 fC on most leader nets, because D writes the transparent leader again before the edge, and both output inverters hold 500 fC on Q. As a hand check, `tests/test_upset.py` strikes net6 of the extracted sg13g2_dfrbp_1, held at 0 with CLK high, Q = 1 and D = 0, once by the bench's bisection and once by a separate deck (`tests/cases/upset/dfrbp_step.sp`) that steps the charge by 5 fC. The bisection gives 21.9 fC, and the deck holds Q at 20 fC and flips it at 25 fC, so the two agree within one step.
 
 ## Inner-node labels
 
