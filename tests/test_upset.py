@@ -572,3 +572,23 @@ def test_bench_and_hand_deck_agree_on_the_critical_charge_of_net6(dfrbp_extracte
     hand = hand_step(dfrbp_extracted, tmp_path / "hand")
     assert charge < upset.TEST_CHARGE_FC - 1.0
     assert abs(hand - charge) <= 5.0, (hand, charge)
+
+
+# SCHEMATICS
+def test_schematic_devices_become_instances_of_the_kit_subcircuits(tmp_path):
+    copy = Path(upset.spice_copy(REPO / "schematics/brenka_dfsp_1.cdl", tmp_path))
+    assert copy.parent == tmp_path.resolve()
+    devices = [line for line in copy.read_text().splitlines() if "sg13_lv_" in line]
+    assert len(devices) == 22 and all(line.startswith("XM") for line in devices)
+
+
+def test_devices_continued_on_the_next_line_become_instances_too(tmp_path):
+    text = Path(upset.spice_copy(CASES / "reading.sp", tmp_path)).read_text()
+    assert "XMN1 nonly CLK" in text and "XMN3 both" in text and "XMN Y A" in text
+    assert "\nX2 ponly" in text and "XX" not in text
+
+
+def test_extracted_netlist_is_used_as_it_is(tmp_path):
+    netlist = CASES / "extracted.spice"
+    assert upset.spice_copy(netlist, tmp_path) == str(netlist.resolve())
+    assert not (tmp_path / "netlist.spice").exists()

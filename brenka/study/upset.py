@@ -136,6 +136,22 @@ def read_cell(path, cell):
     return Cell(cell, ports, diffusion, inner)
 
 
+def spice_copy(path, folder):
+    """The netlist as ngspice reads it: a CDL schematic's M devices become instances of the kit's subcircuits."""
+    lines = Path(path).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if not line.startswith("+")]
+    changed = False
+    for start, end in zip(starts, starts[1:] + [len(lines)]):
+        words = " ".join(line.lstrip("+") for line in lines[start:end]).split()
+        if words and words[0][0] in "Mm" and any(word in MODELS for word in words[1:]):
+            lines[start], changed = "X" + lines[start].lstrip(), True
+    if not changed:
+        return str(Path(path).resolve())
+    copy = Path(folder) / "netlist.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return str(copy.resolve())
+
+
 # PINS
 @dataclass(frozen=True)
 class Pins:
@@ -421,12 +437,12 @@ def _reference_job(job):
 
 class Bench:
     def __init__(self, netlist_path, cell, header, folder, vdd, workers=1):
-        self.netlist = str(Path(netlist_path).resolve())
         self.cell = read_cell(netlist_path, cell)
         self.pins = pins(cell)
         self.header = str(Path(header).resolve())
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist = spice_copy(netlist_path, self.folder)
         self.vdd = float(vdd)
         self.workers = max(1, int(workers))
         self.count = 0
