@@ -167,3 +167,9 @@ THRESHOLD_SUBSTITUTES = (
                         "A longer sg13_lv_pmos conducts less and SG13G2 has one thin-oxide threshold, so no device "
                         "conducts more than the plain pMOS."),
 )
+
+
+# STORAGE NODES
+# Inner nets that hold a flip-flop's state, named as in its schematic. Extraction keeps these names, and the
+# stopped-clock bench checks every one of them at the end of its hold.
+STORAGE_NODES = {"brenka_dfsp_1": ("ld", "ldn", "fd", "fdn")}

@@ -1,12 +1,13 @@
+import dataclasses
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from brenka import catalog
+from brenka import catalog, tech
 from brenka.char import setup
-from brenka.study import falling
+from brenka.study import falling, flops
 
 CASES = Path(__file__).parent / "cases" / "falling"
 VDD = 1.2
@@ -200,3 +201,56 @@ def test_bench_on_the_stand_in_netlist(monkeypatch, tmp_path, capsys):
     assert "q_disturbed_runs = 0" in lines
     assert "capture_failures = 0" in lines
     assert sum(line.startswith("slew ") for line in lines) == 4
+
+
+# OTHER FLIP-FLOPS
+KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+DFRBP_PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+
+
+def test_deck_ties_the_reset_and_loads_q_n_of_another_flip_flop(times):
+    text = falling.deck("header.spice", "cells.spice", DFRBP_PORTS, falling.runs(SLEWS), times, "sg13g2_dfrbp_1")
+    assert "x2 q2 q_n2 clk2 d2 vdd2 vdd2 0 sg13g2_dfrbp_1" in text
+    assert "cq2 q2 0 0.001p" in text and "cq_n2 q_n2 0 0.001p" in text
+    assert "wrdata falling.txt v(q1) v(q2) v(q3) v(q4)" in text
+
+
+def test_deck_refuses_a_netlist_without_the_held_input(times):
+    with pytest.raises(falling.FallingError, match="ports"):
+        falling.deck("header.spice", "cells.spice", ["Q", "Q_N", "CLK", "D", "VDD", "VSS"], falling.runs(SLEWS),
+                     times, "sg13g2_dfrbp_1")
+
+
+def test_flip_flop_with_an_input_that_has_no_level_fails(monkeypatch, times):
+    entry = catalog.KIT_CELLS["sg13g2_dfrbp_1"]
+    monkeypatch.setitem(catalog.KIT_CELLS, "sg13g2_dfrbp_1", dataclasses.replace(entry, held=()))
+    with pytest.raises(flops.FlopError, match="RESET_B"):
+        falling.deck("header.spice", "cells.spice", DFRBP_PORTS, falling.runs(SLEWS), times, "sg13g2_dfrbp_1")
+
+
+@pytest.mark.parametrize("cell", ["brenka_inv_1", "brenka_dfsp_2"])
+def test_cell_that_is_no_flip_flop_of_the_catalog_fails(times, cell):
+    with pytest.raises(flops.FlopError):
+        falling.deck("header.spice", "cells.spice", ["A", "Y", "VDD", "VSS"], falling.runs(SLEWS), times, cell)
+
+
+def test_slews_stop_at_the_max_transition_of_the_cell(monkeypatch):
+    monkeypatch.setattr(catalog, "CLK_MAX_TRANSITION", {"brenka_dfsp_1": 2.5074, "sg13g2_dfrbp_1": 0.174},
+                        raising=False)
+    assert falling.slews(cell="sg13g2_dfrbp_1") == [0.0186, 0.0966, 0.174]
+    with pytest.raises(falling.FallingError, match="sg13g2_dfrbpq_1"):
+        falling.slews(cell="sg13g2_dfrbpq_1")
+
+
+def test_bench_on_the_kit_schematic_of_another_flip_flop(monkeypatch, tmp_path, capsys):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    monkeypatch.setattr(catalog, "CLK_MAX_TRANSITION", {"sg13g2_dfrbp_1": 0.0186}, raising=False)
+    netlist_path = tech.kit_root() / KIT_CDL
+    assert falling.main(["--cell", "sg13g2_dfrbp_1", "--netlist", str(netlist_path), "--corner", "tt",
+                         "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "q_disturbed_runs = 0" in lines and "capture_failures = 0" in lines
+    assert sum(line.startswith("slew 0.0186 ns, Q held ") for line in lines) == 2
+    assert "x1 q1 q_n1 clk1 d1 vdd1 vdd1 0 sg13g2_dfrbp_1" in (tmp_path / "falling.sp").read_text()
+    assert "XMN13 net11 RESET_B VSS VSS" in (tmp_path / "falling_cells.spice").read_text()

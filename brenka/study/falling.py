@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from brenka import catalog
-from brenka.char import measure, netlist
+from brenka.char import measure
 from brenka.char.setup import SLEW_HIGH, SLEW_LOW, SLEWS_NS
+from brenka.study import flops
 
 CELL = "brenka_dfsp_1"
 MARGIN = 0.10                # share of vdd that Q may move, or lie from D after capture
@@ -21,7 +22,7 @@ START_NS = 0.5
 STEP_NS = 0.02               # largest time step; the source corners are breakpoints
 
 
-class FallingError(RuntimeError):
+class FallingError(flops.FlopError):
     pass
 
 
@@ -88,9 +89,9 @@ def runs(slew_list):
 
 # DECK
 def deck(header, netlist_path, ports, run_list, times, cell=CELL):
-    nodes = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd"}
-    if sorted(ports) != sorted([*nodes, "VSS"]):
-        raise FallingError(f"{cell} has ports {' '.join(ports)}, not CLK D Q VDD VSS")
+    pin_set = flops.pins(cell)
+    if sorted(ports) != pin_set.names:
+        raise FallingError(f"{cell} has ports {' '.join(ports)}, not {' '.join(pin_set.names)}")
     rise, data, fall, second_rise = (times[name] for name in ("rise", "data", "fall", "second_rise"))
     prepare = times["prepare"]
     lines = [f"* {cell} falling CLK edge with D opposite to Q", f'.include "{header}"', f'.include "{netlist_path}"',
@@ -98,14 +99,16 @@ def deck(header, netlist_path, ports, run_list, times, cell=CELL):
     for run in run_list:
         k, ramp = run["copy"], ramp_ns(run["slew"])
         first, second = ("'vdd'", "0") if run["held"] else ("0", "'vdd'")
+        nodes = flops.nodes(pin_set, k)
         clock = (f"0 0 {rise}n 0 {rise + prepare:.6f}n 'vdd' {fall}n 'vdd' {fall + ramp:.6f}n 0 "
                  f"{second_rise}n 0 {second_rise + ramp:.6f}n 'vdd'")
         lines += [f"* COPY {k}, slew {run['slew']} ns, Q holds {run['held']}",
                   f"vdd{k} vdd{k} 0 'vdd'",
                   f"vclk{k} clk{k} 0 pwl({clock})",
                   f"vd{k} d{k} 0 pwl(0 {first} {data}n {first} {data + prepare:.6f}n {second})",
-                  f"x{k} " + " ".join("0" if port == "VSS" else f"{nodes[port]}{k}" for port in ports) + f" {cell}",
-                  f"cq{k} q{k} 0 {LOAD_PF}p", ""]
+                  f"x{k} " + " ".join(nodes[port] for port in ports) + f" {cell}"]
+        lines += [f"c{node} {node} 0 {LOAD_PF}p" for node in flops.loads(pin_set, k)]
+        lines.append("")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP_NS}n {times['stop']}n 0 {STEP_NS}n",
               "wrdata falling.txt " + " ".join(f"v(q{run['copy']})" for run in run_list),
@@ -195,40 +198,53 @@ def report(verdicts, table):
     print(f"capture_failures = {sum(verdict['failed'] for verdict in verdicts)}")
 
 
-def environment():
-    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise FallingError(f"{', '.join(missing)} not set; the bench runs under signoff")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise FallingError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}") from None
-    return {"corner": os.environ["SIGNOFF_CORNER"], "vdd": vdd, "folder": os.environ["SIGNOFF_DIR"],
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+# RUNS
+def simulate(setting, cell=CELL, every=False):
+    """Every run in one transient; setting holds the supply, folder, header and netlist."""
+    slew_list = slews(every, cell)
+    folder = Path(setting["folder"])
+    netlist_path, found = flops.spice_netlist(setting["netlist"], cell, folder, "falling_cells.spice")
+    run_list = runs(slew_list)
+    times = schedule(slew_list, setting["vdd"])
+    text = deck(setting["header"], netlist_path, found["ports"], run_list, times, cell)
+    time_ns, traces = read_traces(run_ngspice(folder, text), run_list)
+    verdicts = [judge(time_ns, traces[run["copy"]], run, times, setting["vdd"]) for run in run_list]
+    return verdicts, times
+
+
+def edges(netlist_path, corner, folder, cell=CELL, every=False):
+    """The bench on any netlist of cell, a CDL schematic included, at a corner of signoff/clocking.toml."""
+    setting = flops.standalone(corner, folder)
+    return simulate({**setting, "netlist": str(netlist_path)}, cell, every)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Q of {CELL} over a falling and a rising CLK edge, D opposite to Q")
+    parser = argparse.ArgumentParser(description="Q of a flip-flop over a falling and a rising CLK edge, D opposite "
+                                                 "to Q")
+    parser.add_argument("--cell", default=CELL)
     parser.add_argument("--slews", choices=("catalog", "all"), default="catalog",
                         help="table slews up to the catalog's CLK max_transition, or every table slew")
+    parser.add_argument("--netlist", help="run outside signoff on this netlist or CDL schematic")
+    parser.add_argument("--corner", help="with --netlist: a corner of signoff/clocking.toml")
+    parser.add_argument("--out", help="with --netlist: run folder")
     args = parser.parse_args(argv)
     started = time.monotonic()
+    every = args.slews == "all"
     try:
-        slew_list = slews(every=args.slews == "all")
-        setting = environment()
-        ports = netlist.ports(setting["netlist"], CELL)
-        run_list = runs(slew_list)
-        times = schedule(slew_list, setting["vdd"])
-        text = deck(setting["header"], setting["netlist"], ports, run_list, times)
-        time_ns, traces = read_traces(run_ngspice(setting["folder"], text), run_list)
-        verdicts = [judge(time_ns, traces[run["copy"]], run, times, setting["vdd"]) for run in run_list]
-    except (FallingError, netlist.NetlistError) as error:
+        slews(every, args.cell)
+        if args.netlist:
+            if not args.corner or not args.out:
+                raise FallingError("--netlist needs --corner and --out")
+            setting = {**flops.standalone(args.corner, args.out), "netlist": args.netlist}
+        else:
+            setting = flops.signoff_environment("falling")
+        verdicts, times = simulate(setting, args.cell, every)
+    except flops.FlopError as error:
         print(f"falling: {error}", file=sys.stderr)
         return 1
-    print(f"corner {setting['corner']} at {setting['vdd']} V: {len(run_list)} runs in one transient, settling time "
+    print(f"corner {setting['corner']} at {setting['vdd']} V: {len(verdicts)} runs in one transient, settling time "
           f"{times['settle']} ns, {time.monotonic() - started:.1f} s")
-    report(verdicts, args.slews == "all")
+    report(verdicts, every)
     return 0
 
 
