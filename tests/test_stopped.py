@@ -102,14 +102,15 @@ def test_node_ending_just_outside_ten_percent_of_its_rail_is_lost(times, clock, 
     assert verdict["worst"]["rail"] == held(run)[name] * VDD
 
 
-@pytest.mark.parametrize("start", [0.5 * VDD, 0.85 * VDD, 0.15 * VDD, 1.11 * VDD, -0.11 * VDD])
+@pytest.mark.parametrize("start", [0.5 * VDD, 0.85 * VDD, 0.15 * VDD, 0.89 * VDD, 0.11 * VDD])
 def test_node_away_from_both_rails_after_the_clock_stops_is_lost(times, start):
     verdict = judge(times, case("high", 1), starts={"fd": start}, ends={"fd": VDD if start > VDD / 2 else 0.0})
     assert verdict["lost"]
     assert [row["name"] for row in verdict["rows"] if not row["railed"]] == ["fd"]
 
 
-@pytest.mark.parametrize("start, rail", [(0.91 * VDD, VDD), (0.09 * VDD, 0.0), (1.09 * VDD, VDD)])
+@pytest.mark.parametrize("start, rail", [(0.91 * VDD, VDD), (0.09 * VDD, 0.0), (1.09 * VDD, VDD), (1.25 * VDD, VDD),
+                                         (-0.25 * VDD, 0.0)])
 def test_node_just_inside_ten_percent_of_a_rail_after_the_clock_stops_takes_that_rail(times, start, rail):
     verdict = judge(times, case("low", 0), starts={"ldn": start}, ends={"ldn": rail})
     row = next(row for row in verdict["rows"] if row["name"] == "ldn")
@@ -368,11 +369,9 @@ def test_bench_on_the_schematic(monkeypatch, tmp_path, capsys):
     assert len(rows) == 4
     assert all(re.search(r": Q (0\.0000 to 0\.0000|1\.2000 to 1\.2000) V", row) for row in rows)
     # D moving while CLK is high lifts the leader's high node (ld or ldn) more than 10% above VDD through the
-    # gates of its coupling devices, so the two CLK-high cases count although every level ends within 10%.
-    assert "lost_levels = 2" in lines
-    lost = [row.split(":")[0] for row in rows if row.endswith("level lost")]
-    assert lost == ["CLK stopped high, stored 0, D 1", "CLK stopped high, stored 1, D 0"]
-    assert all("not at a rail after the last edge" in row for row in rows if row.endswith("level lost"))
+    # gates of its coupling devices; that node holds the 1 level, and every level ends within 10% at tt.
+    assert "lost_levels = 0" in lines
+    assert not any("not at a rail after the last edge" in row for row in rows)
 
 
 def operating_point(folder, corner_name):

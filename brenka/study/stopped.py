@@ -152,7 +152,9 @@ def judge(time_ns, levels, case, times, vdd, stored_pin, names):
             rail = vdd if case["stored"] else 0.0
         else:
             rail = vdd if start >= vdd / 2 else 0.0
-        railed = abs(start - rail) <= MARGIN * vdd
+        # A node that D's edge lifted past its rail holds that rail's level; the end is judged both ways
+        beyond = start - vdd if rail else -start
+        railed = abs(start - rail) <= MARGIN * vdd or beyond > 0
         moved = abs(end - rail) / vdd
         rows.append({"name": name, "start": start, "end": end, "rail": rail, "railed": railed, "moved": moved,
                      "lost": not railed or moved > MARGIN})
