@@ -11,7 +11,7 @@ make          # cells, LEF, extracted netlists, Liberty, Verilog, the routed blo
 make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/pcells.toml and signoff/clocking.toml, then make checks
 ```
 
-`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them.
+`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them. The circuit study of brenka_dfdnu_1 has begun on a draft schematic (`doc/dfdnu_study.rst`), whose capture sequence `python3 -m benches.dfdnu_study.sequence` runs.
 
 `make` installs the Python packages of `requirements.txt` when they are missing. The flow needs these tools on the path:
 
@@ -177,6 +177,23 @@ Its Liberty, from the characterisation of commit 74483c1 (README, Characterisati
 | minimum pulse width, high / low | 202 / 374 ps | 2325 / 1443 ps |
 
 Setup and hold both grow with the slews, so the window in which D must be still is about 0.5 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 4.0 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 725 ps, because the pMOS pass devices pull the leader down slowly. In the routed block both rows of slack still meet at a 4 ns clock with no hold buffer (README, Routed block).
+
+## Stopped clock
+
+A clock gate may stop CLK for much longer than a clock period, so `signoff/clocking.toml` also runs the bench stopped (`brenka/study/stopped.py`) on every flip-flop of its list at its six corners. It stores 0 and 1, stops CLK high and low for 1 ms with D opposite the stored value, and counts the runs in which Q, or one of the storage nodes that `STORAGE_NODES` in `brenka/catalog.py` names (ld, ldn, fd and fdn for brenka_dfsp_1), ends more than 10% of the supply from its level (row stopped_clock_hold). A node's level is the rail it held a few nanoseconds after the last edge. A node that D's edge lifted past its rail holds that rail, and one that lay more than 10% from both rails then counts as lost. `brenka.study.stopped.hold` and `brenka.study.falling.edges` run the two clocking benches on any flip-flop's schematic outside signoff, taking its pins from the catalog.
+
+`signoff sim signoff/clocking.toml stopped` at commit ad485b2 gave, for the extracted brenka_dfsp_1:
+
+| corner | lost runs | worst node after 1 ms |
+|---|---|---|
+| tt, 1.20 V, 25 C | 0 | ld / ldn 5.76% of the supply below VDD |
+| ss, 1.08 V, 125 C | 0 | ld / ldn 2.52% below |
+| ff, 1.32 V, 125 C | 0 | ld / ldn 3.00% below |
+| ff, 1.32 V, -40 C | 2 | ld / ldn 15.10% below (1.121 V) |
+| fs, 1.32 V, 125 C | 0 | ld / ldn 2.92% below |
+| tt, 0.70 V, 25 C | 0 | ld / ldn 3.32% below |
+
+Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node is held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settles a threshold below VDD, and at -40 C that is more than 10% of the supply. Row stopped_clock_hold therefore stays open (`signoff/pending`). The cure is a device that holds the leader's high node at the full level while D differs, which means a new layout of the cell. As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.11954 V against 1.11954 V).
 
 ## Low-voltage function
 
