@@ -1,4 +1,4 @@
-* brenka_dfdnu_1 draft: coupled Schmitt-trigger leader in an ACFF leader, split-output follower with clocked keepers
+* brenka_dfdnu_1 draft: coupled Schmitt-trigger leader in an ACFF leader, split-output follower with pMOS keepers on m1 and m2
 .SUBCKT brenka_dfdnu_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * INPUT INVERTER
@@ -45,12 +45,10 @@ MPD3 m3 m4 VSS VDD sg13_lv_pmos m=1 w=0.30u l=0.20u ng=1
 MND1 m4 m1 m7 VSS sg13_lv_nmos m=1 w=0.30u l=0.20u ng=1
 MND2 m7 m2 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.20u ng=1
 MNU4 m4 m3 VDD VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
-* KEEPERS OF M1 AND M2, CLK LOW
-MKP1 k1 m4 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MKC1 m1 CLK k1 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MKP2 k2 m3 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MKC2 m2 CLK k2 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+* KEEPERS OF M1 AND M2
+MKP1 m1 m4 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MKP2 m2 m3 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * OUTPUT
-MPQ Q m3 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MNQ Q m4 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MPQ Q m4 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MNQ Q m3 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 .ENDS

@@ -1,4 +1,4 @@
-* brenka_dfdnu_1 draft: coupled Schmitt-trigger leader in an ACFF leader, split-output follower with keepers that act in both phases
+* brenka_dfdnu_1 draft variant: inverter keepers of L = 1.0 um on m1 and m2 that act in both phases, Q driven by m3 and m4 in the split-output sense
 .SUBCKT brenka_dfdnu_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * INPUT INVERTER
