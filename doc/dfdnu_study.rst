@@ -1,7 +1,7 @@
 brenka_dfdnu_1 circuit study
 ============================
 
-brenka_dfdnu_1 is the hardened single-phase flip-flop of use case 2, reconstructed from the text of TRIGON (sections III.A and III.B), whose figures we do not have. This note records how far the reconstruction has come on its schematic. It is not finished: the draft netlist (``benches/dfdnu_study/draft.cdl``, 43 devices) captures and holds both values at tt 1.20 V and ss 1.08 V 125 C but fails to capture a 1 at tt 0.70 V, so no strike, stopped-clock, falling-edge or energy run has been made on it yet, and ``schematics/brenka_dfdnu_1.cdl`` does not exist.
+brenka_dfdnu_1 is the hardened single-phase flip-flop of use case 2, reconstructed from the text of TRIGON (sections III.A and III.B), whose figures we do not have. This note records how far the reconstruction has come on its schematic. It is not finished. The draft netlist (``benches/dfdnu_study/draft.cdl``, 41 devices) captures both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, but loses a stored 0 within a 1 ms stopped-clock hold at every corner we ran, so no strike, falling-edge or energy run has been made on it yet, and ``schematics/brenka_dfdnu_1.cdl`` does not exist.
 
 Leader: the coupled Schmitt-trigger core
 ----------------------------------------
@@ -41,13 +41,13 @@ Section III.B gives the follower's nodes m1 to m5 and Q, the cut-off devices T3 
 
 - T3 and T4 (nMOS, gate CLK) write n12 into m1 and m2 while CLK is high, and T5 (nMOS, gate CLK) writes n11 into m4. T4 and T5 take the low-threshold substitute (L = 0.22 um).
 - m3 is pulled up through two pMOS in series gated by m1 and m2, and pulled down by a pMOS gated by m4, so it is pMOS-only and sensitive only while the cell holds 1, as section III.B lists. m4 is pulled down through two nMOS gated by m1 and m2 and pulled up by an nMOS gated by m3, so it is nMOS-only and sensitive only while the cell holds 0.
-- Q is driven by a pMOS gated by m3 and an nMOS gated by m4. The draft has no m5 and no T6 yet.
-- m1 and m2 each have a pMOS keeper from VDD, gated by m4 and m3 through a pMOS gated by CLK, so it acts only in the hold phase. This is the departure that finding 26 of the design review forces: with CLK stopped low every device on m1 and m2 is otherwise an off nMOS, which cannot hold a 1. The keepers give m1 and m2 pMOS diffusion, so they become sensitive while the cell holds 0 as well.
+- Q is driven by a pMOS gated by m4 and an nMOS gated by m3, the node that reaches a full rail in the state where each device must conduct. The draft has no m5 and no T6 yet.
+- m1 and m2 each have a pMOS keeper from VDD, gated by m4 and by m3. This is the departure that finding 26 of the design review forces: with CLK stopped low every device on m1 and m2 is otherwise an off nMOS, which cannot hold a 1. The keepers give m1 and m2 pMOS diffusion, so they become sensitive while the cell holds 0 as well.
 
 Runs so far
 -----------
 
-Every run below is ``python3 -m benches.dfdnu_study.sequence`` at commit f252a52 (with ``--netlist benches/dfdnu_study/plain_keepers.cdl`` for the second row), which captures 0, 1, 1, 0, 0, 1, 1 at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V with CLK and D edges of 30 ps, 10 fF on Q and a half period of 10 ns times (1.2 V / vdd) squared, and reads Q just before each falling CLK edge.
+Every run below is ``python3 -m benches.dfdnu_study.sequence`` at commit 32a2281, with ``--netlist`` naming the file of the first column, which captures 0, 1, 1, 0, 0, 1, 1 at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V with CLK and D edges of 30 ps, 10 fF on Q and a half period of 10 ns times (1.2 V / vdd) squared, and reads Q just before each falling CLK edge. The two variants differ from the draft only in the keepers and in the output stage, whose pMOS is gated by m3 and nMOS by m4.
 
 .. list-table::
    :header-rows: 1
@@ -56,20 +56,26 @@ Every run below is ``python3 -m benches.dfdnu_study.sequence`` at commit f252a52
      - tt 1.20 V
      - ss 1.08 V 125 C
      - tt 0.70 V
-   * - draft
+   * - ``draft.cdl``
+     - all captures right
+     - all captures right
+     - all captures right
+   * - ``clocked_keepers.cdl``, keepers in series with a pMOS gated by CLK, so they act only while CLK is low
      - all captures right
      - all captures right
      - every capture of 1 fails (Q at 0.13 to 0.59 V)
-   * - ``plain_keepers.cdl``, the draft with inverter keepers of L = 1.0 um on m1 and m2 that act in both phases
+   * - ``plain_keepers.cdl``, inverter keepers of L = 1.0 um that act in both phases
      - every capture of 1 fails (Q at 0 V)
      - the first capture of 1 fails
      - every capture of 1 fails
 
-With keepers that act while CLK is high, the follower's old level reaches n12 through T3 and T4 at the rising edge. A scratch probe of the same netlist at tt 1.20 V saw n12 fall from 1.20 V to 0.56 V within 0.2 ns of the edge and to 0.04 V within 1 ns, below the leader's switching point, so the leader flipped instead of the follower. Keepers that act only while CLK is low, as in the draft, removed that at tt and ss. The failure at 0.70 V lies in the split outputs. m3 is pulled down only by a pMOS, so its low level stays near 0.4 V, about a pMOS threshold, and m1 and m2, written through nMOS devices to about 0.35 V, leave the pMOS stack above m3 partly on. The pMOS that drives Q is gated by m3 and barely conducts. Every node that is pulled toward one rail by a device of the other type has the same threshold drop, which at 0.70 V is more than half the supply in SG13G2.
+With inverter keepers that act while CLK is high, the follower's old level reaches n12 through T3 and T4 at the rising edge. A scratch probe of ``plain_keepers.cdl`` at tt 1.20 V saw n12 fall from 1.20 V to 0.56 V within 0.2 ns of the edge and to 0.04 V within 1 ns, below the leader's switching point, so the leader flipped instead of the follower. Keepers that act only while CLK is low removed that at tt and ss, but at 0.70 V the split outputs then fail. m3 is pulled down only by a pMOS, so its low level stays near 0.4 V, about a pMOS threshold, and m1 and m2, written through nMOS devices to about 0.35 V, leave the pMOS stack above m3 partly on, so a pMOS output device gated by m3 barely conducts. Every node that is pulled toward one rail by a device of the other type has this threshold drop, which at 0.70 V is more than half the supply in SG13G2. The draft drives each output device from the node that reaches the full rail when it must conduct (the pMOS from m4, the nMOS from m3) and lets the pMOS keepers act in both phases, which lifts m1 to the full level while CLK is high once T5 has pulled m4 down.
+
+A scratch run of ``brenka.study.stopped.hold`` on the draft, with a temporary catalog entry that names n11, n12, m1 and m2 as storage nodes, held every stored 1 but lost every stored 0 with D at 1. lost_levels was 2 at ss, ff 1.32 V 125 C, fs 1.32 V 125 C and tt 0.70 V, and 3 at tt, where n12 also ended 12.6% of the supply below VDD with CLK stopped high and D at 0. At ff 1.32 V -40 C ngspice stopped with a time step too small at 579 ns. With the cell holding 0, m4 sits about an nMOS threshold below VDD, so the pMOS keeper of m1, which m4 gates, is partly on and lifts m1 until the follower flips. With CLK stopped high the leader flips as well, because the adaptive coupling leaves its holding stacks on threshold-degraded rails while D differs. The keepers must therefore be gated by nodes with a full level, and the leader's rails reviewed, before any strike is worth running.
 
 Open items
 ----------
 
-- A follower in which the node that drives each output device reaches a full rail at 0.70 V, most likely the both-type node m5 with T6 between it and Q as section III.B describes, and then the capture sequence at all three corners.
-- The 1 ms stopped-clock hold at the six clocking corners with ``brenka.study.stopped.hold``, the falling-edge race at every table slew with ``brenka.study.falling.edges``, the strikes at 100 fC of every node and pair that sections III.A and III.B list and then of every node and pair that ``brenka/study/upset.py`` finds sensitive, the cut-off device for the faults, the sizes and the site estimate, and the energy per cycle.
+- A follower whose keepers hold m1 and m2 at both levels for 1 ms at all six clocking corners, most likely with the both-type node m5 and T6 between it and Q as section III.B describes, and a leader that holds its state while D differs with CLK stopped high.
+- The falling-edge race at every table slew with ``brenka.study.falling.edges``, the strikes at 100 fC of every node and pair that sections III.A and III.B list and then of every node and pair that ``brenka/study/upset.py`` finds sensitive, the cut-off device for the faults, the sizes and the site estimate, and the energy per cycle.
 - The substitution table's paper devices (T1 read as a pMOS, see above), ``schematics/brenka_dfdnu_1.cdl``, ``make study-dfdnu`` and the datasheet's section on the cell.
