@@ -71,7 +71,7 @@ Every run below is ``python3 -m benches.dfdnu_study.sequence`` at commit 32a2281
 
 With inverter keepers that act while CLK is high, the follower's old level reaches n12 through T3 and T4 at the rising edge. A scratch probe of ``plain_keepers.cdl`` at tt 1.20 V saw n12 fall from 1.20 V to 0.56 V within 0.2 ns of the edge and to 0.04 V within 1 ns, below the leader's switching point, so the leader flipped instead of the follower. Keepers that act only while CLK is low removed that at tt and ss, but at 0.70 V the split outputs then fail. m3 is pulled down only by a pMOS, so its low level stays near 0.4 V, about a pMOS threshold, and m1 and m2, written through nMOS devices to about 0.35 V, leave the pMOS stack above m3 partly on, so a pMOS output device gated by m3 barely conducts. Every node that is pulled toward one rail by a device of the other type has this threshold drop, which at 0.70 V is more than half the supply in SG13G2. The draft drives each output device from the node that reaches the full rail when it must conduct (the pMOS from m4, the nMOS from m3) and lets the pMOS keepers act in both phases, which lifts m1 to the full level while CLK is high once T5 has pulled m4 down.
 
-A scratch run of ``brenka.study.stopped.hold`` on the draft, with a temporary catalog entry that names n11, n12, m1 and m2 as storage nodes, held every stored 1 but lost every stored 0 with D at 1. lost_levels was 2 at ss, ff 1.32 V 125 C, fs 1.32 V 125 C and tt 0.70 V, and 3 at tt, where n12 also ended 12.6% of the supply below VDD with CLK stopped high and D at 0. At ff 1.32 V -40 C ngspice stopped with a time step too small at 579 ns. With the cell holding 0, m4 sits about an nMOS threshold below VDD, so the pMOS keeper of m1, which m4 gates, is partly on and lifts m1 until the follower flips. With CLK stopped high the leader flips as well, because the adaptive coupling leaves its holding stacks on threshold-degraded rails while D differs. The keepers must therefore be gated by nodes with a full level, and the leader's rails reviewed, before any strike is worth running.
+A scratch run of ``brenka.study.stopped.hold`` on the draft, with a temporary catalog entry that names n11, n12, m1 and m2 as storage nodes, held every stored 1 but lost every stored 0 with D at 1. lost_levels was 2 at ss, ff 1.32 V 125 C, fs 1.32 V 125 C and tt 0.70 V, and 3 at tt, where n12 also ended 12.6% of the supply below VDD with CLK stopped high and D at 0. At ff 1.32 V -40 C ngspice stopped with a time step too small at 579 ns. With the cell holding 0, m4 sits about an nMOS threshold below VDD, so the pMOS keeper of m1, which m4 gates, is partly on and lifts m1 until the follower flips. With CLK stopped high the leader flips as well, because the adaptive coupling leaves its holding stacks on threshold-degraded rails while D differs. The keepers must therefore be gated by nodes with a full level, and the leader must hold its state on its rails while D differs, before any strike is worth running.
 
 Open items
 ----------
