@@ -84,7 +84,7 @@ def loads(pin_set, copy):
 
 
 # NETLIST
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.rstrip()
@@ -101,7 +101,7 @@ def subckt(path, cell):
     if not path.is_file():
         raise FlopError(f"{path} does not exist")
     ports, body, closed = None, [], False
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         if not words:
             continue

@@ -13,9 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from brenka import catalog
 from brenka.char import measure, setup
 from brenka.char.setup import SLEW_HIGH, SLEW_LOW
+from brenka.study import flops
 
 RISE_NS = 0.010               # strike current time constants
 FALL_NS = 0.200
@@ -72,24 +72,13 @@ class Cell:
     nets: tuple                  # every net of the subcircuit but its ports
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_cell(path, cell):
     """Ports and the diffusion types on each net of cell, from its MOS devices' drains and sources."""
     path = Path(path)
     if not path.is_file():
         raise UpsetError(f"{path} does not exist")
     inside, ports, body, closed = False, None, [], False
-    for line in _logical_lines(path.read_text()):
+    for line in flops.logical_lines(path.read_text()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -153,27 +142,11 @@ def spice_copy(path, folder):
 
 
 # PINS
-@dataclass(frozen=True)
-class Pins:
-    clock: str
-    data: str
-    stored: str
-    outputs: tuple
-    held: tuple                  # (pin, level)
-    supply: str
-    ground: str
-
-
 def pins(cell):
     try:
-        entry = catalog.entry(cell)
-    except KeyError as error:
+        return flops.pins(cell)
+    except flops.FlopError as error:
         raise UpsetError(str(error)) from None
-    if entry.kind != "flop" or entry.next_state != "D":
-        raise UpsetError(f"{cell} is no flip-flop that stores D")
-    supply = next(pin.name for pin in entry.pins if pin.use == "power")
-    ground = next(pin.name for pin in entry.pins if pin.use == "ground")
-    return Pins(entry.clock, "D", entry.stored, tuple(entry.outputs), tuple(entry.held), supply, ground)
 
 
 def sensitive_nets(cell, pin_set):
