@@ -233,3 +233,10 @@ def test_part_that_cannot_finish_counts_as_failure(monkeypatch, tmp_path):
     assert result == ("falling", "sf_hot", {"error": "ngspice wrote no waveforms"})
     assert study.failures([result]) == 1
     assert "ERROR" in study.report([result], tmp_path)
+
+
+def test_a_changed_netlist_states_its_device_count(repo):
+    text = (repo / "benches/dfsp_study/leader_keepers.cdl").read_text()
+    with pytest.raises(study.StudyError, match="24 devices"):
+        study.spice_netlist(text)
+    assert study.spice_netlist(text, 24).count("XMPKL") == 2

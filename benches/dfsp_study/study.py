@@ -52,7 +52,7 @@ def settle_ns(corner):
     return 2.0 if corner.vdd >= 1.0 else 10.0
 
 
-def spice_netlist(text):
+def spice_netlist(text, count=DEVICES):
     """The CDL subcircuit with each device written as an instance of the kit's MOS subcircuit."""
     lines = []
     ports = None
@@ -80,8 +80,8 @@ def spice_netlist(text):
         raise StudyError(f"the netlist holds no complete .SUBCKT {CELL}")
     if ports != PORTS:
         raise StudyError(f"ports {' '.join(ports)} are not {' '.join(PORTS)}")
-    if devices != DEVICES:
-        raise StudyError(f"{devices} devices, where {CELL} has {DEVICES}")
+    if devices != count:
+        raise StudyError(f"{devices} devices, where {CELL} has {count}")
     return "\n".join(lines) + "\n"
 
 
@@ -505,6 +505,7 @@ def main(argv=None):
     parser.add_argument("parts", nargs="*", help=f"any of {', '.join(PARTS)}; default: all")
     parser.add_argument("--netlist", default=f"schematics/{CELL}.cdl")
     parser.add_argument("--out", default="build/dfsp_study")
+    parser.add_argument("--devices", type=int, default=DEVICES, help="device count of a changed netlist")
     parser.add_argument("--corner", action="append", help="default: the corners of each part")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--size", action="append", default=[], metavar="DEVICE=WIDTH",
@@ -525,7 +526,7 @@ def main(argv=None):
             raise StudyError(f"{path} does not exist")
         sizes = {name: float(value) for name, value in pairs(args.size, "--size")}
         gates = dict(pairs(args.gate, "--gate"))
-        netlist = spice_netlist(patch(path.read_text(), sizes, gates))
+        netlist = spice_netlist(patch(path.read_text(), sizes, gates), args.devices)
         known, options = corners()
         added = [extra_corner(item) for item in args.add_corner]
         clash = [corner.name for corner in added if corner.name in known]
