@@ -212,6 +212,35 @@ The seven failures of the given topology at ss are its slow falling Q (0.40 to 0
 
 To see whether larger pass devices bring on the race, we widened MPP1 and MPP2 to 1.135 um and MNP1 and MNP2 to 0.885 um, the row's limits. The changed netlist then still had no disturbed run and no failed capture at any of the six corners (largest excursion 0.6%, ``falling --gate MPK1=VSS --gate MPK2=VSS --size MPP1=1.135 --size MPP2=1.135 --size MNP1=0.885 --size MNP2=0.885 --out build/dfsp_study/keepers_on_race_prone``), and so had the given topology at ff and fs 1.32 V 125 C (``falling --corner ff_hot --corner fs_hot`` with the same sizes, ``--out build/dfsp_study/given_race_prone``). The pass devices are therefore sized by the write at a fast rising edge and by the setup time, and on the schematic of the changed netlist the falling edge sets no limit on CLK max_transition up to 2.5074 ns. The clock-edge bench judges the extracted cell and gives the signed figures.
 
+Stopped clock
+-------------
+
+The stopped-clock bench (``brenka/study/stopped.py``) holds the cell for 1 ms with CLK stopped high or low and D opposite the stored value, at the six clock-edge corners, and counts the runs in which Q or one of ld, ldn, fd and fdn ends more than 10% of the supply from its level. With CLK stopped high and D opposite, the leader's high node is held only through the nMOS of its coupling element, because the element's pMOS has D or dn at VDD on its gate, so it settles about an nMOS threshold below VDD. On the schematic (``python3 -m brenka.study.stopped --netlist schematics/brenka_dfsp_1.cdl --corner CORNER``, commit a721670) that is 5.96% of the supply at tt, 2.53% at ss, 3.01% at ff 1.32 V 125 C, 2.94% at fs 1.32 V 125 C and 3.35% at tt 0.70 V, and 15.19% at ff 1.32 V -40 C, where the threshold is highest. Both runs with CLK stopped high lose their level there, as on the extracted cell.
+
+A pMOS keeper on each leader node, gated by the other leader node (MPKL1 from VDD to ld, gated by ldn, and MPKL2 to ldn, gated by ld, 0.30 um), pulls the high node to VDD. ``benches/dfsp_study/leader_keepers.cdl`` is the schematic with these two devices. At commit a721670 it lost no level at any of the six corners (the same command with ``--netlist benches/dfsp_study/leader_keepers.cdl``), and ``sequence setup falling --netlist benches/dfsp_study/leader_keepers.cdl --devices 24 --out build/dfsp_study/leader_keepers`` passed every capture, hold and falling-edge case (3 min 15 s with six workers). The keepers resist the write, so the setup time of a falling D grows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup, rising D / falling D, shipped schematic (ps)
+     - Setup, rising D / falling D, with leader keepers (ps)
+     - CLK-to-Q rise / fall, with leader keepers (ps)
+   * - tt 1.20 V 25 C
+     - 212.5 / 261.9
+     - 212.5 / 276.0
+     - 247.5 / 285.6
+   * - ss 1.08 V 125 C
+     - 311.3 / 413.6
+     - 314.8 / 438.3
+     - 380.7 / 441.5
+   * - tt 0.70 V 25 C
+     - 1027.3 / 1468.3
+     - 1062.6 / 1609.3
+     - 1337.2 / 1591.6
+
+The cell does not ship with the keepers yet. Placed in the two empty pMOS slots between MPC2 and MPA and between MPC1 and MPI, where each shares VDD and its leader node with its neighbours, the router found no channel for any of the 120 orders of the five trunk heights over CLK, D, dn, ld and ldn, each with every pair of heights for fd and fdn (a scratch search with the router of a721670, not kept in the project). Every attempt failed on a trunk that came too close to another net, so the layout waits for the track-assignment search in the project.
+
 Running the study
 -----------------
 

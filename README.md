@@ -193,7 +193,7 @@ A clock gate may stop CLK for much longer than a clock period, so `signoff/clock
 | fs, 1.32 V, 125 C | 0 | ld / ldn 2.92% below |
 | tt, 0.70 V, 25 C | 0 | ld / ldn 3.32% below |
 
-Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node is held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settles a threshold below VDD, and at -40 C that is more than 10% of the supply. Row stopped_clock_hold therefore stays open (`signoff/pending`). The cure is a device that holds the leader's high node at the full level while D differs, which means a new layout of the cell. As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.11954 V against 1.11954 V).
+Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node is held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settles a threshold below VDD, and at -40 C that is more than 10% of the supply. Row stopped_clock_hold therefore stays open (`signoff/pending`). On the schematic, a pMOS keeper on each leader node, gated by the other, cures it at all six corners and costs 5 to 10% of setup time (doc/dfsp_study.rst, Stopped clock), but the router found no channel for the two extra devices in the cell's strip order, so the cell ships without them for now. As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.11954 V against 1.11954 V).
 
 ## Low-voltage function
 
