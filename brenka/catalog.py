@@ -154,10 +154,10 @@ class ThresholdSubstitute:
 
 
 THRESHOLD_SUBSTITUTES = (
-    ThresholdSubstitute(("T1",), "high", "nmos", "sg13_lv_nmos", 0.30, 0.13, 2,
+    ThresholdSubstitute(("T6",), "high", "nmos", "sg13_lv_nmos", 0.30, 0.13, 2,
                         "A longer sg13_lv_nmos leaks more at every length (reverse short-channel effect), so only a "
                         "stack of minimum-length devices lowers both currents."),
-    ThresholdSubstitute(("T6",), "high", "pmos", "sg13_lv_pmos", 0.30, 0.35, 1,
+    ThresholdSubstitute(("T1",), "high", "pmos", "sg13_lv_pmos", 0.30, 0.35, 1,
                         "A longer sg13_lv_pmos conducts less, and at this width its off current at ss drops below the "
                         "plain device's only from L = 0.26 um, so L = 0.35 um keeps a 15% margin there."),
     ThresholdSubstitute(("T4", "T5"), "low", "nmos", "sg13_lv_nmos", 0.30, 0.22, 1,

@@ -159,7 +159,7 @@ The Liberty of commit 74483c1 gives, at tt with slews of 0.0186 ns, a clock to Q
 Threshold substitutions
 -----------------------
 
-SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold devices of TRIGON (sections III.A and III.B) become sg13_lv devices of another length or stacks of minimum-length devices. No cell of this release uses them, and brenka_dfdnu_1 will be the first. The table is ``THRESHOLD_SUBSTITUTES`` in ``brenka/catalog.py``, and ``doc/threshold_study.rst`` gives the device study behind each choice. The paper does not give every device's type, so T1 as an nMOS and T6 as a pMOS are our reading, which the circuit study of brenka_dfdnu_1 will confirm.
+SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold devices of TRIGON (sections III.A and III.B) become sg13_lv devices of another length or stacks of minimum-length devices. No cell of this release uses them, and brenka_dfdnu_1 will be the first. The table is ``THRESHOLD_SUBSTITUTES`` in ``brenka/catalog.py``, and ``doc/threshold_study.rst`` gives the device study behind each choice. The paper does not give every device's type. We read T1 as the feedback pMOS of the leader's Schmitt triggers, because section III.A says it leaves the gate of T2 slightly above GND, and T6 as an nMOS pass device of the follower, as the follower's pass devices of ACFF are (doc/dfdnu_study.rst). The leader's feedback nMOS, the mirror of T1, take the high-threshold nMOS substitute as well.
 
 .. list-table::
    :header-rows: 1
@@ -171,14 +171,14 @@ SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold 
      - L (um)
      - In series
      - Reason
-   * - T1
+   * - T6
      - high, nMOS
      - sg13_lv_nmos
      - 0.30
      - 0.13
      - 2
      - a longer sg13_lv_nmos leaks more at every length (reverse short-channel effect), so only a stack of minimum-length devices lowers both currents
-   * - T6
+   * - T1
      - high, pMOS
      - sg13_lv_pmos
      - 0.30
@@ -209,11 +209,11 @@ The threshold bench (``benches/threshold/threshold.sp``, written from the table)
      - Corner
      - On current, substitute / plain (uA)
      - Off current, substitute / plain (pA)
-   * - T1, two nMOS 0.30/0.13
+   * - T6, two nMOS 0.30/0.13
      - tt 25 C
      - 5.626 / 12.765
      - 1.1166 / 3.4999
-   * - T6, pMOS 0.30/0.35
+   * - T1, pMOS 0.30/0.35
      - tt 25 C
      - 4.2035 / 7.6989
      - 2.0705 / 8.6769
@@ -221,11 +221,11 @@ The threshold bench (``benches/threshold/threshold.sp``, written from the table)
      - tt 25 C
      - 19.082 / 12.765
      - 13.517 / 3.4999
-   * - T1, two nMOS 0.30/0.13
+   * - T6, two nMOS 0.30/0.13
      - ss 125 C
      - 4.4402 / 10.071
      - 9.0356 / 26.944
-   * - T6, pMOS 0.30/0.35
+   * - T1, pMOS 0.30/0.35
      - ss 125 C
      - 3.3575 / 6.0715
      - 61.465 / 72.464
@@ -234,7 +234,7 @@ The threshold bench (``benches/threshold/threshold.sp``, written from the table)
      - 13.489 / 10.071
      - 164.55 / 26.944
 
-The smallest margin is the off current of T6's substitute at ss, 15% below the plain device's. The low-threshold substitute gains 34% of on current at ss and 49% at tt, at the price of 6.1 and 3.9 times the plain device's leakage.
+The smallest margin is the off current of T1's substitute at ss, 15% below the plain device's. The low-threshold substitute gains 34% of on current at ss and 49% at tt, at the price of 6.1 and 3.9 times the plain device's leakage.
 
 Layout notes
 ------------

@@ -28,7 +28,7 @@ TRIGON names six sensitive leader nodes, n7 to n12, and lists for each held valu
      - nMOS only
      - middle of the nMOS stack of A and of B
 
-Two Schmitt-trigger inverters fit this exactly. Each has a stack of two pMOS from VDD to its output with a feedback pMOS from the stack's middle to VSS gated by the output, and a stack of two nMOS to VSS with a feedback nMOS from the middle to VDD gated by the output. A pMOS feedback device pulls its middle only to about one threshold above VSS, which is the "slightly higher than GND" gate level of T2 that section III.A gives for its high-threshold T1. We therefore read T1 as a feedback pMOS and give both feedback pMOS the high-threshold pMOS substitute (L = 0.35 um), and both feedback nMOS, their mirror, the high-threshold nMOS substitute (two devices of L = 0.13 um in series). The substitution table in ``brenka/catalog.py`` still names T1 under the high-threshold nMOS and T6 under the pMOS, which this reading contradicts. It will change when the schematic lands.
+Two Schmitt-trigger inverters fit this exactly. Each has a stack of two pMOS from VDD to its output with a feedback pMOS from the stack's middle to VSS gated by the output, and a stack of two nMOS to VSS with a feedback nMOS from the middle to VDD gated by the output. A pMOS feedback device pulls its middle only to about one threshold above VSS, which is the "slightly higher than GND" gate level of T2 that section III.A gives for its high-threshold T1. We therefore read T1 as a feedback pMOS and give both feedback pMOS the high-threshold pMOS substitute (L = 0.35 um), and both feedback nMOS, their mirror, the high-threshold nMOS substitute (two devices of L = 0.13 um in series). The substitution table in ``brenka/catalog.py`` names T1 under the high-threshold pMOS and T6, which we read as an nMOS pass device of the follower, under the nMOS.
 
 Each inverter's two stacks take one gate from the other inverter's output and one from a middle node of the other inverter. Section III.A drives the pMOS stack from the other pMOS middle, whose low level sits a threshold above VSS. In a scratch deck of the leader alone (not kept in the project), that coupling held the low output at 0.27 V at tt 0.70 V, because a stack gated by a level one threshold from its rail barely conducts at that supply. The draft crosses the coupling instead: the pMOS stack of A takes n12 and n10 (the other nMOS middle, a full 0 while it matters), and the nMOS stack takes n12 and n9. In the same scratch deck the crossed leader wrote and held full levels at tt 1.20 V and 0.70 V. The diffusion of every node, and so both lists of section III.A, stay as they were.
 
@@ -78,4 +78,4 @@ Open items
 
 - A follower whose keepers hold m1 and m2 at both levels for 1 ms at all six clocking corners, most likely with the both-type node m5 and T6 between it and Q as section III.B describes, and a leader that holds its state while D differs with CLK stopped high.
 - The falling-edge race at every table slew with ``brenka.study.falling.edges``, the strikes at 100 fC of every node and pair that sections III.A and III.B list and then of every node and pair that ``brenka/study/upset.py`` finds sensitive, the cut-off device for the faults, the sizes and the site estimate, and the energy per cycle.
-- The substitution table's paper devices (T1 read as a pMOS, see above), ``schematics/brenka_dfdnu_1.cdl``, ``make study-dfdnu`` and the datasheet's section on the cell.
+- ``schematics/brenka_dfdnu_1.cdl``, ``make study-dfdnu`` and the datasheet's section on the cell.

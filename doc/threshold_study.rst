@@ -3,7 +3,7 @@ Threshold substitute study
 
 TRIGON uses high-threshold devices (T1 in the leader latch, T6 in the follower) and low-threshold devices (T4 and T5 in the follower), see TRIGON, sections III.A and III.B. SG13G2 has one threshold for thin-oxide devices, so each of them is replaced by sg13_lv_nmos or sg13_lv_pmos at another gate length or as a stack of minimum-length devices. We chose the substitutes from the on and off current of the kit's models at 0.7 V, because the usual rule (a longer device has a higher threshold) does not hold for the SG13G2 nMOS.
 
-The paper gives the flavour of these four devices but not the type of each. T1 as an nMOS and T6 as a pMOS are our reading of sections III.A and III.B, and the circuit study of brenka_dfdnu_1 will confirm them.
+The paper gives the flavour of these four devices but not the type of each. The circuit study of brenka_dfdnu_1 (doc/dfdnu_study.rst) reads T1 as the feedback pMOS of the leader's Schmitt triggers and T6 as an nMOS pass device of the follower, and gives the leader's feedback nMOS, the mirror of T1, the high-threshold nMOS substitute too.
 
 Method
 ------
@@ -370,8 +370,8 @@ Substitutes
 
 The substitutes are one table in ``brenka/catalog.py`` (``THRESHOLD_SUBSTITUTES``). The threshold bench reads it, and the schematic and recipe of brenka_dfdnu_1 will follow it. Every device is 0.30 um wide.
 
-- High-threshold nMOS (T1): two sg13_lv_nmos of L = 0.13 um in series. Only a stack lowers both currents, and two devices already bring the on current to 0.44 and the off current to about a third of the plain device's at both corners. A third device would cost another gate for a further factor of 1.5 to 1.7.
-- High-threshold pMOS (T6): one sg13_lv_pmos of L = 0.35 um. At this width L = 0.26 um leaks only 2.8% less than the plain device at ss, just past the lengths that leak more, so we take 0.35 um, which leaks 15% less at ss and 76% less at tt and keeps 55% of the on current. A stack of two pMOS would cut the ss leakage further (0.57) but keeps less on current (0.45) and leaks more at tt (0.38), so it is held in reserve for the case where the circuit study needs T6 to leak less at ss.
+- High-threshold nMOS (T6): two sg13_lv_nmos of L = 0.13 um in series. Only a stack lowers both currents, and two devices already bring the on current to 0.44 and the off current to about a third of the plain device's at both corners. A third device would cost another gate for a further factor of 1.5 to 1.7.
+- High-threshold pMOS (T1): one sg13_lv_pmos of L = 0.35 um. At this width L = 0.26 um leaks only 2.8% less than the plain device at ss, just past the lengths that leak more, so we take 0.35 um, which leaks 15% less at ss and 76% less at tt and keeps 55% of the on current. A stack of two pMOS would cut the ss leakage further (0.57) but keeps less on current (0.45) and leaks more at tt (0.38), so it is held in reserve for the case where the circuit study needs T1 to leak less at ss.
 - Low-threshold nMOS (T4 and T5): one sg13_lv_nmos of L = 0.22 um. This length gives the largest on-current gain over the plain device at the worse of tt and ss, 1.24 at 1 um and 1.34 at 0.30 um (both at ss), with 0.20 and 0.24 um within 1%. Note that it leaks 3.9 (tt) to 6.1 (ss) times more than the plain device.
 - Low-threshold pMOS: no substitute. A longer pMOS conducts less, and SG13G2 offers no thin-oxide pMOS with a lower threshold. In our reading TRIGON has no low-threshold pMOS, so this entry only records the gap.
 
