@@ -73,6 +73,8 @@ With inverter keepers that act while CLK is high, the follower's old level reach
 
 A scratch run of ``brenka.study.stopped.hold`` on the draft, with a temporary catalog entry that names n11, n12, m1 and m2 as storage nodes, held every stored 1 but lost every stored 0 with D at 1. lost_levels was 2 at ss, ff 1.32 V 125 C, fs 1.32 V 125 C and tt 0.70 V, and 3 at tt, where n12 also ended 12.6% of the supply below VDD with CLK stopped high and D at 0. At ff 1.32 V -40 C ngspice stopped with a time step too small at 579 ns. With the cell holding 0, m4 sits about an nMOS threshold below VDD, so the pMOS keeper of m1, which m4 gates, is partly on and lifts m1 until the follower flips. With CLK stopped high the leader flips as well, because the adaptive coupling leaves its holding stacks on threshold-degraded rails while D differs. The keepers must therefore be gated by nodes with a full level, and the leader must hold its state on its rails while D differs, before any strike is worth running.
 
+Two scratch runs (not kept in the project) point the next step. Without the coupling elements, with the stacks narrowed to 0.42 um (nMOS) and 0.50 um (pMOS) and the pass devices widened to 0.50 um, the leader alone wrote and held both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. With that leader in the draft, the stopped-clock hold with CLK high kept its levels at ss, ff 1.32 V 125 C and fs 1.32 V 125 C, but the draft then captured no 0 at tt 0.70 V, and a stored 0 was still lost with CLK stopped low, through the keeper of m1 that m4's degraded level leaves partly on.
+
 Open items
 ----------
 
