@@ -42,7 +42,7 @@ Section III.B gives the follower's nodes m1 to m5 and Q, the cut-off devices T3 
 - T3 and T4 (nMOS, gate CLK) write n12 into m1 and m2 while CLK is high, and T5 (nMOS, gate CLK) writes n11 into m4. T4 and T5 take the low-threshold substitute (L = 0.22 um).
 - m3 is pulled up through two pMOS in series gated by m1 and m2, and pulled down by a pMOS gated by m4, so it is pMOS-only and sensitive only while the cell holds 1, as section III.B lists. m4 is pulled down through two nMOS gated by m1 and m2 and pulled up by an nMOS gated by m3, so it is nMOS-only and sensitive only while the cell holds 0.
 - Q is driven by a pMOS gated by m4 and an nMOS gated by m3, the node that reaches a full rail in the state where each device must conduct. The draft has no m5 and no T6 yet.
-- m1 and m2 each have a pMOS keeper from VDD, gated by m4 and by m3. This is the departure that finding 26 of the design review of the plan forces: with CLK stopped low every device on m1 and m2 is otherwise an off nMOS, which cannot hold a 1. The keepers give m1 and m2 pMOS diffusion, so they become sensitive while the cell holds 0 as well.
+- m1 and m2 each have a pMOS keeper from VDD, gated by m4 and by m3. This is the departure that finding 26 of the Design review of the Brenka plan forces: with CLK stopped low every device on m1 and m2 is otherwise an off nMOS, which cannot hold a 1. The keepers give m1 and m2 pMOS diffusion, so they become sensitive while the cell holds 0 as well.
 
 Runs so far
 -----------

@@ -122,17 +122,6 @@ def test_garbled_or_missing_waveform_fails(name):
         falling.read_traces(CASES / name, falling.runs([0.0966]))
 
 
-def test_ngspice_log_with_an_aborted_transient_fails():
-    with pytest.raises(falling.FallingError, match="Timestep too small"):
-        falling.check_log((CASES / "ngspice_error.txt").read_text(), 0)
-
-
-def test_ngspice_exit_code_fails_a_clean_log():
-    falling.check_log("Initial Transient Solution\n", 0)
-    with pytest.raises(falling.FallingError, match="exit code 1"):
-        falling.check_log("Initial Transient Solution\n", 1)
-
-
 # SLEWS FROM THE CATALOG
 def test_missing_max_transition_table_fails(monkeypatch):
     monkeypatch.delattr(catalog, "CLK_MAX_TRANSITION", raising=False)

@@ -1,11 +1,10 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from brenka.char import measure, setup
+from brenka.char import measure
 from brenka.study import flops
 
 HERE = Path(__file__).resolve().parent
@@ -49,13 +48,9 @@ def run(netlist, corner, folder):
     if found["ports"] != PORTS:
         raise flops.FlopError(f"{CELL} has ports {' '.join(found['ports'])}, not {' '.join(PORTS)}")
     vdd = setting["vdd"]
-    (Path(folder) / "sequence.sp").write_text(deck(setting["header"], copy, vdd))
-    result = subprocess.run(["ngspice", "-b", "sequence.sp"], cwd=folder, env=setup.ngspice_environment(),
-                            capture_output=True, text=True)
-    (Path(folder) / "sequence.log").write_text(result.stdout + result.stderr)
-    flops.check_log(result.stdout + result.stderr, result.returncode)
+    output = flops.run_deck(folder, "sequence", deck(setting["header"], copy, vdd))
     try:
-        waves = measure.read_table(Path(folder) / "sequence.txt", ["time", "v(q)"])
+        waves = measure.read_table(output, ["time", "v(q)"])
     except measure.MeasureError as error:
         raise flops.FlopError(str(error)) from None
     time_ns = waves["time"] * 1e9

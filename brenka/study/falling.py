@@ -1,8 +1,5 @@
 import argparse
 import itertools
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -117,25 +114,7 @@ def deck(header, netlist_path, ports, run_list, times, cell=CELL):
 
 
 def run_ngspice(folder, text):
-    folder = Path(folder)
-    (folder / "falling.sp").write_text(text)
-    output = folder / "falling.txt"
-    if output.exists():
-        output.unlink()
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "falling.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / "falling.log").write_text(log)
-    check_log(log, result.returncode)
-    return output
-
-
-def check_log(log, returncode):
-    problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|aborted|singular|timestep too small|could not find", line, re.I)]
-    if returncode != 0 or problems:
-        raise FallingError(f"ngspice failed: {(problems[0] if problems else f'exit code {returncode}').strip()}")
+    return flops.run_deck(folder, "falling", text)
 
 
 def read_traces(path, run_list):
@@ -232,12 +211,7 @@ def main(argv=None):
     every = args.slews == "all"
     try:
         slews(every, args.cell)
-        if args.netlist:
-            if not args.corner or not args.out:
-                raise FallingError("--netlist needs --corner and --out")
-            setting = {**flops.standalone(args.corner, args.out), "netlist": args.netlist}
-        else:
-            setting = flops.signoff_environment("falling")
+        setting = flops.run_settings("falling", args.netlist, args.corner, args.out)
         verdicts, times = simulate(setting, args.cell, every)
     except flops.FlopError as error:
         print(f"falling: {error}", file=sys.stderr)

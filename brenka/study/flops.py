@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -191,6 +192,33 @@ def standalone(corner_name, folder, config=CLOCKING):
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n" + "\n".join(lines) + "\n")
     return {"corner": corner.name, "vdd": corner.vdd, "folder": str(folder), "header": str(header.resolve())}
+
+
+def run_settings(bench, netlist=None, corner=None, out=None):
+    """A corner of signoff/clocking.toml for a given netlist, or signoff's own variables."""
+    if netlist:
+        if not corner or not out:
+            raise FlopError("--netlist needs --corner and --out")
+        return {**standalone(corner, out), "netlist": netlist}
+    return signoff_environment(bench)
+
+
+def run_deck(folder, name, text, spiceinit=False):
+    """NAME.sp run by ngspice with one thread in folder, its log kept; returns the path of the NAME.txt it writes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    if spiceinit:
+        (folder / ".spiceinit").write_text(setup.spiceinit())
+    output = folder / f"{name}.txt"
+    if output.exists():
+        output.unlink()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=setup.ngspice_environment(),
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    check_log(log, result.returncode)
+    return output
 
 
 def check_log(log, returncode):

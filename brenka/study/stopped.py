@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from brenka import catalog
-from brenka.char import measure, setup
+from brenka.char import measure
 from brenka.study import flops
 from brenka.study.falling import LOAD_PF, PREPARE_SLEW_NS, START_NS, ramp_ns, settle_ns
 
@@ -105,17 +104,7 @@ def deck(header, netlist_path, ports, pin_set, names, case_list, times):
 
 
 def run_ngspice(folder, text):
-    folder = Path(folder)
-    (folder / "stopped.sp").write_text(text)
-    output = folder / "stopped.txt"
-    if output.exists():
-        output.unlink()
-    result = subprocess.run(["ngspice", "-b", "stopped.sp"], cwd=folder, env=setup.ngspice_environment(),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "stopped.log").write_text(log)
-    flops.check_log(log, result.returncode)
-    return output
+    return flops.run_deck(folder, "stopped", text)
 
 
 def read_waves(path, pin_set, names, case_list):
@@ -212,12 +201,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        if args.netlist:
-            if not args.corner or not args.out:
-                raise StoppedError("--netlist needs --corner and --out")
-            setting = {**flops.standalone(args.corner, args.out), "netlist": args.netlist}
-        else:
-            setting = flops.signoff_environment("stopped")
+        setting = flops.run_settings("stopped", args.netlist, args.corner, args.out)
         verdicts, times = simulate(setting, args.cell)
     except flops.FlopError as error:
         print(f"stopped: {error}", file=sys.stderr)

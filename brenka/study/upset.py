@@ -4,7 +4,6 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -293,22 +292,10 @@ def hot_header(header, folder):
 
 # RUNS
 def run_ngspice(folder, text, columns):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "upset.sp").write_text(text)
-    (folder / ".spiceinit").write_text(setup.spiceinit())
-    output = folder / "upset.txt"
-    if output.exists():
-        output.unlink()
-    result = subprocess.run(["ngspice", "-b", "upset.sp"], cwd=folder, env=setup.ngspice_environment(),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "upset.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|aborted|singular|timestep too small|could not find", line, re.I)]
-    if result.returncode != 0 or problems:
-        raise UpsetError(f"ngspice failed in {folder}: "
-                         f"{(problems[0] if problems else f'exit code {result.returncode}').strip()}")
+    try:
+        output = flops.run_deck(folder, "upset", text, spiceinit=True)
+    except flops.FlopError as error:
+        raise UpsetError(f"{error} in {folder}") from None
     return read_waves(output, columns)
 
 
