@@ -13,7 +13,7 @@ SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare seu-compare study-dfsp unit \
+.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare seu-compare study-dfsp study-dfdnu unit \
 	test signoff checks clean
 
 all: requirements cells lef verilog block block-sta
@@ -119,6 +119,9 @@ seu-compare: build/extracted/.done
 # CIRCUIT STUDY
 study-dfsp: requirements
 	$(call TIMED,dfsp study) $(PYTHON) -m benches.dfsp_study.study --out build/dfsp_study/schematic
+
+study-dfdnu: requirements
+	$(call TIMED,dfdnu study) $(PYTHON) -m benches.dfdnu_study.study --out build/dfdnu_study -j $(CELL_JOBS)
 
 # CHECKS
 unit: requirements

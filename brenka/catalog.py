@@ -61,7 +61,9 @@ def entry(name):
         return CELLS[name]
     if name in KIT_CELLS:
         return KIT_CELLS[name]
-    raise KeyError(f"{name} is neither a Brenka cell nor a kit cell of the comparison")
+    if name in STUDY_CELLS:
+        return STUDY_CELLS[name]
+    raise KeyError(f"{name} is neither a Brenka cell, a cell under study nor a kit cell of the comparison")
 
 
 CELLS = {cell.name: cell for cell in (
@@ -98,6 +100,11 @@ KIT_CELLS = {cell.name: cell for cell in (
           clock="CLK", next_state="D", held=(("RESET_B", 1),)),
     _cell("sg13g2_dfrbpq_1", ["CLK", "D", "RESET_B"], ["Q"], {"Q": "IQ"}, 1, 27, "flop",
           clock="CLK", next_state="D", held=(("RESET_B", 1),)),
+)}
+
+# Cells with a schematic and a circuit study but no layout yet. The study benches take them, the build does not.
+STUDY_CELLS = {cell.name: cell for cell in (
+    _cell("brenka_dfdnu_1", ["CLK", "D"], ["Q"], {"Q": "IQ"}, 1, 58, "flop", clock="CLK", next_state="D"),
 )}
 
 # Largest CLK slew (20 to 80%, ns) at which the clock-edge bench of signoff/clocking.toml holds Q on a falling
@@ -172,4 +179,13 @@ THRESHOLD_SUBSTITUTES = (
 # STORAGE NODES
 # Inner nets that hold a flip-flop's state, named as in its schematic. Extraction keeps these names, and the
 # stopped-clock bench checks every one of them at the end of its hold.
-STORAGE_NODES = {"brenka_dfsp_1": ("ld", "ldn", "fd", "fdn")}
+STORAGE_NODES = {"brenka_dfsp_1": ("ld", "ldn", "fd", "fdn"),
+                 "brenka_dfdnu_1": ("n11", "n11b", "n12", "n12b", "m1", "m2", "m3", "m4")}
+
+
+# PROTECTED PAIRS
+# Node pairs whose joint upset the circuit cannot correct, so the layout keeps them apart. In brenka_dfdnu_1
+# every such pair joins a node of the half n11, n12, m1, m3 to its copy in the half n11b, n12b, m2, m4; while CLK
+# is high a follower node stands for the leader node that its pass device joins it to.
+PROTECTED_PAIRS = {"brenka_dfdnu_1": (("m1", "m2"), ("m3", "m4"), ("n11", "n11b"), ("n12", "n12b"), ("m1", "n12b"),
+                                      ("m2", "n12"), ("m3", "n11b"), ("m4", "n11"))}

@@ -43,6 +43,6 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "sequence:" in capsys.readouterr().err
 
 
-def test_draft_captures_every_value_at_tt(tmp_path, capsys):
+def test_schematic_captures_every_value_at_tt(tmp_path, capsys):
     assert sequence.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
     assert "wrong_captures = 0" in capsys.readouterr().out

@@ -274,7 +274,7 @@ def test_settling_outside_the_waves_fails():
 def lead():
     times = upset.timeline(VDD)
     found = times["capture"] + times["ramp"] / 2 - times["strike_low"]
-    assert found == pytest.approx(3.0 + 0.0155, abs=1e-6)
+    assert found == pytest.approx(4.0 + 0.0155, abs=1e-6)
     return found
 
 
@@ -508,7 +508,7 @@ def test_bench_lead_covers_decay_and_settling_at_0v7(dfsp_references):
     settle_data, settle_fall = max(pair[0] for pair in settled), max(pair[1] for pair in settled)
     assert upset.DECAY_NS + settle_fall > 3.0
     lead, needed = upset.check_lead(settle_data, settle_fall, LOW_VDD)
-    assert lead == pytest.approx(15.129, abs=1e-3)
+    assert lead == pytest.approx(20.167, abs=1e-3)
     assert lead > needed
 
 

@@ -65,7 +65,7 @@ def run(netlist, corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Capture sequence of a {CELL} schematic")
-    parser.add_argument("--netlist", default=str(HERE / "draft.cdl"))
+    parser.add_argument("--netlist", default=str(HERE.parents[1] / "schematics" / "brenka_dfdnu_1.cdl"))
     parser.add_argument("--corner", action="append", default=None)
     parser.add_argument("--out", default="build/dfdnu_study/sequence")
     args = parser.parse_args(argv)
