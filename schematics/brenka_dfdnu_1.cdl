@@ -2,13 +2,18 @@
 .SUBCKT brenka_dfdnu_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
 * INPUT INVERTERS
+* D reaches gates only, and each leader node is written from an inverter of its own.
 MNIA dna D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPIA dna D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MNIB dnb D VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPIB dnb D VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MNDA da dna VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPDA da dna VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MNDB db dnb VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MPDB db dnb VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 * LEADER PASS DEVICES, CLK LOW
-MPP1 n12 CLK D VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MPP2 n12b CLK D VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MPP1 n12 CLK da VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MPP2 n12b CLK db VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPP3 n11 CLK dna VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MPP4 n11b CLK dnb VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 * LEADER C-ELEMENTS, D IN N12 AND N12B, ITS COMPLEMENT IN N11 AND N11B
