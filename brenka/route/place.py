@@ -501,8 +501,15 @@ class Placement:
             for slot, device in enumerate(order):
                 if device is None:
                     continue
-                width = max(columns[slot].width, columns[slot + 1].width)
-                if columns[slot].x - reach < right and columns[slot + 1].x + reach > left:
+                # In a strip given by hand a device's Activ has its own width; a wider neighbour steps back
+                # beside its gate (Drawing.step_activ), and 0.01 um more reach covers the step.
+                if self.recipe.order:
+                    width = self.sizes[device.name][0]
+                    extra = 0.01
+                else:
+                    width = max(columns[slot].width, columns[slot + 1].width)
+                    extra = 0.0
+                if columns[slot].x - reach - extra < right and columns[slot + 1].x + reach + extra > left:
                     found.append(width)
             widest = self.row_width[kind] or 0.0
             if self.recipe.tracks:
