@@ -13,6 +13,8 @@ MNC1 ldn D ldx VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPC1 ldn D ldx VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MNC2 ld dn ldnx VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MPC2 ld dn ldnx VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MPKL1 ld ldn VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MPKL2 ldn ld VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MNP1 fd CLK ld VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MNP2 fdn CLK ldn VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MNE fdn fd VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1

@@ -17,6 +17,8 @@ def dfsp():
         Device("MPC1", p, "ldn", "D", "ldx", "0.5u"),
         Device("MNC2", n, "ld", "dn", "ldnx", "0.3u"),
         Device("MPC2", p, "ld", "dn", "ldnx", "0.5u"),
+        Device("MPKL1", p, "ld", "ldn", "VDD", "0.3u"),
+        Device("MPKL2", p, "ldn", "ld", "VDD", "0.3u"),
         Device("MNP1", n, "fd", "CLK", "ld", "0.42u"),
         Device("MNP2", n, "fdn", "CLK", "ldn", "0.42u"),
         Device("MNE", n, "fdn", "fd", "VSS", "0.3u"),
@@ -28,15 +30,15 @@ def dfsp():
         Device("MNQ", n, "Q", "fdn", "VSS", "0.74u"),
         Device("MPQ", p, "Q", "fdn", "VDD", "1.12u"),
     ]
-    # Two empty slots on the left hold the D and CLK pins; a break stands wherever neighbours share no net.
+    # Two empty slots on the left hold the D and CLK pins. The leader keepers share VDD between the two halves
+    # of the leader, and their nMOS slots stay empty.
     order = {
-        "pmos": ["|", "|", "MPB", "MPC2", "|", "MPA", "MPC1", "|", "MPI", "|", "MPP1", "|", "MPP2", "|",
+        "pmos": ["|", "|", "MPA", "MPC1", "MPKL2", "MPKL1", "MPC2", "MPB", "MPI", "|", "MPP1", "|", "MPP2", "|",
                  "MPE", "MPK1", "MPK2", "MPF", "|", "MPQ"],
-        "nmos": ["|", "|", "MNB", "MNC2", "|", "MNA", "MNC1", "|", "MNI", "|", "MNP1", "|", "MNP2", "|",
+        "nmos": ["|", "|", "MNA", "MNC1", "|", "|", "MNC2", "MNB", "MNI", "|", "MNP1", "|", "MNP2", "|",
                  "MNE", "|", "|", "MNF", "|", "MNQ"],
     }
-    # Metal1 trunk heights in the channel, chosen so that nets that overlap along the row are 0.38 um apart.
-    tracks = {"CLK": 2.655, "D": 2.27, "dn": 1.89, "ld": 1.51, "fd": 1.51, "ldn": 1.13, "fdn": 1.13}
+    tracks = {"CLK": 2.655, "D": 1.89, "dn": 2.27, "ld": 1.13, "ldn": 1.51, "fd": 1.13, "fdn": 1.51}
     pins = {"D": (0.3, 1.6, 2.10), "CLK": (0.3, 1.12, 2.52)}
     return Recipe("brenka_dfsp_1", ["CLK", "D"], ["Q"], devices, order=order, metal2=True, tracks=tracks,
                   pins=pins)
