@@ -6,6 +6,7 @@ import numpy as np
 
 from brenka import row, tech
 from brenka.pcells.geometry import rules
+from brenka.route import assign
 from brenka.route.common import RAILS, Blocked, Column, Device, Recipe, RouteError, box, gate_of, touches
 from brenka.route.channel import Channel
 from brenka.route.draw import Drawing
@@ -48,6 +49,12 @@ class Router(Placement, Channel, Drawing):
         raise RouteError(self.recipe.name, net, reason)
 
     def build(self, layout):
+        if self.recipe.trunks and not self.recipe.tracks:
+            return assign.search(self.recipe, type(self)).router.draw(layout)
+        self.route()
+        return self.draw(layout)
+
+    def route(self):
         recipe = self.recipe
         self.check_sizes()
         last = None
@@ -79,7 +86,6 @@ class Router(Placement, Channel, Drawing):
         self.plan(assignment, rail_cuts, signal_cuts)
         if not recipe.order:
             self.add_contacts(assignment, rail_cuts, signal_cuts)
-        return self.draw(layout)
 
     def add_contacts(self, assignment, rail_cuts, signal_cuts):
         """Give each column, one at a time, as many contacts as its width allows where the cell still routes.

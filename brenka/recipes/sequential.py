@@ -38,10 +38,9 @@ def dfsp():
         "nmos": ["|", "|", "MNA", "MNC1", "|", "|", "MNC2", "MNB", "MNI", "|", "MNP1", "|", "MNP2", "|",
                  "MNE", "|", "|", "MNF", "|", "MNQ"],
     }
-    tracks = {"CLK": 2.655, "D": 1.89, "dn": 2.27, "ld": 1.13, "ldn": 1.51, "fd": 1.13, "fdn": 1.51}
-    pins = {"D": (0.3, 1.6, 2.10), "CLK": (0.3, 1.12, 2.52)}
-    return Recipe("brenka_dfsp_1", ["CLK", "D"], ["Q"], devices, order=order, metal2=True, tracks=tracks,
-                  pins=pins)
+    # Long nets with a trunk in the channel; D and CLK enter as pin pieces at the left end
+    trunks = ["CLK", "D", "dn", "ld", "ldn", "fd", "fdn"]
+    return Recipe("brenka_dfsp_1", ["CLK", "D"], ["Q"], devices, order=order, metal2=True, trunks=trunks)
 
 
 RECIPES = {recipe.name: recipe for recipe in (dfsp(),)}

@@ -45,6 +45,7 @@ class Recipe:
     sites_min: int = 0         # least width in sites, for a cell whose routing needs room
     metal2: bool = False       # nets that Metal1 cannot route may climb to Metal2
     tracks: dict = None        # Metal1 trunk height in the channel of each long net, given with the strips
+    trunks: list = None        # long nets whose heights brenka/route/assign.py finds, where no tracks are given
     pins: dict = None          # horizontal pin pieces: {net: (x1, x2, y)}
     cuts: dict = None          # contacts of given columns: {"nmos": [...], "pmos": [...]}, None for the full count,
                                # a negative count from the channel side
