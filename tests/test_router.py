@@ -276,31 +276,36 @@ def test_gate_held_at_a_rail_gets_a_contact_on_the_rail_metal():
 
 
 # TRACKS GIVEN IN THE RECIPE
+# brenka_dfsp_1's trunks and pin pieces as the track assignment search finds them (tests/test_assign.py)
+TRACKS = {"CLK": 2.655, "D": 1.89, "dn": 2.27, "ld": 1.13, "ldn": 1.51, "fd": 1.13, "fdn": 1.51}
+PINS = {"CLK": (0.3, 1.6, 2.52), "D": (0.3, 1.12, 1.68)}
+
+
 def _dfsp(**changes):
-    return dataclasses.replace(RECIPES["brenka_dfsp_1"], **changes)
+    return dataclasses.replace(RECIPES["brenka_dfsp_1"], **{"tracks": TRACKS, "pins": PINS, **changes})
 
 
 @pytest.fixture(scope="module")
 def dfsp_cell():
     layout = router.empty_layout()
-    cell = router.build(_dfsp(), layout)
+    cell = router.build(RECIPES["brenka_dfsp_1"], layout)
     return layout, cell
 
 
-def test_flip_flop_trunks_sit_on_their_given_heights(dfsp_cell):
+def test_flip_flop_trunks_sit_on_their_found_heights(dfsp_cell):
     layout, cell = dfsp_cell
     metal = layer_region(layout, cell, "Metal1.drawing")
     width = cell.bbox().width() * tech.DBU
-    for net, y in RECIPES["brenka_dfsp_1"].tracks.items():
+    for net, y in TRACKS.items():
         # each height carries a run of Metal1 at least 1 um long
         band = metal & db.Region(db.Box(0, tech.nm(y - 0.08), tech.nm(width), tech.nm(y + 0.08)))
         assert any(piece.bbox().width() >= tech.nm(1.0) for piece in band.each()), net
 
 
-def test_flip_flop_pins_are_the_given_pieces(dfsp_cell):
+def test_flip_flop_pins_are_the_found_pieces(dfsp_cell):
     layout, cell = dfsp_cell
     pins = layer_region(layout, cell, "Metal1.pin")
-    for net, (x1, x2, y) in RECIPES["brenka_dfsp_1"].pins.items():
+    for net, (x1, x2, y) in PINS.items():
         piece = db.Region(db.Box(tech.nm(x1), tech.nm(y - 0.105), tech.nm(x2), tech.nm(y + 0.105)))
         assert (piece - pins).is_empty(), net
 
@@ -335,11 +340,11 @@ def test_wider_device_steps_back_beside_a_narrower_gate(dfsp_cell):
                                   tech.nm(x - side * 0.121), tech.nm(0.59 + wide - 0.001)))
         assert not (beyond & activ).is_empty()       # the wider device keeps its Activ on its own side
         stepped += 1
-    assert stepped == 2
+    assert stepped == 3             # MNA and MNC1, MNC2 and MNB, MNB and MNI
 
 
 def test_output_column_under_a_trunk_keeps_one_contact():
-    r = router.Router(_dfsp())
+    r = router.Router(_dfsp(tracks=dict(TRACKS, fdn=1.13)))
     r.check_sizes()
     r.setup_rows(*router.euler_orders(r.recipe)[0], 0)
     r.pins = next(r.pin_assignments())
@@ -365,23 +370,23 @@ def test_track_whose_last_step_has_an_end_is_refused():
 
 
 def test_track_for_a_rail_is_refused():
-    error = route_error(_dfsp(tracks=dict(RECIPES["brenka_dfsp_1"].tracks, VSS=1.51)))
+    error = route_error(_dfsp(tracks=dict(TRACKS, VSS=1.51)))
     assert error.net == "VSS" and "a rail takes no track" in str(error)
 
 
 def test_track_for_a_net_of_no_device_is_refused():
-    tracks = dict(RECIPES["brenka_dfsp_1"].tracks, nowhere=1.51)
+    tracks = dict(TRACKS, nowhere=1.51)
     assert "a net with no terminal" in str(route_error(_dfsp(tracks=tracks)))
 
 
 def test_two_overlapping_trunks_on_one_height_are_refused_by_name():
-    tracks = dict(RECIPES["brenka_dfsp_1"].tracks, D=2.655)
+    tracks = dict(TRACKS, D=2.655)
     error = route_error(_dfsp(tracks=tracks))
     assert error.net in ("D", "CLK") and "trunk at y = 2.655" in str(error)
 
 
 def test_pin_for_an_inner_net_is_refused():
-    pins = dict(RECIPES["brenka_dfsp_1"].pins, ld=(0.3, 1.0, 1.68))
+    pins = dict(PINS, ld=(0.3, 1.0, 1.68))
     assert "no input or output" in str(route_error(_dfsp(pins=pins)))
 
 

@@ -178,6 +178,8 @@ def search(recipe, router_type, candidates=CANDIDATES, routed=ROUTED):
         ranked, screened = screen(nets, candidates)
     except ValueError as error:
         raise RouteError(recipe.name, "*", str(error))
+    if not ranked:
+        raise RouteError(recipe.name, "*", f"no track assignment clears the screen in {screened} candidates")
     last = None
     for tried, assignment in enumerate(ranked[:routed], 1):
         router = router_type(replace(recipe, tracks=assignment.tracks, pins=assignment.pins))
@@ -188,6 +190,6 @@ def search(recipe, router_type, candidates=CANDIDATES, routed=ROUTED):
             continue
         return Found(assignment.tracks, assignment.pins, router, screened, tried)
     if last is None:
-        raise RouteError(recipe.name, "*", f"no track assignment clears the screen in {screened} candidates")
+        raise RouteError(recipe.name, "*", f"the router tries none of the {len(ranked)} screened track assignments")
     raise RouteError(recipe.name, last.net, f"none of {min(len(ranked), routed)} track assignments routes; "
                                             f"the last: {last}")
