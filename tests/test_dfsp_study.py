@@ -15,7 +15,7 @@ def schematic(repo):
 def test_schematic_becomes_kit_instances(schematic):
     text = study.spice_netlist(schematic)
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 22
+    assert len(devices) == 24
     assert sum("sg13_lv_nmos" in line for line in devices) == 10
     assert all(line.startswith("XM") for line in devices)
 
@@ -28,7 +28,7 @@ def test_broken_netlist_fails(repo, case):
 
 def test_missing_device_fails(schematic):
     text = "\n".join(line for line in schematic.splitlines() if not line.startswith("MPK2 "))
-    with pytest.raises(study.StudyError, match="21 devices"):
+    with pytest.raises(study.StudyError, match="23 devices"):
         study.spice_netlist(text)
 
 

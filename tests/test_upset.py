@@ -579,7 +579,7 @@ def test_schematic_devices_become_instances_of_the_kit_subcircuits(tmp_path):
     copy = Path(upset.spice_copy(REPO / "schematics/brenka_dfsp_1.cdl", tmp_path))
     assert copy.parent == tmp_path.resolve()
     devices = [line for line in copy.read_text().splitlines() if "sg13_lv_" in line]
-    assert len(devices) == 22 and all(line.startswith("XM") for line in devices)
+    assert len(devices) == 24 and all(line.startswith("XM") for line in devices)
 
 
 def test_devices_continued_on_the_next_line_become_instances_too(tmp_path):

@@ -16,7 +16,7 @@ TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=j
                                keep_trailing_newline=True)
 CELL = "brenka_dfsp_1"
 PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
-DEVICES = 22
+DEVICES = 24
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIN_WIDTH = 0.30
 MAX_WIDTH = {"sg13_lv_nmos": 0.885, "sg13_lv_pmos": 1.135}   # the router's row
