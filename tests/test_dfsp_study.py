@@ -235,8 +235,9 @@ def test_part_that_cannot_finish_counts_as_failure(monkeypatch, tmp_path):
     assert "ERROR" in study.report([result], tmp_path)
 
 
-def test_a_changed_netlist_states_its_device_count(repo):
-    text = (repo / "benches/dfsp_study/leader_keepers.cdl").read_text()
-    with pytest.raises(study.StudyError, match="24 devices"):
+def test_a_changed_netlist_states_its_device_count(schematic):
+    text = "\n".join(line for line in schematic.splitlines() if not line.startswith("MPKL"))
+    with pytest.raises(study.StudyError, match="22 devices"):
         study.spice_netlist(text)
-    assert study.spice_netlist(text, 24).count("XMPKL") == 2
+    assert "XMPKL" not in study.spice_netlist(text, 22)
+    assert study.spice_netlist(schematic).count("XMPKL") == 2
