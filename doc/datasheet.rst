@@ -120,7 +120,7 @@ The low-voltage function bench of the specification drives every cell through it
 brenka_dfsp_1
 -------------
 
-brenka_dfsp_1 is the single-phase adaptive-coupling flip-flop (Q = D at the rising edge of CLK, pins CLK, D and Q). Its schematic (``schematics/brenka_dfsp_1.cdl``) has 22 devices. The input inverter makes dn from D. While CLK is low the pMOS pass devices MPP1 and MPP2 write D and dn into the leader nodes ld and ldn, whose loop closes through two adaptive-coupling elements (AC1 with gate D, AC2 with gate dn), so the leader is weakest when D differs from the stored value. While CLK is high the nMOS pass devices MNP1 and MNP2 copy the leader into the follower nodes fd and fdn, and the output inverter drives Q from fdn. The follower's pull-ups run through MPK1 and MPK2, whose gates are held at VSS: with these gates on CLK, the follower's rising node was charged only through an nMOS pass device while CLK was high, and Q missed its rail at ss 1.08 V 125 C and at tt 0.70 V for every size the row allows.
+brenka_dfsp_1 is the single-phase adaptive-coupling flip-flop (Q = D at the rising edge of CLK, pins CLK, D and Q). Its schematic (``schematics/brenka_dfsp_1.cdl``) has 24 devices. The input inverter makes dn from D. While CLK is low the pMOS pass devices MPP1 and MPP2 write D and dn into the leader nodes ld and ldn, whose loop closes through two adaptive-coupling elements (AC1 with gate D, AC2 with gate dn), so the leader is weakest when D differs from the stored value. While CLK is high the nMOS pass devices MNP1 and MNP2 copy the leader into the follower nodes fd and fdn, and the output inverter drives Q from fdn. The follower's pull-ups run through MPK1 and MPK2, whose gates are held at VSS: with these gates on CLK, the follower's rising node was charged only through an nMOS pass device while CLK was high, and Q missed its rail at ss 1.08 V 125 C and at tt 0.70 V for every size the row allows. The keepers MPKL1 and MPKL2 pull the leader's high node to VDD, each gated by the other leader node.
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +146,16 @@ brenka_dfsp_1 is the single-phase adaptive-coupling flip-flop (Q = D at the risi
    * - MNE, MNF, MPE, MPF, MPK1, MPK2
      - 0.30
      - the follower must lose to the leader through a pass device, so its pull-downs are narrow and its pull-ups are two devices in series
+   * - MPKL1, MPKL2
+     - 0.30
+     - with CLK stopped high and D opposite the stored value, the coupling element's nMOS alone left the leader's high node 15% of the supply below VDD at ff 1.32 V -40 C; the keepers cost 5 to 10% of setup time
    * - MNQ, MPQ
      - 0.74, 1.12
      - output inverter at the sizes of brenka_inv_1
 
 On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, with CLK-to-Q of 274.7 and 298.7 ps (rise and fall) at tt 1.20 V and the longest setup time, that of a falling D, of 261.9 ps (``make study-dfsp`` on the schematic of 40bffdb). A falling CLK at every table slew up to 2.5074 ns, with D opposite to Q, leaves Q unchanged at every corner of ``signoff/clocking.toml``, and the next rising edge captures D, so CLK max_transition is 2.5074 ns (``signoff sim signoff/clocking.toml falling --schematic -D slews=all``, commit 40bffdb). ``doc/dfsp_study.rst`` gives the runs behind every size and figure, and ``make study-dfsp`` repeats the study. On the extracted layout of b7c259f the same bench finds no disturbed run and no failed capture at any of the six corners, with the largest move of Q 0.74% of the supply at tt 0.70 V (``signoff run signoff/clocking.toml``).
 
-The layout is 23 sites wide (11.04 by 3.78 um, 41.73 um2). D and CLK are Metal1 pieces at the cell's left end, D at y = 2.10 um with access points at x = 0.48, 0.96 and 1.44 um and CLK at y = 2.52 um with points at x = 0.48 and 0.96 um. Q is a strip over the output's pMOS column with points at (10.56, 2.52) and (10.56, 2.94). The cell uses Metal2 inside, which the LEF writes as obstructions. In the LEF of b7c259f it blocks 16 of the 22 Metal2 tracks over the cell, so a block router must take vertical runs there to another layer or around the cell.
+The layout is 23 sites wide (11.04 by 3.78 um, 41.73 um2). D and CLK are Metal1 pieces at the cell's left end, D at y = 1.68 um with access points at x = 0.48 and 0.96 um and CLK at y = 2.52 um with points at x = 0.48, 0.96 and 1.44 um. Q is a strip over the output's pMOS column with points at (10.56, 2.52) and (10.56, 2.94). The cell uses Metal2 inside, which the LEF writes as obstructions. In the LEF of 14b93fd it blocks 15 of the 22 Metal2 tracks over the cell, so a block router must take vertical runs there to another layer or around the cell.
 
 The Liberty of commit 74483c1 gives, at tt with slews of 0.0186 ns, a clock to Q of 175 ps rising and 234 ps falling into 1 fF, a setup of 321 ps for a stored 1 and 494 ps for a stored 0, a hold of 185 and 53 ps, and minimum pulse widths of 202 ps high and 374 ps low. Setup and hold both grow with the slews, to 2.4 and 2.7 ns at 2.5074 ns, so a clock tree must keep its edges sharp and a block needs hold margin where its data paths are short. D presents 17 fF while CLK is low, because it writes the leader through MPP1, and CLK presents 4.0 fF. Leakage ranges from 181 to 359 pW over the eight levels of CLK, D and Q at tt. CLK's internal energy with D static at Q is about -2.5 fJ on the rising edge and +2.5 fJ on the falling edge at 0.0966 ns: the clock moves charge into the cell's supply and back, and its pin charge comes from the clock driver. On the energy bench at 100 MHz (README, Energy per cycle) it takes 6.17 fJ a cycle at 1.2 V and 2.21 fJ at 0.7 V with D static, 23 to 24% of sg13g2_dfrbp_1's, and 57.1 and 19.0 fJ with D changing every cycle, 81 to 82% of the kit cell's.
 

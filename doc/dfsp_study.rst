@@ -1,7 +1,7 @@
 brenka_dfsp_1 circuit study
 ===========================
 
-brenka_dfsp_1 is the library's 22-device adaptive-coupling flip-flop (ACFF). It has a single clock phase and no local clock inverter, and uses sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um only. We sized it on its schematic (``schematics/brenka_dfsp_1.cdl``) with ngspice and the kit's models, and ran it through a clocked capture-and-hold sequence and a falling-edge sweep.
+brenka_dfsp_1 is the library's adaptive-coupling flip-flop (ACFF), 22 devices in the form we sized here and 24 with the leader keepers that it now ships with (Stopped clock). It has a single clock phase and no local clock inverter, and uses sg13_lv_nmos and sg13_lv_pmos devices at L = 0.13 um only. We sized it on its schematic (``schematics/brenka_dfsp_1.cdl``) with ngspice and the kit's models, and ran it through a clocked capture-and-hold sequence and a falling-edge sweep.
 
 The study found that the netlist as given cannot bring Q to 0 within the settling time at ss 1.08 V 125 C, and cannot hold Q at 0 with CLK stopped high at tt 0.70 V, at any size we ran within the row's limits. Tying the gates of the two clocked follower pull-ups (MPK1 and MPK2) to VSS instead of CLK cures both, keeps 22 devices and one clock phase, and passes every case of the study. The schematic takes this change, at the sizes below.
 
@@ -239,7 +239,7 @@ A pMOS keeper on each leader node, gated by the other leader node (MPKL1 from VD
      - 1062.6 / 1609.3
      - 1337.2 / 1591.6
 
-The cell does not ship with the keepers yet. Placed in the two empty pMOS slots between MPC2 and MPA and between MPC1 and MPI, where each shares VDD and its leader node with its neighbours, the router found no channel for any of the 120 orders of the five trunk heights over CLK, D, dn, ld and ldn, each with every pair of heights for fd and fdn (a scratch search with the router of a721670, not kept in the project). Every attempt failed on a trunk that came too close to another net, so the layout waits for the track-assignment search in the project.
+The cell ships with the keepers from commit bceca7f on, and the schematic holds them. They did not fit the old strips. Placed in the two empty pMOS slots between MPC2 and MPA and between MPC1 and MPI, the router found no channel for any of the 120 orders of the five trunk heights over CLK, D, dn, ld and ldn, each with every pair of heights for fd and fdn (a scratch search with the router of a721670, not kept in the project). The leader was therefore reordered as A, AC1, MPKL2, MPKL1, AC2, B and the input inverter, so that the two keepers share VDD between the leader's halves over two empty nMOS slots and each keeper's drain shares a column with the coupling element beside it. The track assignment search of the router (``brenka/route/assign.py``) then found a channel at its third routed candidate, with ld and fd at 1.13 um, ldn and fdn at 1.51, D at 1.89, dn at 2.27 and CLK at 2.655, and the cell is still 23 sites wide. On the extracted layout of 14b93fd, ``signoff sim signoff/clocking.toml stopped`` loses no level at any of the six corners, and every storage node and Q ends within 0.01% of its rail. The setup figures in the table above come from the schematic study. The Liberty of the cell with its keepers gives the figures of the extracted layout (README, brenka_dfsp_1).
 
 Running the study
 -----------------

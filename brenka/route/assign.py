@@ -1,4 +1,3 @@
-import itertools
 import math
 from dataclasses import dataclass, replace
 
@@ -95,6 +94,11 @@ def shapes(net, height, pin=None):
     return found
 
 
+def span(net):
+    xs = net.columns + [x for x, _, _ in net.gates] + ([PIN_START] if net.entry else [])
+    return max(xs) - min(xs)
+
+
 def cost(nets, tracks, pins):
     """Length of every jog from a gate contact or a pin piece to its trunk."""
     total = 0.0
@@ -153,10 +157,6 @@ def screen(nets, limit=CANDIDATES):
     found.sort(key=lambda a: (a.cost, [a.tracks[net.name] for net in order]))
     return found, count
 
-
-def span(net):
-    xs = net.columns + [x for x, _, _ in net.gates] + ([PIN_START] if net.entry else [])
-    return max(xs) - min(xs)
 
 
 # SEARCH

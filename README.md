@@ -50,9 +50,21 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the placed and routed cell into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
-A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment, given in the recipe like the order, and horizontal pin pieces. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
+A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment, and horizontal pin pieces, or name its long nets and leave both to the search in `brenka/route/assign.py`. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. A gate contact in such strips keeps its 0.14 um from each device's own Activ, so a gate between two 0.30 um nMOS takes its contact on the trunk at 1.13 um, where the widest device beside a column would have moved it up to 1.23 um. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
 
-brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. A scratch search outside the project, over the order of the seven leader slots with the channel's five heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and D and CLK entering from the cell's left end, showed which orders have a track assignment at all. The recipe takes one of them, and `signoff run signoff/brenka.toml` passes drc, lvs, pex, lef, abutment and original on it.
+The search gives each named net one of the channel's five trunk heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and each named input a pin piece at the cell's left end, from x = 0.3 um to 1.12 or 1.6 um, on a Metal2 access row (1.26, 1.68, 2.10 or 2.52 um) within 0.22 um of its trunk. It first screens assignments on rectangles. Each net's trunk runs over its columns and gate contacts, each gate contact sits at the height nearest its trunk that the Activ allows and jogs to it, and each pin piece jogs to its trunk, and all of this must keep the Metal1 space to every other net. Long nets take their heights first, and a branch ends at the first net that comes too close, so the screen looks at a small part of the 5^n assignments. Two nets whose trunks keep the space may share a height. The survivors are ranked by the length of their jogs, and the router tries them in that order until one routes. Both steps are bounded by counts, 20,000 screened candidates and 40 routed assignments.
+
+brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. Its recipe names seven long nets (CLK, D, dn, ld, ldn, fd and fdn), and the build runs the search. On the strips of commit 14b93fd, with the leader keepers, it screens 1,059 candidates, 20 pass, and the third of them routes:
+
+| net | trunk (um) | pin piece |
+|---|---|---|
+| CLK | 2.655 | x = 0.3 to 1.6 um, y = 2.52 um |
+| dn | 2.27 | |
+| D | 1.89 | x = 0.3 to 1.12 um, y = 1.68 um |
+| ldn, fdn | 1.51 | |
+| ld, fd | 1.13 | |
+
+On the strips without the keepers (commit 34454f7) it screens 1,174 candidates and the 11th of 20 routes. That is the assignment which a scratch search outside the project had found and which the cell shipped with, CLK at 2.655, D at 2.27, dn at 1.89, ld and fd at 1.51, ldn and fdn at 1.13 um, D's piece to 1.6 um at y = 2.10 and CLK's to 1.12 um at y = 2.52 (`tests/test_assign.py`).
 
 brenka_a21oi_2 gives its strips as well, B1 B1 A2 A1 A1 A2 in both rows, with the contact count of each column (`cuts` in the recipe, a negative count sitting at the channel side) and A1's pin as a horizontal piece. In two a21oi_1 networks in parallel, no order of unbroken strips keeps the two gates of every input side by side, so one input's gates lie apart: here A2's, joined by a Metal1 wire over the bottom edge of the pMOS strip. The Y wire joins Y's nMOS columns over the top edge of the nMOS strip, and p1 joins its four pMOS columns above Y's contacts and below VDD's, so each column that a wire crosses keeps contacts only at its far end: 7 of the 10 nMOS contacts and 14 of the 21 pMOS contacts of full columns. With those counts given, the maze routes the rest; the Euler search with the contact modes and the give-back had found no wiring in 8 to 10 sites. The cell is 8 sites wide, as the kit's is.
 
@@ -108,11 +120,11 @@ Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 
 | brenka_nor2_2 | Y | (0.96, 0.84), (0.96, 1.26) | 2 |
 | brenka_tiehi | L_HI | (0.96, 1.26), (0.96, 1.68) | 2 |
 | brenka_tielo | L_LO | (0.96, 0.84), (0.96, 1.26) | 2 |
-| brenka_dfsp_1 | CLK | (0.48, 2.52), (0.96, 2.52) | 2 |
-| brenka_dfsp_1 | D | (0.48, 2.1), (0.96, 2.1), (1.44, 2.1) | 3 |
+| brenka_dfsp_1 | CLK | (0.48, 2.52), (0.96, 2.52), (1.44, 2.52) | 3 |
+| brenka_dfsp_1 | D | (0.48, 1.68), (0.96, 1.68) | 2 |
 | brenka_dfsp_1 | Q | (10.56, 2.52), (10.56, 2.94) | 2 |
 
-The rows of brenka_dfsp_1 come from `build/lef` at b7c259f. Its D and CLK pins are horizontal pieces at the cell's left end, at y = 2.10 and 2.52 um, each the end of its net's trunk. Their landings overlap on the tracks at x = 0.48 and 0.96 um, so D has a third point at x = 1.44 um that CLK's landings do not reach. The cell's Metal2 straps and branches, written as obstructions, block 16 of the 22 Metal2 tracks over it, every track from x = 1.92 to 8.64 um and the one at 9.60 um.
+The rows of brenka_dfsp_1 come from `build/lef` at 14b93fd. Its D and CLK pins are horizontal pieces at the cell's left end, at y = 1.68 and 2.52 um, each the end of its net's trunk. CLK takes the longer piece, so it has a third point at x = 1.44 um. The cell's Metal2 straps and branches, written as obstructions, block 15 of the 22 Metal2 tracks over it, every track from x = 1.92 to 8.16 um and the one at 9.60 um.
 
 The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, at (0.48, 1.68). Over the kit's whole cell LEF, `python3 -m brenka.access --kit` finds 38 signal pins with no point, 169 with one, 33 with two and 43 with three or more.
 
@@ -163,7 +175,7 @@ The kit cells that remain are functions Brenka has not, among them mux2, xor2 an
 
 ## brenka_dfsp_1
 
-brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and builds in 2.4 s (build-time table, 74483c1). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter B and coupling element AC2, the leader inverter A and coupling element AC1, the input inverter, the two clocked pass pairs, the follower and the output inverter. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
+brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and holds 24 devices, the 22 of the adaptive-coupling flip-flop and two pMOS keepers on the leader nodes (README, Stopped clock). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter A and coupling element AC1, the keepers MPKL2 and MPKL1 in the pMOS strip over two empty nMOS slots, coupling element AC2 and the leader inverter B, the input inverter, the two clocked pass pairs, the follower and the output inverter. The keepers share VDD between the two halves of the leader, and each keeper's drain shares its leader node's column with the coupling element beside it. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
 
 It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At b7c259f no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass. The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.33% of the supply at tt, 0.44% at ss, 0.29% at ff 125 C, 0.25% at ff -40 C, 0.35% at fs and 0.74% at 0.70 V. On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
@@ -182,18 +194,18 @@ Setup and hold both grow with the slews, so the window in which D must be still 
 
 A clock gate may stop CLK for much longer than a clock period, so `signoff/clocking.toml` also runs the bench stopped (`brenka/study/stopped.py`) on every flip-flop of its list at its six corners. It stores 0 and 1, stops CLK high and low for 1 ms with D opposite the stored value, and counts the runs in which Q, or one of the storage nodes that `STORAGE_NODES` in `brenka/catalog.py` names (ld, ldn, fd and fdn for brenka_dfsp_1), ends more than 10% of the supply from its level (row stopped_clock_hold). A node's level is the rail it held a few nanoseconds after the last edge. A node that D's edge lifted past its rail holds that rail, and one that lay more than 10% from both rails then counts as lost. `brenka.study.stopped.hold` and `brenka.study.falling.edges` run the two clocking benches on any flip-flop's schematic outside signoff, taking its pins from the catalog.
 
-`signoff sim signoff/clocking.toml stopped` at commit ad485b2 gave, for the extracted brenka_dfsp_1:
+`signoff sim signoff/clocking.toml stopped` gave, for the extracted brenka_dfsp_1 before its keepers (commit ad485b2) and with them (commit 14b93fd):
 
-| corner | lost runs | worst node after 1 ms |
-|---|---|---|
-| tt, 1.20 V, 25 C | 0 | ld / ldn 5.76% of the supply below VDD |
-| ss, 1.08 V, 125 C | 0 | ld / ldn 2.52% below |
-| ff, 1.32 V, 125 C | 0 | ld / ldn 3.00% below |
-| ff, 1.32 V, -40 C | 2 | ld / ldn 15.10% below (1.121 V) |
-| fs, 1.32 V, 125 C | 0 | ld / ldn 2.92% below |
-| tt, 0.70 V, 25 C | 0 | ld / ldn 3.32% below |
+| corner | lost runs, before | worst node after 1 ms, before | lost runs, with keepers | leader's high node after 1 ms, with keepers |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 0 | ld / ldn 5.76% of the supply below VDD | 0 | 1.2000 V |
+| ss, 1.08 V, 125 C | 0 | ld / ldn 2.52% below | 0 | 1.0800 V |
+| ff, 1.32 V, 125 C | 0 | ld / ldn 3.00% below | 0 | 1.3200 V |
+| ff, 1.32 V, -40 C | 2 | ld / ldn 15.10% below (1.121 V) | 0 | 1.3200 V |
+| fs, 1.32 V, 125 C | 0 | ld / ldn 2.92% below | 0 | 1.3200 V |
+| tt, 0.70 V, 25 C | 0 | ld / ldn 3.32% below | 0 | 0.7000 V |
 
-Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node is held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settles a threshold below VDD, and at -40 C that is more than 10% of the supply. Row stopped_clock_hold therefore stays open (`signoff/pending`). On the schematic, a pMOS keeper on each leader node, gated by the other, cures it at all six corners and costs 5 to 10% of setup time (doc/dfsp_study.rst, Stopped clock), but the router found no channel for the two extra devices in the cell's strip order, so the cell ships without them for now. As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.11954 V against 1.11954 V).
+Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node was held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settled a threshold below VDD, and at -40 C that was more than 10% of the supply. A pMOS keeper on each leader node, gated by the other (MPKL1 on ld and MPKL2 on ldn, 0.30 um), now holds that node at VDD. With the keepers every storage node and Q ends within 0.005% of the supply of its rail at every corner, the largest being ldn at ff 125 C, and row stopped_clock_hold is met. On the schematic the keepers cost 5 to 10% of setup time (doc/dfsp_study.rst, Stopped clock). As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.32000 V against 1.32000 V, and 1.11954 V in both before the keepers).
 
 ## Low-voltage function
 
