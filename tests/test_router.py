@@ -343,6 +343,18 @@ def test_wider_device_steps_back_beside_a_narrower_gate(dfsp_cell):
     assert stepped == 3             # MNA and MNC1, MNC2 and MNB, MNB and MNI
 
 
+@pytest.mark.parametrize("slot, lowest", [(2, 1.23), (3, 1.23), (4, 1.11), (5, 1.11), (6, 1.23), (7, 1.23)])
+def test_gate_contact_keeps_its_space_to_each_device_own_activ(slot, lowest):
+    # MNA (0.42) on the left of MNC1 and MNB (0.42) on the right of MNC2; the keepers' nMOS slots are empty
+    # between MNC1 and MNC2 (0.30), so their contacts may sit lower
+    r = router.Router(_dfsp())
+    r.check_sizes()
+    r.setup_rows(*router.euler_orders(r.recipe)[0], 0)
+    group = next(g for g in r.gate_groups() if g[0].slot == slot)
+    left, right = r._pad_span(r.gate_x(slot), group)
+    assert min(r._heights(left, right, group[0].part)) + 0.08 == pytest.approx(lowest)
+
+
 def test_output_column_under_a_trunk_keeps_one_contact():
     r = router.Router(_dfsp(tracks=dict(TRACKS, fdn=1.13)))
     r.check_sizes()
