@@ -80,7 +80,7 @@ Build times of the cells at commit 74483c1 (`python3 -m brenka.build`, each cell
 | brenka_nand2_2 | 26.4 | 25.8 | brenka_fill_1, _2, _4 | 0.6 to 0.8 | 0.7 to 0.8 |
 | brenka_nor2_1 | 3.0 | 3.2 | brenka_dfsp_1 | 2.4 | 2.5 |
 
-The 16 cells take 83 s of one core, 5.2 s a cell on average, against a budget of 15 s. Giving contacts back (README, Row template) runs in the cells whose order the router finds; brenka_a21oi_2 and brenka_dfsp_1 give their strips and keep the contacts their recipes give. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout at 49fe040: brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 differ only on Cont and Metal1, where they gain 3, 10 and 9 contacts, brenka_a21oi_2 differed there too before it was redrawn, and the other eleven are equal.
+The 16 cells take 83 s of one core, 5.2 s a cell on average, against a budget of 15 s. brenka_dfsp_1 with its keepers runs the track assignment search in its build: at commit 6567f48 it took 4.7 to 5.4 s of wall time and 4.5 to 5.1 s of one core in three runs, against 3.0 to 3.5 s and 2.9 to 3.2 s for the cell of 34454f7 run beside it, on a machine that other jobs kept busy. That adds about 2 s to the total and keeps the average near 5.3 s. Giving contacts back (README, Row template) runs in the cells whose order the router finds; brenka_a21oi_2 and brenka_dfsp_1 give their strips and keep the contacts their recipes give. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout at 49fe040: brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 differ only on Cont and Metal1, where they gain 3, 10 and 9 contacts, brenka_a21oi_2 differed there too before it was redrawn, and the other eleven are equal.
 
 ## Pin access
 
@@ -175,20 +175,20 @@ The kit cells that remain are functions Brenka has not, among them mux2, xor2 an
 
 ## brenka_dfsp_1
 
-brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and holds 24 devices, the 22 of the adaptive-coupling flip-flop and two pMOS keepers on the leader nodes (README, Stopped clock). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter A and coupling element AC1, the keepers MPKL2 and MPKL1 in the pMOS strip over two empty nMOS slots, coupling element AC2 and the leader inverter B, the input inverter, the two clocked pass pairs, the follower and the output inverter. The keepers share VDD between the two halves of the leader, and each keeper's drain shares its leader node's column with the coupling element beside it. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
+brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2), builds in about 5 s (README, Row template) and holds 24 devices, the 22 of the adaptive-coupling flip-flop and two pMOS keepers on the leader nodes (README, Stopped clock). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter A and coupling element AC1, the keepers MPKL2 and MPKL1 in the pMOS strip over two empty nMOS slots, coupling element AC2 and the leader inverter B, the input inverter, the two clocked pass pairs, the follower and the output inverter. The keepers share VDD between the two halves of the leader, and each keeper's drain shares its leader node's column with the coupling element beside it. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
 
 It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At b7c259f no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass. The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.33% of the supply at tt, 0.44% at ss, 0.29% at ff 125 C, 0.25% at ff -40 C, 0.35% at fs and 0.74% at 0.70 V. On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
-Its Liberty, from the characterisation of commit 74483c1 (README, Characterisation), gives at tt:
+Its Liberty, from the characterisation of commit 6567f48's layout with the keepers (README, Characterisation), gives at tt, with the figures of 74483c1, before the keepers, in parentheses:
 
 | figure | at slews of 0.0186 ns | at slews of 2.5074 ns |
 |---|---|---|
-| clock to Q, rise / fall, 1 fF | 175 / 234 ps | 1247 / 1355 ps |
-| setup, stored 1 / stored 0 | 321 / 494 ps | 2395 / 1458 ps |
-| hold, stored 1 / stored 0 | 185 / 53 ps | 2673 / 2029 ps |
-| minimum pulse width, high / low | 202 / 374 ps | 2325 / 1443 ps |
+| clock to Q, rise / fall, 1 fF | 157 / 211 ps (175 / 234) | 1204 / 1299 ps (1247 / 1355) |
+| setup, stored 1 / stored 0 | 292 / 494 ps (321 / 494) | 2468 / 1500 ps (2395 / 1458) |
+| hold, stored 1 / stored 0 | 140 / 71 ps (185 / 53) | 2583 / 932 ps (2673 / 2029) |
+| minimum pulse width, high / low | 195 / 373 ps (202 / 374) | 2217 / 1497 ps (2325 / 1443) |
 
-Setup and hold both grow with the slews, so the window in which D must be still is about 0.5 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 4.0 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 725 ps, because the pMOS pass devices pull the leader down slowly. In the routed block both rows of slack still meet at a 4 ns clock with no hold buffer (README, Routed block).
+Setup and hold both grow with the slews, so the window in which D must be still is about 0.6 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. With the keepers the entries of the two setup tables move by -9 to +14%, every hold entry of a stored 1 shrinks, and the hold of a stored 0 at slow edges falls to less than half, which fits a leader that now resists a D that moves after the edge. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 3.8 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 754 ps (725 ps before the keepers), because the pMOS pass devices pull the leader down slowly. The figures of the other sections that name an earlier commit (energy, upsets, the comparison with the kit and the routed block) come from the cell before its keepers and were not run again. In the routed block of this tree both rows of slack still meet at a 4 ns clock with no hold buffer, with 1.158 ns of setup slack and 0.231 ns of hold slack at tt (`make block-sta checks`, README, Routed block).
 
 ## Stopped clock
 
@@ -281,7 +281,7 @@ The stretch rows below 0.7 V at tt:
 
 `benches/energy/energy.sp`, written by `python3 -m benches.energy.bench deck`, clocks brenka_dfsp_1 and sg13g2_dfrbp_1 at 100 MHz for 4 warm-up cycles and 16 counted cycles. Each flip-flop runs three times: with D held at 0, held at 1, and changing every cycle while CLK is low. CLK and D reach each copy through sg13g2_buf_2 cells on a supply of their own, and the energy that a pair of drivers with no load draws on the same waves is taken off theirs, so the charge of the flip-flop's pins is counted. Q drives four sg13g2_inv_1 inputs, whose own supply is not counted, and RESET_B of the kit's cell is tied to its supply. signoff runs it as the bench energy on the extracted netlists at 1.2, 0.9, 0.8 and 0.7 V (tt, 25 C).
 
-The post script `python3 -m benches.energy.bench judge` reads Q 4.5 ns after every counted rising edge. If our flip-flop stored a wrong level in any counted cycle, that ratio is printed as 1000 with the wrong cycles listed, so that its row fails: a flip-flop that misses captures switches less and would otherwise look frugal. A wrong capture of the kit's cell voids the run. The static ratio is the worse of D held at 0 and at 1. The fault dfsp_no_capture removes the leader pass device MPP1 from the recipe and the schematic. Its rebuilt cell never stores a 1, and signoff's faults check sees spec row energy_dfsp_toggle fail.
+The post script `python3 -m benches.energy.bench judge` reads Q 4.5 ns after every counted rising edge. If our flip-flop stored a wrong level in any counted cycle, that ratio is printed as 1000 with the wrong cycles listed, so that its row fails: a flip-flop that misses captures switches less and would otherwise look frugal. A wrong capture of the kit's cell voids the run. The static ratio is the worse of D held at 0 and at 1. The fault dfsp_no_capture cuts the leader pass device MPP1 from D in the recipe and the schematic, because the strips without MPP1 have no track assignment that routes. Its rebuilt cell never stores a 1, and signoff's faults check sees spec row energy_dfsp_toggle fail.
 
 The table comes from `signoff run signoff/brenka.toml --only faults,spec` at commit 4143342, in fJ a cycle:
 
@@ -374,7 +374,7 @@ A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, model
 - Leakage is given for all eight levels of CLK, D and Q, read over the last 0.1 ms of a 1 ms transient. A state whose supply current still moves by more than 1% in the last half millisecond fails, because a node held through a coupling device settles within about 100 us.
 - `tests/test_flop_crosscheck.py` runs the characteriser on the kit's sg13g2_dfrbpq_1 at tt against two separate decks. Clock to Q at CLK slew 0.0966 ns and load 23.4 fF agrees within 2% on both edges (244.3 and 229.2 ps against 245.0 and 229.7 ps). The setup of a stored 1 at D and CLK slews of 0.51636 ns, 192.4 ps, lies within 0.4 ps of the least passing offset of a deck that steps the offset by 2 ps.
 
-In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search.
+In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search. With the keepers (6567f48) tt took 238 and ss 221, and the characterisation of all 13 cells took 1786 s with two processes on a shared machine.
 
 ## Comparison with the kit
 
