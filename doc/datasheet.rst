@@ -153,7 +153,7 @@ brenka_dfsp_1 is the single-phase adaptive-coupling flip-flop (Q = D at the risi
      - 0.74, 1.12
      - output inverter at the sizes of brenka_inv_1
 
-On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, with CLK-to-Q of 274.7 and 298.7 ps (rise and fall) at tt 1.20 V and the longest setup time, that of a falling D, of 261.9 ps (``make study-dfsp`` on the schematic of 40bffdb). A falling CLK at every table slew up to 2.5074 ns, with D opposite to Q, leaves Q unchanged at every corner of ``signoff/clocking.toml``, and the next rising edge captures D, so CLK max_transition is 2.5074 ns (``signoff sim signoff/clocking.toml falling --schematic -D slews=all``, commit 40bffdb). ``doc/dfsp_study.rst`` gives the runs behind every size and figure, and ``make study-dfsp`` repeats the study. On the extracted layout of b7c259f the same bench finds no disturbed run and no failed capture at any of the six corners, with the largest move of Q 0.74% of the supply at tt 0.70 V (``signoff run signoff/clocking.toml``).
+On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, with CLK-to-Q of 274.7 and 298.7 ps (rise and fall) at tt 1.20 V and the longest setup time, that of a falling D, of 261.9 ps (``make study-dfsp`` on the schematic of 40bffdb). A falling CLK at every table slew up to 2.5074 ns, with D opposite to Q, leaves Q unchanged at every corner of ``signoff/clocking.toml``, and the next rising edge captures D, so CLK max_transition is 2.5074 ns (``signoff sim signoff/clocking.toml falling --schematic -D slews=all``, commit 40bffdb). ``doc/dfsp_study.rst`` gives the runs behind every size and figure, and ``make study-dfsp`` repeats the study. On the extracted layout with the keepers (commit 906dd5b) the same bench finds no disturbed run and no failed capture at any of the six corners, with the largest move of Q 0.72% of the supply at tt 0.70 V, and the stopped-clock bench loses no level (``signoff run signoff/clocking.toml``).
 
 The layout is 23 sites wide (11.04 by 3.78 um, 41.73 um2). D and CLK are Metal1 pieces at the cell's left end, D at y = 1.68 um with access points at x = 0.48 and 0.96 um and CLK at y = 2.52 um with points at x = 0.48, 0.96 and 1.44 um. Q is a strip over the output's pMOS column with points at (10.56, 2.52) and (10.56, 2.94). The cell uses Metal2 inside, which the LEF writes as obstructions. In the LEF of 14b93fd it blocks 15 of the 22 Metal2 tracks over the cell, so a block router must take vertical runs there to another layer or around the cell.
 

@@ -177,7 +177,7 @@ The kit cells that remain are functions Brenka has not, among them mux2, xor2 an
 
 brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2), builds in about 5 s (README, Row template) and holds 24 devices, the 22 of the adaptive-coupling flip-flop and two pMOS keepers on the leader nodes (README, Stopped clock). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter A and coupling element AC1, the keepers MPKL2 and MPKL1 in the pMOS strip over two empty nMOS slots, coupling element AC2 and the leader inverter B, the input inverter, the two clocked pass pairs, the follower and the output inverter. The keepers share VDD between the two halves of the leader, and each keeper's drain shares its leader node's column with the coupling element beside it. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
 
-It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At b7c259f no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass. The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.33% of the supply at tt, 0.44% at ss, 0.29% at ff 125 C, 0.25% at ff -40 C, 0.35% at fs and 0.74% at 0.70 V. On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
+It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At 906dd5b, with the keepers, no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass (`signoff run signoff/clocking.toml`, SIGNOFF PASS). The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.31% of the supply at tt, 0.41% at ss, 0.28% at ff 125 C, 0.23% at ff -40 C, 0.32% at fs and 0.72% at 0.70 V (0.33, 0.44, 0.29, 0.25, 0.35 and 0.74% at b7c259f, before the keepers). On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
 Its Liberty, from the characterisation of commit 6567f48's layout with the keepers (README, Characterisation), gives at tt, with the figures of 74483c1, before the keepers, in parentheses:
 
