@@ -179,7 +179,7 @@ brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 
 
 It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At 906dd5b, with the keepers, no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass (`signoff run signoff/clocking.toml`, SIGNOFF PASS). The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.31% of the supply at tt, 0.41% at ss, 0.28% at ff 125 C, 0.23% at ff -40 C, 0.32% at fs and 0.72% at 0.70 V (0.33, 0.44, 0.29, 0.25, 0.35 and 0.74% at b7c259f, before the keepers). On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
-Its Liberty, from the characterisation of commit 6567f48's layout with the keepers (README, Characterisation), gives at tt, with the figures of 74483c1, before the keepers, in parentheses:
+Its Liberty, from the characterisation of the layout of commit 14b93fd, with the keepers (README, Characterisation), gives at tt, with the figures of 74483c1, before the keepers, in parentheses:
 
 | figure | at slews of 0.0186 ns | at slews of 2.5074 ns |
 |---|---|---|
@@ -374,7 +374,7 @@ A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, model
 - Leakage is given for all eight levels of CLK, D and Q, read over the last 0.1 ms of a 1 ms transient. A state whose supply current still moves by more than 1% in the last half millisecond fails, because a node held through a coupling device settles within about 100 us.
 - `tests/test_flop_crosscheck.py` runs the characteriser on the kit's sg13g2_dfrbpq_1 at tt against two separate decks. Clock to Q at CLK slew 0.0966 ns and load 23.4 fF agrees within 2% on both edges (244.3 and 229.2 ps against 245.0 and 229.7 ps). The setup of a stored 1 at D and CLK slews of 0.51636 ns, 192.4 ps, lies within 0.4 ps of the least passing offset of a deck that steps the offset by 2 ps.
 
-In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search. With the keepers (6567f48) tt took 238 and ss 221, and the characterisation of all 13 cells took 1786 s with two processes on a shared machine.
+In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search. With the keepers (layout of 14b93fd) tt took 238 and ss 221, and the characterisation of all 13 cells took 1786 s with two processes on a shared machine.
 
 ## Comparison with the kit
 
