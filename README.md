@@ -64,7 +64,7 @@ brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for
 | ldn, fdn | 1.51 | |
 | ld, fd | 1.13 | |
 
-On the strips without the keepers (commit 34454f7) it screens 1,174 candidates and the 11th of 20 routes. That is the assignment which a scratch search outside the project had found and which the cell shipped with, CLK at 2.655, D at 2.27, dn at 1.89, ld and fd at 1.51, ldn and fdn at 1.13 um, D's piece to 1.6 um at y = 2.10 and CLK's to 1.12 um at y = 2.52 (`tests/test_assign.py`).
+At commit 38fe3d3 `signoff run signoff/brenka.toml` passes lock, original, lef, rebuilt, liberty, pex, lvs, drc, abutment, routed, logic, arcs and faults, and ends in SIGNOFF OPEN on the pending rows of spec and goals. On the strips without the keepers (commit 34454f7) the search screens 1,174 candidates and the 11th of 20 routes. That is the assignment which a scratch search outside the project had found and which the cell shipped with, CLK at 2.655, D at 2.27, dn at 1.89, ld and fd at 1.51, ldn and fdn at 1.13 um, D's piece to 1.6 um at y = 2.10 and CLK's to 1.12 um at y = 2.52 (`tests/test_assign.py`).
 
 brenka_a21oi_2 gives its strips as well, B1 B1 A2 A1 A1 A2 in both rows, with the contact count of each column (`cuts` in the recipe, a negative count sitting at the channel side) and A1's pin as a horizontal piece. In two a21oi_1 networks in parallel, no order of unbroken strips keeps the two gates of every input side by side, so one input's gates lie apart: here A2's, joined by a Metal1 wire over the bottom edge of the pMOS strip. The Y wire joins Y's nMOS columns over the top edge of the nMOS strip, and p1 joins its four pMOS columns above Y's contacts and below VDD's, so each column that a wire crosses keeps contacts only at its far end: 7 of the 10 nMOS contacts and 14 of the 21 pMOS contacts of full columns. With those counts given, the maze routes the rest; the Euler search with the contact modes and the give-back had found no wiring in 8 to 10 sites. The cell is 8 sites wide, as the kit's is.
 
