@@ -15,7 +15,7 @@ def schematic(repo):
 def test_schematic_becomes_kit_instances(schematic):
     text = study.spice_netlist(schematic)
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 22
+    assert len(devices) == 24
     assert sum("sg13_lv_nmos" in line for line in devices) == 10
     assert all(line.startswith("XM") for line in devices)
 
@@ -28,7 +28,7 @@ def test_broken_netlist_fails(repo, case):
 
 def test_missing_device_fails(schematic):
     text = "\n".join(line for line in schematic.splitlines() if not line.startswith("MPK2 "))
-    with pytest.raises(study.StudyError, match="21 devices"):
+    with pytest.raises(study.StudyError, match="23 devices"):
         study.spice_netlist(text)
 
 
@@ -235,8 +235,9 @@ def test_part_that_cannot_finish_counts_as_failure(monkeypatch, tmp_path):
     assert "ERROR" in study.report([result], tmp_path)
 
 
-def test_a_changed_netlist_states_its_device_count(repo):
-    text = (repo / "benches/dfsp_study/leader_keepers.cdl").read_text()
-    with pytest.raises(study.StudyError, match="24 devices"):
+def test_a_changed_netlist_states_its_device_count(schematic):
+    text = "\n".join(line for line in schematic.splitlines() if not line.startswith("MPKL"))
+    with pytest.raises(study.StudyError, match="22 devices"):
         study.spice_netlist(text)
-    assert study.spice_netlist(text, 24).count("XMPKL") == 2
+    assert "XMPKL" not in study.spice_netlist(text, 22)
+    assert study.spice_netlist(schematic).count("XMPKL") == 2

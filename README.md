@@ -50,9 +50,21 @@ Inside the cell the nMOS Activ starts at y = 0.59 and the pMOS Activ ends at y =
 
 The router lives in `brenka/route/`: `order.py` finds the device order, `place.py` places rows, pins, contacts and poly, `maze.py` searches Metal1 and Metal2, and `draw.py` turns the placed and routed cell into PCell instances and shapes. A sequential cell gives the order of each strip in its recipe, with `|` for an empty slot, and the router keeps it. Such strips may hold devices of unequal width, and a slot may carry one gate net in the nMOS row and another in the pMOS row, with the poly cut between two contacts. An nMOS and a pMOS in parallel on one slot are drawn as one ACElement (shared gate) or TransmissionGate (separate gates). A recipe that allows Metal2 lets a net that Metal1 cannot route climb through Via1 to Metal2, which stays 0.21 um clear of every pin's Metal2 landings and is written as OBS in the LEF. Every search is bounded by a count: 2,000 candidate orders and 200,000 steps for one strip, 300,000 expansions for one two-layer search, and a fixed number of pin places and net orders.
 
-A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment, given in the recipe like the order, and horizontal pin pieces. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
+A hand-ordered recipe may also give the height of each long net's Metal1 trunk in the channel, the track assignment, and horizontal pin pieces, or name its long nets and leave both to the search in `brenka/route/assign.py`. The router then draws the channel itself before the maze routes what is left (`brenka/route/channel.py`). Gate contacts of a net sit on its trunk where the Activ allows, and otherwise at the nearest height it allows with a short jog. A column whose nMOS and pMOS carry the net is joined by a Metal2 strap between vias on its two contact stubs, and to the trunk by a Metal1 riser from either row where that keeps the space to every other net, else by a via. A contact column of one row rises to the trunk in Metal1 where it can, and through two vias and a Metal2 branch where another net is in the way. A column under another net's trunk gives up contacts from the channel side until its stub clears the trunk. Where two devices of unequal width share a column, the wider device's Activ steps back beside the narrower device's gate, to keep the GatPoly-to-Activ space. A gate contact in such strips keeps its 0.14 um from each device's own Activ, so a gate between two 0.30 um nMOS takes its contact on the trunk at 1.13 um, where the widest device beside a column would have moved it up to 1.23 um. Metal1 under a via on a stub is 0.23 by 0.40 um, so a stub joined only through Metal2 keeps the Metal1 minimum area.
 
-brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. A scratch search outside the project, over the order of the seven leader slots with the channel's five heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and D and CLK entering from the cell's left end, showed which orders have a track assignment at all. The recipe takes one of them, and `signoff run signoff/brenka.toml` passes drc, lvs, pex, lef, abutment and original on it.
+The search gives each named net one of the channel's five trunk heights (1.13, 1.51, 1.89, 2.27 and 2.655 um) and each named input a pin piece at the cell's left end, from x = 0.3 um to 1.12 or 1.6 um, on a Metal2 access row (1.26, 1.68, 2.10 or 2.52 um) within 0.22 um of its trunk. It first screens assignments on rectangles. Each net's trunk runs over its columns and gate contacts, each gate contact sits at the height nearest its trunk that the Activ allows and jogs to it, and each pin piece jogs to its trunk, and all of this must keep the Metal1 space to every other net. Long nets take their heights first, and a branch ends at the first net that comes too close, so the screen looks at a small part of the 5^n assignments. Two nets whose trunks keep the space may share a height. The survivors are ranked by the length of their jogs, and the router tries them in that order until one routes. Both steps are bounded by counts, 20,000 screened candidates and 40 routed assignments.
+
+brenka_dfsp_1 is the one cell built this way. The maze alone found no wiring for its strips: a Metal1 strap from an nMOS column to the pMOS column above leaves no room for a gate contact beside it, and five nets cross the middle of the leader. Its recipe names seven long nets (CLK, D, dn, ld, ldn, fd and fdn), and the build runs the search. On the strips of commit 14b93fd, with the leader keepers, it screens 1,059 candidates, 20 pass, and the third of them routes:
+
+| net | trunk (um) | pin piece |
+|---|---|---|
+| CLK | 2.655 | x = 0.3 to 1.6 um, y = 2.52 um |
+| dn | 2.27 | |
+| D | 1.89 | x = 0.3 to 1.12 um, y = 1.68 um |
+| ldn, fdn | 1.51 | |
+| ld, fd | 1.13 | |
+
+At commit 38fe3d3 `signoff run signoff/brenka.toml` passes lock, original, lef, rebuilt, liberty, pex, lvs, drc, abutment, routed, logic, arcs and faults, and ends in SIGNOFF OPEN on the pending rows of spec and goals. On the strips without the keepers (commit 34454f7) the search screens 1,174 candidates and the 11th of 20 routes. That is the assignment which a scratch search outside the project had found and which the cell shipped with, CLK at 2.655, D at 2.27, dn at 1.89, ld and fd at 1.51, ldn and fdn at 1.13 um, D's piece to 1.6 um at y = 2.10 and CLK's to 1.12 um at y = 2.52 (`tests/test_assign.py`).
 
 brenka_a21oi_2 gives its strips as well, B1 B1 A2 A1 A1 A2 in both rows, with the contact count of each column (`cuts` in the recipe, a negative count sitting at the channel side) and A1's pin as a horizontal piece. In two a21oi_1 networks in parallel, no order of unbroken strips keeps the two gates of every input side by side, so one input's gates lie apart: here A2's, joined by a Metal1 wire over the bottom edge of the pMOS strip. The Y wire joins Y's nMOS columns over the top edge of the nMOS strip, and p1 joins its four pMOS columns above Y's contacts and below VDD's, so each column that a wire crosses keeps contacts only at its far end: 7 of the 10 nMOS contacts and 14 of the 21 pMOS contacts of full columns. With those counts given, the maze routes the rest; the Euler search with the contact modes and the give-back had found no wiring in 8 to 10 sites. The cell is 8 sites wide, as the kit's is.
 
@@ -68,7 +80,7 @@ Build times of the cells at commit 74483c1 (`python3 -m brenka.build`, each cell
 | brenka_nand2_2 | 26.4 | 25.8 | brenka_fill_1, _2, _4 | 0.6 to 0.8 | 0.7 to 0.8 |
 | brenka_nor2_1 | 3.0 | 3.2 | brenka_dfsp_1 | 2.4 | 2.5 |
 
-The 16 cells take 83 s of one core, 5.2 s a cell on average, against a budget of 15 s. Giving contacts back (README, Row template) runs in the cells whose order the router finds; brenka_a21oi_2 and brenka_dfsp_1 give their strips and keep the contacts their recipes give. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout at 49fe040: brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 differ only on Cont and Metal1, where they gain 3, 10 and 9 contacts, brenka_a21oi_2 differed there too before it was redrawn, and the other eleven are equal.
+The 16 cells take 83 s of one core, 5.2 s a cell on average, against a budget of 15 s. brenka_dfsp_1 with its keepers runs the track assignment search in its build: at commit 6567f48 it took 4.7 to 5.4 s of wall time and 4.5 to 5.1 s of one core in three runs, against 3.0 to 3.5 s and 2.9 to 3.2 s for the cell of 34454f7 run beside it, on a machine that other jobs kept busy. That adds about 2 s to the total and keeps the average near 5.3 s. Giving contacts back (README, Row template) runs in the cells whose order the router finds; brenka_a21oi_2 and brenka_dfsp_1 give their strips and keep the contacts their recipes give. The built GDS of every cell was compared layer by layer with the one of 58b7236 by an XOR in KLayout at 49fe040: brenka_buf_2, brenka_nand2_2 and brenka_nor2_2 differ only on Cont and Metal1, where they gain 3, 10 and 9 contacts, brenka_a21oi_2 differed there too before it was redrawn, and the other eleven are equal.
 
 ## Pin access
 
@@ -108,11 +120,11 @@ Input pins are strips from y = 1.115 to 1.825 (points at 1.26 and 1.68) or from 
 | brenka_nor2_2 | Y | (0.96, 0.84), (0.96, 1.26) | 2 |
 | brenka_tiehi | L_HI | (0.96, 1.26), (0.96, 1.68) | 2 |
 | brenka_tielo | L_LO | (0.96, 0.84), (0.96, 1.26) | 2 |
-| brenka_dfsp_1 | CLK | (0.48, 2.52), (0.96, 2.52) | 2 |
-| brenka_dfsp_1 | D | (0.48, 2.1), (0.96, 2.1), (1.44, 2.1) | 3 |
+| brenka_dfsp_1 | CLK | (0.48, 2.52), (0.96, 2.52), (1.44, 2.52) | 3 |
+| brenka_dfsp_1 | D | (0.48, 1.68), (0.96, 1.68) | 2 |
 | brenka_dfsp_1 | Q | (10.56, 2.52), (10.56, 2.94) | 2 |
 
-The rows of brenka_dfsp_1 come from `build/lef` at b7c259f. Its D and CLK pins are horizontal pieces at the cell's left end, at y = 2.10 and 2.52 um, each the end of its net's trunk. Their landings overlap on the tracks at x = 0.48 and 0.96 um, so D has a third point at x = 1.44 um that CLK's landings do not reach. The cell's Metal2 straps and branches, written as obstructions, block 16 of the 22 Metal2 tracks over it, every track from x = 1.92 to 8.64 um and the one at 9.60 um.
+The rows of brenka_dfsp_1 come from `build/lef` at 14b93fd. Its D and CLK pins are horizontal pieces at the cell's left end, at y = 1.68 and 2.52 um, each the end of its net's trunk. CLK takes the longer piece, so it has a third point at x = 1.44 um. The cell's Metal2 straps and branches, written as obstructions, block 15 of the 22 Metal2 tracks over it, every track from x = 1.92 to 8.16 um and the one at 9.60 um.
 
 The kit's sg13g2_inv_1 pin A (x 0.31 to 0.625, y 1.52 to 1.85) holds one point, at (0.48, 1.68). Over the kit's whole cell LEF, `python3 -m brenka.access --kit` finds 38 signal pins with no point, 169 with one, 33 with two and 43 with three or more.
 
@@ -163,37 +175,37 @@ The kit cells that remain are functions Brenka has not, among them mux2, xor2 an
 
 ## brenka_dfsp_1
 
-brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2) and builds in 2.4 s (build-time table, 74483c1). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter B and coupling element AC2, the leader inverter A and coupling element AC1, the input inverter, the two clocked pass pairs, the follower and the output inverter. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
+brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 48.99 um2), builds in about 5 s (README, Row template) and holds 24 devices, the 22 of the adaptive-coupling flip-flop and two pMOS keepers on the leader nodes (README, Stopped clock). Its strips, from the left: two empty slots for the D and CLK pins, the leader inverter A and coupling element AC1, the keepers MPKL2 and MPKL1 in the pMOS strip over two empty nMOS slots, coupling element AC2 and the leader inverter B, the input inverter, the two clocked pass pairs, the follower and the output inverter. The keepers share VDD between the two halves of the leader, and each keeper's drain shares its leader node's column with the coupling element beside it. The D and CLK pins are horizontal Metal1 pieces at the left end, and Q is a strip over the output's pMOS column. Twelve columns carry Metal2 (README, Pin access).
 
-It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At b7c259f no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass. The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.33% of the supply at tt, 0.44% at ss, 0.29% at ff 125 C, 0.25% at ff -40 C, 0.35% at fs and 0.74% at 0.70 V. On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
+It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At 906dd5b, with the keepers, no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass (`signoff run signoff/clocking.toml`, SIGNOFF PASS). The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.31% of the supply at tt, 0.41% at ss, 0.28% at ff 125 C, 0.23% at ff -40 C, 0.32% at fs and 0.72% at 0.70 V (0.33, 0.44, 0.29, 0.25, 0.35 and 0.74% at b7c259f, before the keepers). On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
-Its Liberty, from the characterisation of commit 74483c1 (README, Characterisation), gives at tt:
+Its Liberty, from the characterisation of the layout of commit 14b93fd, with the keepers (README, Characterisation), gives at tt, with the figures of 74483c1, before the keepers, in parentheses:
 
 | figure | at slews of 0.0186 ns | at slews of 2.5074 ns |
 |---|---|---|
-| clock to Q, rise / fall, 1 fF | 175 / 234 ps | 1247 / 1355 ps |
-| setup, stored 1 / stored 0 | 321 / 494 ps | 2395 / 1458 ps |
-| hold, stored 1 / stored 0 | 185 / 53 ps | 2673 / 2029 ps |
-| minimum pulse width, high / low | 202 / 374 ps | 2325 / 1443 ps |
+| clock to Q, rise / fall, 1 fF | 157 / 211 ps (175 / 234) | 1204 / 1299 ps (1247 / 1355) |
+| setup, stored 1 / stored 0 | 292 / 494 ps (321 / 494) | 2468 / 1500 ps (2395 / 1458) |
+| hold, stored 1 / stored 0 | 140 / 71 ps (185 / 53) | 2583 / 932 ps (2673 / 2029) |
+| minimum pulse width, high / low | 195 / 373 ps (202 / 374) | 2217 / 1497 ps (2325 / 1443) |
 
-Setup and hold both grow with the slews, so the window in which D must be still is about 0.5 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 4.0 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 725 ps, because the pMOS pass devices pull the leader down slowly. In the routed block both rows of slack still meet at a 4 ns clock with no hold buffer (README, Routed block).
+Setup and hold both grow with the slews, so the window in which D must be still is about 0.6 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. With the keepers the entries of the two setup tables move by -9 to +14%, every hold entry of a stored 1 shrinks, and the hold of a stored 0 at slow edges falls to less than half, which fits a leader that now resists a D that moves after the edge. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 3.8 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 754 ps (725 ps before the keepers), because the pMOS pass devices pull the leader down slowly. The figures of the other sections that name an earlier commit (energy, upsets, the comparison with the kit and the routed block) come from the cell before its keepers and were not run again. In the routed block of this tree both rows of slack still meet at a 4 ns clock with no hold buffer, with 1.158 ns of setup slack and 0.231 ns of hold slack at tt (`make block-sta checks`, README, Routed block).
 
 ## Stopped clock
 
 A clock gate may stop CLK for much longer than a clock period, so `signoff/clocking.toml` also runs the bench stopped (`brenka/study/stopped.py`) on every flip-flop of its list at its six corners. It stores 0 and 1, stops CLK high and low for 1 ms with D opposite the stored value, and counts the runs in which Q, or one of the storage nodes that `STORAGE_NODES` in `brenka/catalog.py` names (ld, ldn, fd and fdn for brenka_dfsp_1), ends more than 10% of the supply from its level (row stopped_clock_hold). A node's level is the rail it held a few nanoseconds after the last edge. A node that D's edge lifted past its rail holds that rail, and one that lay more than 10% from both rails then counts as lost. `brenka.study.stopped.hold` and `brenka.study.falling.edges` run the two clocking benches on any flip-flop's schematic outside signoff, taking its pins from the catalog.
 
-`signoff sim signoff/clocking.toml stopped` at commit ad485b2 gave, for the extracted brenka_dfsp_1:
+`signoff sim signoff/clocking.toml stopped` gave, for the extracted brenka_dfsp_1 before its keepers (commit ad485b2) and with them (commit 14b93fd):
 
-| corner | lost runs | worst node after 1 ms |
-|---|---|---|
-| tt, 1.20 V, 25 C | 0 | ld / ldn 5.76% of the supply below VDD |
-| ss, 1.08 V, 125 C | 0 | ld / ldn 2.52% below |
-| ff, 1.32 V, 125 C | 0 | ld / ldn 3.00% below |
-| ff, 1.32 V, -40 C | 2 | ld / ldn 15.10% below (1.121 V) |
-| fs, 1.32 V, 125 C | 0 | ld / ldn 2.92% below |
-| tt, 0.70 V, 25 C | 0 | ld / ldn 3.32% below |
+| corner | lost runs, before | worst node after 1 ms, before | lost runs, with keepers | leader's high node after 1 ms, with keepers |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 0 | ld / ldn 5.76% of the supply below VDD | 0 | 1.2000 V |
+| ss, 1.08 V, 125 C | 0 | ld / ldn 2.52% below | 0 | 1.0800 V |
+| ff, 1.32 V, 125 C | 0 | ld / ldn 3.00% below | 0 | 1.3200 V |
+| ff, 1.32 V, -40 C | 2 | ld / ldn 15.10% below (1.121 V) | 0 | 1.3200 V |
+| fs, 1.32 V, 125 C | 0 | ld / ldn 2.92% below | 0 | 1.3200 V |
+| tt, 0.70 V, 25 C | 0 | ld / ldn 3.32% below | 0 | 0.7000 V |
 
-Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node is held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settles a threshold below VDD, and at -40 C that is more than 10% of the supply. Row stopped_clock_hold therefore stays open (`signoff/pending`). On the schematic, a pMOS keeper on each leader node, gated by the other, cures it at all six corners and costs 5 to 10% of setup time (doc/dfsp_study.rst, Stopped clock), but the router found no channel for the two extra devices in the cell's strip order, so the cell ships without them for now. As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.11954 V against 1.11954 V).
+Q stays on its rail in every run, and with CLK stopped low every node does. With CLK stopped high and D opposite the stored value, the leader's high node was held only through the nMOS of its coupling element, whose pMOS has its gate at VDD as well, so it settled a threshold below VDD, and at -40 C that was more than 10% of the supply. A pMOS keeper on each leader node, gated by the other (MPKL1 on ld and MPKL2 on ldn, 0.30 um), now holds that node at VDD. With the keepers every storage node and Q ends within 0.005% of the supply of its rail at every corner, the largest being ldn at ff 125 C, and row stopped_clock_hold is met. On the schematic the keepers cost 5 to 10% of setup time (doc/dfsp_study.rst, Stopped clock). As a hand check, `tests/test_stopped.py` compares two final levels of the bench on the schematic with a separate `.op` deck of the same state: Q at ss with CLK stopped low (1.0800 V against 1.0800 V) and ld at ff -40 C with CLK stopped high (1.32000 V against 1.32000 V, and 1.11954 V in both before the keepers).
 
 ## Low-voltage function
 
@@ -269,7 +281,7 @@ The stretch rows below 0.7 V at tt:
 
 `benches/energy/energy.sp`, written by `python3 -m benches.energy.bench deck`, clocks brenka_dfsp_1 and sg13g2_dfrbp_1 at 100 MHz for 4 warm-up cycles and 16 counted cycles. Each flip-flop runs three times: with D held at 0, held at 1, and changing every cycle while CLK is low. CLK and D reach each copy through sg13g2_buf_2 cells on a supply of their own, and the energy that a pair of drivers with no load draws on the same waves is taken off theirs, so the charge of the flip-flop's pins is counted. Q drives four sg13g2_inv_1 inputs, whose own supply is not counted, and RESET_B of the kit's cell is tied to its supply. signoff runs it as the bench energy on the extracted netlists at 1.2, 0.9, 0.8 and 0.7 V (tt, 25 C).
 
-The post script `python3 -m benches.energy.bench judge` reads Q 4.5 ns after every counted rising edge. If our flip-flop stored a wrong level in any counted cycle, that ratio is printed as 1000 with the wrong cycles listed, so that its row fails: a flip-flop that misses captures switches less and would otherwise look frugal. A wrong capture of the kit's cell voids the run. The static ratio is the worse of D held at 0 and at 1. The fault dfsp_no_capture removes the leader pass device MPP1 from the recipe and the schematic. Its rebuilt cell never stores a 1, and signoff's faults check sees spec row energy_dfsp_toggle fail.
+The post script `python3 -m benches.energy.bench judge` reads Q 4.5 ns after every counted rising edge. If our flip-flop stored a wrong level in any counted cycle, that ratio is printed as 1000 with the wrong cycles listed, so that its row fails: a flip-flop that misses captures switches less and would otherwise look frugal. A wrong capture of the kit's cell voids the run. The static ratio is the worse of D held at 0 and at 1. The fault dfsp_no_capture cuts the leader pass device MPP1 from D in the recipe and the schematic, because the strips without MPP1 have no track assignment that routes. Its rebuilt cell never stores a 1, and signoff's faults check sees spec row energy_dfsp_toggle fail.
 
 The table comes from `signoff run signoff/brenka.toml --only faults,spec` at commit 4143342, in fJ a cycle:
 
@@ -362,7 +374,7 @@ A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, model
 - Leakage is given for all eight levels of CLK, D and Q, read over the last 0.1 ms of a 1 ms transient. A state whose supply current still moves by more than 1% in the last half millisecond fails, because a node held through a coupling device settles within about 100 us.
 - `tests/test_flop_crosscheck.py` runs the characteriser on the kit's sg13g2_dfrbpq_1 at tt against two separate decks. Clock to Q at CLK slew 0.0966 ns and load 23.4 fF agrees within 2% on both edges (244.3 and 229.2 ps against 245.0 and 229.7 ps). The setup of a stored 1 at D and CLK slews of 0.51636 ns, 192.4 ps, lies within 0.4 ps of the least passing offset of a deck that steps the offset by 2 ps.
 
-In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search.
+In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search. With the keepers (layout of 14b93fd) tt took 238 and ss 221, and the characterisation of all 13 cells took 1786 s with two processes on a shared machine.
 
 ## Comparison with the kit
 
