@@ -73,9 +73,14 @@ MQP2 Q m4 puq VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 MQN1 Q m4 pdq VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MQN2 pdq m3 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 * KEEPER OF Q
-* Holds Q while m3 and m4 disagree after an upset, when the output C-element lets go of it.
+* Holds Q while m3 and m4 disagree after an upset, when the output C-element lets go of it. It is cut off
+* whenever m3 and m4 agree, so it never opposes the C-element.
 MQIN qb Q VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MQIP qb Q VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MQKN Q qb VSS VSS sg13_lv_nmos m=1 w=0.30u l=1.00u ng=1
-MQKP Q qb VDD VDD sg13_lv_pmos m=1 w=0.30u l=1.00u ng=1
+MQKP3 kqp m3 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MQKP4 kqp m4 VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MQKP Q qb kqp VDD sg13_lv_pmos m=1 w=0.30u l=0.50u ng=1
+MQKN Q qb kqn VSS sg13_lv_nmos m=1 w=0.30u l=0.50u ng=1
+MQKN3 kqn m3 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MQKN4 kqn m4 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 .ENDS

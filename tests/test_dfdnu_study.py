@@ -21,7 +21,7 @@ def row(state, phase, nets, flip, charge):
 # SIZES
 def test_schematic_fits_the_row_and_takes_the_table_substitutes():
     rows = study.devices()
-    assert len(rows) == 64
+    assert len(rows) == 68
     found = dict((paper, name) for paper, _, name in study.substitutions(rows))
     assert found["T4"] == "MT4" and found["T5"] == "MT5"
 

@@ -24,6 +24,7 @@ SETTLE_BAND = 0.05            # share of vdd within which a node has settled
 EDGE_SLEW_NS = 0.0186         # CLK and D edges, the kit's sharpest table slew
 PHASE_NS_AT_1V2 = 8.0         # half clock period at 1.2 V
 STOPPED_NS = 1.0e6            # stopped-clock hold before the strike, 1 ms
+STOPPED_LARGEST_STEP_NS = 1.0e3
 HOT_C = 125.0
 LOAD_PF = 0.001               # smallest load of the kit's table on every output
 TEST_CHARGE_FC = 100.0
@@ -273,7 +274,9 @@ def deck(header, netlist_path, cell, pin_set, state, vdd, strikes=(), probes=(),
     saved = [probe(pin_set.stored, pin_set)] + [probe(net, pin_set) for net in probes
                                                if net != pin_set.stored]
     step = 0.01 if not state.stopped else 1.0
-    largest = times["half"] / 20 if not state.stopped else 1.0e4
+    # Steps of 10 us over the hold ended one brenka_dfdnu_1 run at 0.7 V in a time step too small at the edge after
+    # its strike, so the hold takes 1 us steps.
+    largest = times["half"] / 20 if not state.stopped else STOPPED_LARGEST_STEP_NS
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved), f"tran {step}n {times['stop']:.6f}n 0 {largest:g}n",
               "wrdata upset.txt " + " ".join(saved), "quit", ".endc", ".end", ""]
