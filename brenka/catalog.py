@@ -185,8 +185,9 @@ STORAGE_NODES = {"brenka_dfsp_1": ("ld", "ldn", "fd", "fdn"),
 
 # PROTECTED PAIRS
 # Node pairs whose joint upset the circuit cannot correct, so the layout keeps them apart. In brenka_dfdnu_1
-# every such pair joins a node of the half da, dna, n11, n12, m1, m3 to its copy in the half db, dnb, n11b, n12b,
-# m2, m4. While CLK is high a follower node stands for the leader node that its pass device joins it to, and a
-# strike that lifts an input inverter's output past VDD opens the pass device behind it.
+# every such pair joins a node of the half dna, n11, n12, m1, m3 to one of the half dnb, n11b, n12b, m2, m4.
+# While CLK is high a follower node stands for the leader node that its pass device joins it to, and an input
+# inverter's output lifted past VDD opens the pass device behind it.
 PROTECTED_PAIRS = {"brenka_dfdnu_1": (("m1", "m2"), ("m3", "m4"), ("n11", "n11b"), ("n12", "n12b"), ("m1", "n12b"),
-                                      ("m2", "n12"), ("m3", "n11b"), ("m4", "n11"), ("dna", "dnb"), ("da", "db"))}
+                                      ("m2", "n12"), ("m3", "n11b"), ("m4", "n11"), ("dna", "dnb"), ("dna", "n11b"),
+                                      ("dnb", "n11"))}

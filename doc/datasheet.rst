@@ -159,10 +159,85 @@ The layout is 23 sites wide (11.04 by 3.78 um, 41.73 um2). D and CLK are Metal1 
 
 The Liberty of the layout with the keepers (commit 14b93fd) gives, at tt with slews of 0.0186 ns, a clock to Q of 157 ps rising and 211 ps falling into 1 fF, a setup of 292 ps for a stored 1 and 494 ps for a stored 0, a hold of 140 and 71 ps, and minimum pulse widths of 195 ps high and 373 ps low. Setup and hold both grow with the slews, to 2.5 and 2.6 ns at 2.5074 ns, so a clock tree must keep its edges sharp and a block needs hold margin where its data paths are short. D presents 17 fF while CLK is low, because it writes the leader through MPP1, and CLK presents 3.8 fF. Leakage ranges from 200 to 269 pW over the eight levels of CLK, D and Q at tt. CLK's internal energy with D static at Q is about -3.3 fJ on the rising edge and +3.3 fJ on the falling edge at 0.0966 ns: the clock moves charge into the cell's supply and back, and its pin charge comes from the clock driver. On the energy bench at 100 MHz (README, Energy per cycle) it takes 6.17 fJ a cycle at 1.2 V and 2.21 fJ at 0.7 V with D static, 23 to 24% of sg13g2_dfrbp_1's, and 57.1 and 19.0 fJ with D changing every cycle, 81 to 82% of the kit cell's.
 
+brenka_dfdnu_1
+--------------
+
+brenka_dfdnu_1 is the hardened single-phase flip-flop (Q = D at the rising edge of CLK). It exists as a schematic with its circuit study (``schematics/brenka_dfdnu_1.cdl``, ``doc/dfdnu_study.rst``). It has no layout, LEF or Liberty yet, so it is not part of the library's views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, D is stored at its rising edge
+   * - D
+     - input
+     - data
+   * - Q
+     - output
+     - stored value
+   * - VDD, VSS
+     - supply
+     - 
+
+The leader holds D and its complement in two copies each (n12, n12b and n11, n11b), interlocked by four C-elements, and is written through four pMOS pass devices while CLK is low, with an adaptive-coupling element on each pull-down rail. The follower holds two copies of each value too (m1, m2 and m3, m4), fed from the four leader nodes through nMOS pass devices while CLK is high. m3 and m4 are C-elements of m1 and m2, and m1 and m2 are kept by weak C-elements of m3 and m4. Q is a C-element of m3 and m4 with a weak keeper. The circuit departs from TRIGON's text in its leader, its follower and its output, for reasons that ``doc/dfdnu_study.rst`` gives with the runs behind them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um)
+     - Reason
+   * - MNIA, MPIA, MNIB, MPIB, MNDA, MPDA, MNDB, MPDB
+     - 0.30, 0.50 / 0.13
+     - an inverter for each leader node (dna, dnb, da, db), so that one strike on an inverter output reaches one leader node and D reaches gates only
+   * - MPP1 to MPP4
+     - 0.50 / 0.13
+     - leader pass devices
+   * - ML11, ML11B, ML12, ML12B (16 devices)
+     - 0.80 / 0.13
+     - the leader must win against the follower's old state, shared through four pass devices at the rising edge, which leaders of 0.30 and 0.50 um did not at 0.70 V
+   * - MAC11, MAC11B, MAC12, MAC12B
+     - nMOS 0.80, pMOS 0.30 / 0.13
+     - adaptive-coupling elements, the nMOS as wide as the stack above it
+   * - MT3, MTM3
+     - 0.30 / 0.13
+     - follower pass devices of m1 and m3
+   * - MT4, MT5
+     - 0.30 / 0.22
+     - follower pass devices of m2 and m4, TRIGON's low-threshold T4 and T5 with the catalog's substitute
+   * - MF3, MF4 (8 devices)
+     - 0.30 / 0.20
+     - follower C-elements, weak so that the follower loses to the leader at the rising edge
+   * - MK1, MK2 (8 devices)
+     - 0.30 / 0.26
+     - keepers of m1 and m2, weaker than the C-elements that restore m3 and m4
+   * - MQP1, MQP2, MQN1, MQN2
+     - 1.12, 0.74 / 0.13
+     - output C-element, each stack as wide as brenka_inv_1's devices
+   * - MQIN, MQIP, MQKN, MQKP, MQKN3, MQKN4, MQKP3, MQKP4
+     - 0.30 / 0.13, MQKN and MQKP 0.30 / 0.50
+     - keeper of Q while m3 and m4 disagree, cut off while they agree
+
+On the schematic (``make study-dfdnu`` at commit 63ce97d) the cell captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V, holds every storage node and Q within 0.02% of the supply through a 1 ms stopped clock at the six corners of ``signoff/clocking.toml``, and passes the falling-edge race at every table slew up to 2.5074 ns at those corners, so its CLK max_transition is 2.5074 ns. No single strike of 100 fC flips Q at 1.2 V or 0.70 V, nor at 500 fC at 1.2 V. Q flips only when both nodes of one of these eleven pairs are struck together, which the layout must keep apart (``PROTECTED_PAIRS`` in ``brenka/catalog.py``): m1 and m2, m3 and m4, n11 and n11b, n12 and n12b, m1 and n12b, m2 and n12, m3 and n11b, m4 and n11, dna and dnb, dna and n11b, dnb and n11. The least critical charge of a protected pair is 10.9 fC (m1 and m2 at 1.2 V). With D toggling at 100 MHz the schematic takes 109.5 fJ a cycle at 1.2 V and 34.2 fJ at 0.70 V, 2.6 times brenka_dfsp_1's schematic, and 6.80 and 2.34 fJ with D static.
+
+Departures from TRIGON's text, each with its run in ``doc/dfdnu_study.rst``:
+
+- the leader is four interlocked C-elements, not two coupled Schmitt-trigger inverters, which failed the paper's single-node claims;
+- the four adaptive-coupling elements sit on the leader's pull-down rails only;
+- each leader node is written from an inverter of its own, and D reaches gates only;
+- m3 and m4 are C-elements of m1 and m2 instead of split-output inverters;
+- m1 and m2 are held by weak C-elements of m3 and m4, so that they hold both levels with CLK stopped;
+- the cell has no m5 and no T6, and Q is a C-element of m3 and m4 with a keeper that is cut off while m3 and m4 agree;
+- ten pairs besides m1 and m2 must be protected by distance.
+
 Threshold substitutions
 -----------------------
 
-SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold devices of TRIGON (sections III.A and III.B) become sg13_lv devices of another length or stacks of minimum-length devices. No cell of this release uses them, and brenka_dfdnu_1 will be the first. The table is ``THRESHOLD_SUBSTITUTES`` in ``brenka/catalog.py``, and ``doc/threshold_study.rst`` gives the device study behind each choice. The paper does not give every device's type. We read T1 as the feedback pMOS of the leader's Schmitt triggers, because section III.A says it leaves the gate of T2 slightly above GND, and T6 as an nMOS pass device of the follower, as the follower's pass devices of ACFF are (doc/dfdnu_study.rst). The leader's feedback nMOS, the mirror of T1, take the high-threshold nMOS substitute as well.
+SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold devices of TRIGON (sections III.A and III.B) become sg13_lv devices of another length or stacks of minimum-length devices. No cell of this release uses them. The schematic of brenka_dfdnu_1 gives its follower pass devices MT4 and MT5, TRIGON's low-threshold T4 and T5, the low-threshold nMOS substitute, and has no counterpart of T1 or T6 (section brenka_dfdnu_1 below). The table is ``THRESHOLD_SUBSTITUTES`` in ``brenka/catalog.py``, and ``doc/threshold_study.rst`` gives the device study behind each choice. The paper does not give every device's type. We read T1 as a high-threshold pMOS that leaves the gate of T2 slightly above GND (section III.A), and T6 as an nMOS pass device of the follower, as the follower's pass devices of ACFF are.
 
 .. list-table::
    :header-rows: 1

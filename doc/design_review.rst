@@ -225,3 +225,53 @@ One reviewer looked for faults in the flip-flop characteriser, the load index by
      - low
      - Leakage is read over the last 0.1 ms of a 1 ms transient, and a state whose supply current moved by more than 1% in the last half millisecond fails.
      - ``tests/test_flop.py`` fails a leakage run whose Q ends away from its level or whose supply sinks current; the drift check runs in every characterisation. The arcs check's leakage items pass at tt and ss.
+
+Review of the brenka_dfdnu_1 circuit
+------------------------------------
+
+The circuit of brenka_dfdnu_1 changed from TRIGON's Schmitt-trigger leader and split-output follower to interlocked C-elements in both latches (``doc/dfdnu_study.rst``). One reviewer, given only the requirements of the circuit study and a plan of the changed circuit with its netlist of 60 devices (before the inverters da and db and the cut-off keeper of Q), worked cases through it on the kit's models with decks of the reviewer's own (no wiring, D driven by sg13g2_inv_1, CLK by sg13g2_inv_2, strikes with the bench's time constants). The reviewer struck every node in both directions, whatever its diffusion. Our bench and TRIGON pull a node with nMOS diffusion only toward VSS and push a node with pMOS diffusion only toward VDD, so two of the findings lie outside that model. The stopped-clock hold at the six corners, the falling-edge race up to 3.12 ns, the hold of D after the edge and the captures at tt, ss and 0.70 V held in the reviewer's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - At tt 0.70 V, with the cell holding 0 and CLK high, 100 fC on the pin D inside the cell lifted D 0.85 V above VDD. The pass devices MPP1 and MPP2 opened together, n12 and n12b rose to about 1.0 V, and Q flipped. 75 fC held.
+     - high
+     - D reaches gates only. Two more inverters make da from dna and db from dnb, and MPP1 and MPP2 write n12 and n12b from them, so one strike on an inverter output reaches one leader node (64 devices).
+     - ``make study-dfdnu`` at 63ce97d struck da, db, dna and dnb as single nets at 1.2 V and 0.70 V, and no single strike flipped Q (doc/dfdnu_study.rst, Upsets). The bench never strikes a pin, and D now has no diffusion in the cell.
+   * - 32
+     - Both copies of one value in the leader, (n12, n12b) or (n11, n11b), struck together with CLK high at 1.2 V and 0.70 V, flip Q at 20 to 40 fC. A ring of four C-elements cannot restore two copies of the same value.
+     - high
+     - The pairs are protected by distance and declared in ``PROTECTED_PAIRS`` of ``brenka/catalog.py``. Each joins the two halves of the circuit, so the layout puts one half at each end of the cell.
+     - ``make study-dfdnu`` at 63ce97d struck every sensitive pair at 1.2 V and 0.70 V, and every pair that flipped Q is one of the eleven protected pairs. The spacing is judged on the layout by row seu_spacing, which stays pending with the cell.
+   * - 33
+     - (m3, m4), the inputs of the output C-element, flip Q in every state, phase and supply, and with CLK high they turn the leader over through their pass devices. The reviewer also flipped Q by pulling the stack middles pu3 and pu4 below their level and by pushing pd3 and pd4 above it.
+     - high
+     - (m3, m4) is a protected pair. The middles' cases need a pMOS-only node pulled toward VSS or an nMOS-only node pushed toward VDD, which neither the bench nor TRIGON counts, so there is no fix for them.
+     - As 32. In that run the bench found pu3, pu4, pd3 and pd4 sensitive in no state, because each sits at the rail toward which a strike on its diffusion would move it, so it struck none of them.
+   * - 34
+     - With CLK high a follower node stands for the leader node behind its pass device, so (n12, m2), (n12b, m1), (n11, m4) and (n11b, m3) are (n12, n12b) and (n11, n11b) again. At 0.70 V, n12 pulled to -0.93 V with CLK low opened T3 and pulled m1 below VSS.
+     - high
+     - These four pairs are protected as well, and each joins the two halves.
+     - As 32.
+   * - 35
+     - (n11, n11b) pulled below VSS at 1.2 V with CLK low and the cell holding 0 opened MTM3 and T5, whose gates are at VSS, and m3 and m4 fell. 70 fC held and 100 fC flipped Q. (n12, n12b) does the same through T3 and T4.
+     - high
+     - The pairs are the protected pairs of 32. A transmission gate or a second series device in the follower's inputs would isolate it, at the price of a clock inverter or a longer write path, and was not taken.
+     - As 32.
+   * - 36
+     - Pulling the keeper stack middles pk1 and pk2 down, or pushing nk1 and nk2 up, flips m1 and m2 together at 1.2 V with CLK low.
+     - medium
+     - None. pk1 and pk2 carry pMOS diffusion only and nk1 and nk2 nMOS only, so a strike moves them the other way.
+     - In the same run the bench found pk1, pk2, nk1 and nk2 sensitive in no state, for the same reason as in 33, so it struck none of them.
+   * - 37
+     - (dna, dnb) pushed above VDD at 0.70 V with CLK high and the cell holding 1 opened MPP3 and MPP4, and n11 and n11b rose together.
+     - medium
+     - (dna, dnb) is a protected pair, and the study found (dna, n11b) and (dnb, n11) at 0.70 V as well. (da, db) did not flip Q.
+     - As 32.

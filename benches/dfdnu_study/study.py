@@ -189,12 +189,16 @@ def run_falling(netlist, out):
     return lines, bad
 
 
-def run_upsets(netlist, out, workers):
+def run_upsets(netlist, out, workers, reuse=False):
     lines, failed, tables = [], 0, {}
     for vdd in SUPPLIES:
-        header = upset.standalone_header(Path(out) / f"{vdd:g}V", vdd)
         for pairs, kind in ((None, "single"), ("all", "pairs")):
             table = Path(out) / f"{kind}_{vdd:g}V.csv"
+            if reuse:
+                tables[(vdd, 1 if pairs is None else 2)] = upset.read_table(table)
+                lines.append(f"# {table} of an earlier run, judged again")
+                continue
+            header = upset.standalone_header(Path(out) / f"{vdd:g}V", vdd)
             found, ran = upset.run(netlist, CELL, header, Path(out) / f"{vdd:g}V" / kind, vdd, workers, pairs, table)
             if not ran:
                 raise StudyError(f"strike-free runs failed at {vdd:g} V: " + " ".join(found[1:]))
@@ -258,11 +262,13 @@ def run_energy(netlist, out):
 
 
 def run_part(job):
-    part, netlist, out, workers = job
+    part, netlist, out, workers, reuse = job
     started = time.monotonic()
     try:
-        if part in ("upsets", "faults"):
-            lines, bad = {"upsets": run_upsets, "faults": run_faults}[part](netlist, out, workers)
+        if part == "upsets":
+            lines, bad = run_upsets(netlist, out, workers, reuse)
+        elif part == "faults":
+            lines, bad = run_faults(netlist, out, workers)
         else:
             lines, bad = globals()[f"run_{part}"](netlist, out)
     except (StudyError, flops.FlopError, upset.UpsetError, energy.bench.EnergyError) as error:
@@ -276,6 +282,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(SCHEMATIC))
     parser.add_argument("--out", default="build/dfdnu_study")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="worker processes")
+    parser.add_argument("--reuse", action="store_true", help="judge the upset tables of an earlier run in --out again")
     args = parser.parse_args(argv)
     unknown = sorted(set(args.parts) - set(PARTS))
     if unknown:
@@ -286,9 +293,9 @@ def main(argv=None):
     parts = args.parts or list(PARTS)
     heavy = [part for part in parts if part in ("upsets", "faults")]
     light = [part for part in parts if part not in heavy]
-    jobs = [(part, args.netlist, Path(args.out) / part, max(1, args.jobs)) for part in heavy]
+    jobs = [(part, args.netlist, Path(args.out) / part, max(1, args.jobs), args.reuse) for part in heavy]
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(run_part, [(part, args.netlist, Path(args.out) / part, 1) for part in light]))
+        results = list(pool.map(run_part, [(part, args.netlist, Path(args.out) / part, 1, False) for part in light]))
     results += [run_part(job) for job in jobs]
     failed = 0
     for part, lines, bad, seconds in sorted(results, key=lambda result: PARTS.index(result[0])):

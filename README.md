@@ -2,7 +2,7 @@
 
 Brenka is a standard-cell library for IHP SG13G2 aimed at logic that must keep working well below 1.2 V. Every cell is drawn by our own KLayout Python code: PCells in a `klayout.db` library named Brenka, and an in-cell router that assembles them from a recipe. The cells use the kit's CoreSite row and abut the kit's sg13g2_stdcell cells, so a block can mix both libraries.
 
-This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the single-phase flip-flop brenka_dfsp_1, the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. brenka_dfsp_1 also has its schematic, a circuit study and a clock-edge bench. A small routed block in `block/` keeps its registers on brenka_dfsp_1 and uses every row cell. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The other flip-flops and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
+This release holds the combinational central cells (brenka_inv, buf, nand2, nor2 and a21oi at _1 and _2), the single-phase flip-flop brenka_dfsp_1, the tie cells brenka_tiehi and brenka_tielo and the fill cells brenka_fill_1, _2 and _4, each with layout, LEF, Liberty at tt and ss, and Verilog. brenka_dfsp_1 also has its schematic, a circuit study and a clock-edge bench. A small routed block in `block/` keeps its registers on brenka_dfsp_1 and uses every row cell. The PCell library holds MOS, StackedMOS, InverterPair, ACElement, TransmissionGate and Pin. The hardened flip-flop brenka_dfdnu_1 has a schematic and its circuit study but no layout yet. The other flip-flops and the studies are open items in `signoff/pending`. `doc/datasheet.rst` is the draft datasheet.
 
 ## Commands
 
@@ -11,7 +11,7 @@ make          # cells, LEF, extracted netlists, Liberty, Verilog, the routed blo
 make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/pcells.toml and signoff/clocking.toml, then make checks
 ```
 
-`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them. The circuit study of brenka_dfdnu_1 has begun on a draft schematic (`doc/dfdnu_study.rst`), whose capture sequence `python3 -m benches.dfdnu_study.sequence` runs.
+`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them. `make study-dfdnu` repeats the circuit study of the hardened flip-flop brenka_dfdnu_1 on its schematic (`doc/dfdnu_study.rst`, 48 minutes on seven worker processes of an eight-core machine at commit 63ce97d, 40 of them in the upset strikes).
 
 `make` installs the Python packages of `requirements.txt` when they are missing. The flow needs these tools on the path:
 
@@ -190,6 +190,21 @@ Its Liberty, from the characterisation of the layout of commit 14b93fd, with the
 
 Setup and hold both grow with the slews, so the window in which D must be still is about 0.6 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. With the keepers the entries of the two setup tables move by -9 to +14%, every hold entry of a stored 1 shrinks, and the hold of a stored 0 at slow edges falls to less than half, which fits a leader that now resists a D that moves after the edge. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 3.8 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 754 ps (725 ps before the keepers), because the pMOS pass devices pull the leader down slowly. The figures of the other sections that name an earlier commit (energy, upsets, the comparison with the kit and the routed block) come from the cell before its keepers and were not run again. In the routed block of this tree both rows of slack still meet at a 4 ns clock with no hold buffer, with 1.158 ns of setup slack and 0.231 ns of hold slack at tt (`make block-sta checks`, README, Routed block).
 
+## brenka_dfdnu_1
+
+brenka_dfdnu_1 is the hardened single-phase flip-flop of use case 2. It exists as a schematic (`schematics/brenka_dfdnu_1.cdl`, 68 devices) with its circuit study (`doc/dfdnu_study.rst`), and has no layout, LEF or Liberty yet. Its leader and its follower each hold two copies of D and two of its complement, interlocked by C-elements, so that an upset of any one node is corrected. `PROTECTED_PAIRS` in `brenka/catalog.py` lists the eleven node pairs whose joint upset flips Q. Each pair joins the two halves of the circuit, so the layout must put the halves apart. The datasheet gives its devices and its departures from TRIGON.
+
+`make study-dfdnu` at commit 63ce97d (its upset tables judged again with the protected pairs of the next commit) found:
+
+| run | result |
+|---|---|
+| capture sequence, tt 1.20 V, ss 1.08 V 125 C, tt 0.70 V | every capture right |
+| stopped clock, 1 ms, six corners | no level lost, every node within 0.02% of the supply |
+| falling-edge race, every table slew up to 2.5074 ns, six corners | no run disturbed, every capture right |
+| single strikes at 100 fC, 1.2 V and 0.70 V | 0 of 288 flip at each supply, none at 500 fC at 1.2 V |
+| pair strikes at 100 fC, 1.2 V and 0.70 V | 68 and 80 of 2448 flip, all of them protected pairs |
+| energy at 100 MHz, D toggling, 1.2 V and 0.70 V | 109.5 and 34.2 fJ, 2.6 times brenka_dfsp_1's schematic |
+
 ## Stopped clock
 
 A clock gate may stop CLK for much longer than a clock period, so `signoff/clocking.toml` also runs the bench stopped (`brenka/study/stopped.py`) on every flip-flop of its list at its six corners. It stores 0 and 1, stops CLK high and low for 1 ms with D opposite the stored value, and counts the runs in which Q, or one of the storage nodes that `STORAGE_NODES` in `brenka/catalog.py` names (ld, ldn, fd and fdn for brenka_dfsp_1), ends more than 10% of the supply from its level (row stopped_clock_hold). A node's level is the rail it held a few nanoseconds after the last edge. A node that D's edge lifted past its rail holds that rail, and one that lay more than 10% from both rails then counts as lost. `brenka.study.stopped.hold` and `brenka.study.falling.edges` run the two clocking benches on any flip-flop's schematic outside signoff, taking its pins from the catalog.
@@ -306,28 +321,28 @@ SG13G2 has one threshold for thin-oxide devices, so the high- and low-threshold 
 
 `brenka/study/upset.py` strikes the nets of a flip-flop with the current I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr)), tr = 10 ps and tf = 200 ps, made by ngspice's EXP source with both delays equal. A net held at 1 with nMOS diffusion is pulled toward VSS and a net held at 0 with pMOS diffusion is pushed from VDD. The source reaches the net by its flattened name (`xdut.ld`). It reads a CDL schematic or a `signoff extract` netlist, runs every case in its own folder with one ngspice thread, and also runs under signoff (`--signoff`, reading `$SIGNOFF_NETLIST`, `$SIGNOFF_HEADER` and the supply). It joins `signoff/brenka.toml` as the benches seu and seu_pairs together with brenka_dfdnu_1, so the upset rows stay pending until then.
 
-- Each run stores a value with a rising CLK edge, moves D to its new level a quarter of the half period later, lets CLK fall and then rise again to capture D. CLK and D edges take 0.0186 ns. The half period is 6 ns at 1.2 V and grows with the cube of 1.2 V over the supply (30 ns at 0.7 V).
+- Each run stores a value with a rising CLK edge, moves D to its new level a quarter of the half period later, lets CLK fall and then rise again to capture D. CLK and D edges take 0.0186 ns. The half period is 8 ns at 1.2 V and grows with the cube of 1.2 V over the supply (40.3 ns at 0.7 V). It was 6 ns until the stack middles of brenka_dfdnu_1's leader, which settle 2.5 ns after CLK falls at 1.2 V, needed a longer lead.
 - The states are both stored values, both clock phases and D = 0 and D = 1. A second set stops the clock for 1 ms in the struck phase before the strike, and that set also runs strike-free at 125 C. Each strike-free run must keep Q right at the end of both phases and after the capturing edge, otherwise the bench prints `reference_failures` and exits non-zero without counting a strike.
-- A strike lands half a phase before the edge that ends its phase. The strike-free runs measure how long the nets take to settle within 5% of the supply after D moves and after CLK falls, and the bench fails when the lead is shorter than the source's 1.5 ns decay plus that settling time. Settling ends at the first time step inside the band, so a long step lengthens it. At 0.7 V brenka_dfsp_1 settles 2.47 ns after CLK falls, so a strike needs 3.97 ns, and it lands 15 ns before its edge.
+- A strike lands half a phase before the edge that ends its phase. The strike-free runs measure how long the nets take to settle within 5% of the supply after D moves and after CLK falls, and the bench fails when the lead is shorter than the source's 1.5 ns decay plus that settling time. Settling ends at the first time step inside the band, so a long step lengthens it. At 0.7 V the extracted brenka_dfsp_1 of af619fa, before its keepers, settles 2.47 ns after CLK falls, so a strike needs 3.97 ns, and it lands 20.2 ns before its edge (15 ns with the 6 ns half period).
 - The sensitive nets of each state and phase come from the levels of the strike-free run at the strike moment and from the drains and sources of the netlist's devices. CLK, D, held inputs and the supplies are never struck.
 - A strike flips the cell when Q lies more than 10% of the supply from its value at the end of the struck phase or after the capturing edge. Every case is struck at 100 fC. At 1.2 V every case is also struck at 500 fC, and a case that flips there is bisected in 7 steps, between 0 and 100 fC when it flipped at 100 fC and between 100 and 500 fC otherwise.
 - `--pairs all` strikes every pair of nets that are sensitive in the same state and phase, two sources at once, each at the charge, and `--pairs FILE` strikes the pairs listed in a file.
 
 A strike inside the setup window is captured whatever the hardening, and `tests/test_upset.py` shows where that window ends on the extracted brenka_dfsp_1 at 0.7 V: 100 fC on ld with CLK low and D equal to the stored 1 leaves Q at 0 after the next rising edge when struck 2.5 ns before it, and Q is right when struck 3.0 ns before it. Q is already wrong at the end of the low phase in both runs, because the strike drives ld below VSS and opens the follower's nMOS pass device.
 
-`make seu-compare` strikes the extracted brenka_dfsp_1 and sg13g2_dfrbp_1 at 1.2 V (tt, 25 C). The tables come from its run at commit af619fa, which took 45 s and 106 s on eight cores. Each entry is the critical charge in fC, followed in parentheses by the value after the 1 ms stopped-clock hold where the two differ. A dash marks a net that is not sensitive in that state, and "> 500" a net that 500 fC does not flip.
+`make seu-compare` strikes the extracted brenka_dfsp_1 and sg13g2_dfrbp_1 at 1.2 V (tt, 25 C). The tables come from its run at commit 63ce97d, with brenka_dfsp_1's leader keepers and the 8 ns half period, which took 9 and 16 minutes on one worker process of a busy machine. Each entry is the critical charge in fC, followed in parentheses by the value after the 1 ms stopped-clock hold where the two differ. A dash marks a net that is not sensitive in that state, and "> 500" a net that 500 fC does not flip. The run of af619fa, before the keepers and with the 6 ns half period, gave brenka_dfsp_1 14.1 fC at least and sg13g2_dfrbp_1 the same figures as below.
 
-brenka_dfsp_1 (128 cases, 29 flip at 100 fC, least critical charge 14.1 fC):
+brenka_dfsp_1 (128 cases, 56 flip at 100 fC, least critical charge 13.3 fC):
 
 | net | Q0 D0 CLK high | Q0 D1 CLK high | Q1 D0 CLK high | Q1 D1 CLK high | Q0 D0 CLK low | Q0 D1 CLK low | Q1 D0 CLK low | Q1 D1 CLK low |
 |---|---|---|---|---|---|---|---|---|
 | dn | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
-| fd | 50.0 | 39.8 | 24.2 (21.9) | 32.0 | 35.2 | 35.2 | 14.1 | 14.1 |
-| fdn | 34.4 | 25.0 (24.2) | 43.8 | 53.1 | 16.4 | 16.4 | 37.5 | 37.5 |
-| ld | > 500 | 37.5 (36.7) | 26.6 (24.2) | 30.5 | > 500 | > 500 | > 500 | 66.4 |
-| ldn | 30.5 | 25.8 (25.0) | 39.8 (36.7) | > 500 | 60.2 | > 500 | > 500 | > 500 |
-| ldnx | > 500 | 92.2 (85.2) | 53.1 (50.0) | 82.8 | > 500 | > 500 | > 500 | > 500 |
-| ldx | 88.3 | 50.8 (50.0) | 115.6 (85.9) | > 500 | > 500 | > 500 | > 500 | > 500 |
+| fd | 49.2 | 40.6 | 33.6 | 43.0 | 34.4 | 34.4 | 13.3 | 13.3 |
+| fdn | 45.3 | 33.6 | 43.8 | 53.1 | 16.4 | 16.4 | 37.5 | 37.5 |
+| ld | > 500 | 37.5 | 35.9 | 42.2 | > 500 | > 500 | > 500 | 74.2 |
+| ldn | 42.2 | 36.7 | 38.3 | > 500 | 66.4 | > 500 | > 500 | > 500 |
+| ldnx | > 500 | 85.2 | 63.3 | 143.8 | > 500 | > 500 | > 500 | > 500 |
+| ldx | 150.0 | 63.3 | 86.7 | > 500 | > 500 | > 500 | > 500 | > 500 |
 | Q | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 | > 500 |
 
 sg13g2_dfrbp_1 (177 cases, 62 flip at 100 fC, least critical charge 17.2 fC):
