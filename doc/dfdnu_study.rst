@@ -234,4 +234,4 @@ With D toggling the hardened cell takes 2.6 times brenka_dfsp_1's energy at 1.2 
 Sizes and sites
 ~~~~~~~~~~~~~~~
 
-Every device is 0.30 um wide or more and at most 0.80 um (nMOS) and 1.12 um (pMOS), within the row that brenka_dfsp_1 uses, which ``benches.dfdnu_study.study sizes`` checks. The 68 devices fall into 34 gate columns where an nMOS and a pMOS of the same gate share a column: 4 for the input inverters, 4 for the leader and follower pass devices (all gated by CLK), 8 for the leader C-elements, 4 for the coupling elements, 4 each for the follower C-elements and the keepers of m1 and m2, 2 for the output and 4 for the keeper of Q. brenka_dfsp_1 spends 20 slots (13 gate columns, 5 breaks and 2 pin slots) in 23 sites. At its rate of one break for every two or three columns, brenka_dfdnu_1 would take 34 columns, 11 to 17 breaks and 2 pin slots, 50 to 56 sites, and its longer devices (L from 0.20 to 0.50 um) add about 1.4 um, so about 53 to 59 sites against the area goal of 58 sites (105.2352 um2). This is an estimate by hand. The halves that the protected pairs must keep apart and the routing of D and CLK to four and eight gates decide the real width.
+Every device is 0.30 um wide or more and at most 0.80 um (nMOS) and 1.12 um (pMOS), within the row that brenka_dfsp_1 uses, which ``benches.dfdnu_study.study sizes`` checks. The 68 devices fall into 34 gate columns where an nMOS and a pMOS of the same gate share a column: 4 for the input inverters, 4 for the leader and follower pass devices (all gated by CLK), 8 for the leader C-elements, 4 for the coupling elements, 4 each for the follower C-elements and the keepers of m1 and m2, 2 for the output and 4 for the keeper of Q. brenka_dfsp_1 spends 20 slots (13 gate columns, 5 breaks and 2 pin slots) in 23 sites. At its rate of one break for every two or three columns, brenka_dfdnu_1 would take 34 columns, 11 to 17 breaks and 2 pin slots, 50 to 56 sites, and its longer devices (L from 0.20 to 0.50 um) add about 1.4 um, so about 53 to 59 sites against the area goal of 58 sites (105.2352 um2). The estimate counts columns and was not laid out. The halves that the protected pairs must keep apart and the routing of D and CLK to four and eight gates decide the real width.

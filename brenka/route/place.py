@@ -501,7 +501,7 @@ class Placement:
             for slot, device in enumerate(order):
                 if device is None:
                     continue
-                # In a strip given by hand a device's Activ has its own width; a wider neighbour steps back
+                # In a strip ordered by the recipe a device's Activ has its own width; a wider neighbour steps back
                 # beside its gate (Drawing.step_activ), and 0.01 um more reach covers the step.
                 if self.recipe.order:
                     width = self.sizes[device.name][0]
