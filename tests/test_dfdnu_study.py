@@ -133,3 +133,25 @@ def test_patch_that_does_not_apply_fails(tmp_path):
 def test_missing_patch_fails(tmp_path):
     with pytest.raises(study.StudyError, match="does not exist"):
         study.patched("nokit_fault", study.SCHEMATIC, tmp_path)
+
+
+# TABLES OF AN EARLIER RUN
+def write_tables(folder, flips):
+    header = "cell,vdd,state,phase,nets,flip at 100 fC,critical charge\n"
+    for vdd in study.SUPPLIES:
+        (folder / f"single_{vdd:g}V.csv").write_text(header + f"{study.CELL},{vdd:g},Q1 D0,CLK low,m1 at 1,no,above 500 fC\n")
+        lines = [f"{study.CELL},{vdd:g},Q1 D0,CLK low,{nets},yes,20.0 fC\n" for nets in flips]
+        (folder / f"pairs_{vdd:g}V.csv").write_text(header + "".join(lines))
+
+
+def test_reused_tables_count_only_unprotected_pair_flips(tmp_path):
+    write_tables(tmp_path, ["m1 at 1 + m2 at 1", "m2 at 1 + m3 at 0"])
+    lines, failed = study.run_upsets(study.SCHEMATIC, tmp_path, 1, reuse=True)
+    assert failed == len(study.SUPPLIES)
+    assert "1.2 V, pairs: 1 cases, 1 flip at 100 fC, 1 of them unprotected" not in lines
+    assert "1.2 V, pairs: 2 cases, 2 flip at 100 fC, 1 of them unprotected" in lines
+
+
+def test_reuse_without_tables_fails(tmp_path):
+    with pytest.raises(study.upset.UpsetError, match="does not exist"):
+        study.run_upsets(study.SCHEMATIC, tmp_path, 1, reuse=True)
