@@ -171,7 +171,7 @@ def run_stopped(netlist, out):
         verdicts, _ = stopped.hold(netlist, corner, Path(out) / corner, CELL)
         lines.append(f"{corner}:")
         lines += stopped.report(verdicts)
-        lost += int(lines[-1].split("=")[-1])
+        lost += sum(verdict["lost"] for verdict in verdicts)
     return lines, lost
 
 
