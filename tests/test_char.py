@@ -229,3 +229,90 @@ def test_load_index_scales_with_drive_as_the_kit_does():
 def test_load_index_of_a_drive_that_is_no_whole_number_fails(drive):
     with pytest.raises(setup.SetupError, match="not a whole number of at least 1"):
         setup.loads(drive)
+
+
+# ARC EDGES
+EDGE_TIME = np.linspace(0, 2e-9, 401)
+
+
+def edge_data(out_start=0.0, out_end=VDD, load=0.001):
+    """One edge's waves: the input rises at RAMP_AT_NS, the output follows 0.1 ns later into load (pF)."""
+    start = run.RAMP_AT_NS * 1e-9
+    out = np.interp(EDGE_TIME, [start + 0.1e-9, start + 0.3e-9], [out_start, out_end])
+    return {"time": EDGE_TIME, "v(in1)": np.interp(EDGE_TIME, [start, start + 0.05e-9], [0.0, VDD]),
+            "v(out1)": out, "vdd1#branch": np.full_like(EDGE_TIME, -1e-6), "vin1#branch": np.zeros_like(EDGE_TIME),
+            "@cload1[i]": np.gradient(out, EDGE_TIME) * load * 1e-12}
+
+
+RISING_EDGE = {"input_rising": True, "output_rising": True, "slew": 0.0186}
+
+
+def test_edge_figures_give_delay_and_the_charge_into_the_load():
+    found = run.edge_figures(edge_data(out_end=VDD * 0.996, load=0.01), RISING_EDGE, 0.01, VDD)
+    assert found["delay"] == pytest.approx(0.2e-9 - 0.025e-9, rel=1e-3)
+    assert found["load_charge"] == pytest.approx(0.01e-12 * VDD * 0.996, rel=1e-3)
+    assert found["window"] == pytest.approx(2e-9 - run.RAMP_AT_NS * 1e-9)
+    assert found["supply"] == pytest.approx(VDD * 1e-6 * found["window"])
+
+
+def test_edge_figures_add_the_tail_run():
+    tail = {"supply": 3e-15, "charge": 1e-16, "load": 2e-16, "window": 4e-9}
+    alone = run.edge_figures(edge_data(), RISING_EDGE, 0.001, VDD)
+    found = run.edge_figures(edge_data(), RISING_EDGE, 0.001, VDD, tail)
+    for key in ("supply", "charge", "window"):
+        assert found[key] == pytest.approx(alone[key] + tail[key])
+    assert found["load_charge"] == pytest.approx(alone["load_charge"] + tail["load"])
+
+
+@pytest.mark.parametrize("away, passes", [(measure.SETTLED - 0.001, True), (measure.SETTLED + 0.001, False)])
+def test_edge_whose_operating_point_puts_the_output_off_its_old_rail_fails(away, passes):
+    data = edge_data(out_start=away * VDD)
+    if passes:
+        run.edge_figures(data, RISING_EDGE, 0.001, VDD)
+    else:
+        with pytest.raises(measure.MeasureError, match="operating point puts the output"):
+            run.edge_figures(data, RISING_EDGE, 0.001, VDD)
+
+
+def test_edge_whose_window_ends_before_the_output_settles_fails():
+    data = edge_data()
+    data["v(out1)"] = np.interp(EDGE_TIME, [0.1e-9, 3e-9], [0.0, VDD])
+    with pytest.raises(measure.MeasureError, match="output ends at"):
+        run.edge_figures(data, RISING_EDGE, 0.3, VDD)
+
+
+def test_each_slew_has_a_rising_and_a_falling_input_edge_that_stops_at_the_new_rail():
+    plan = run.edges(run.steps("tt"), VDD, False, {True: 2e-10, False: 3e-10})
+    assert len(plan) == 2 * len(setup.SLEWS_NS)
+    first, second = plan[0], plan[1]
+    assert first["input_rising"] and not first["output_rising"]
+    assert first["until"] == (("v(out1)", "lt", VDD * run.STOP_SHARE),)
+    assert second["until"] == (("v(out1)", "gt", pytest.approx(VDD * (1 - run.STOP_SHARE))),)
+    assert first["pwl"][0] == (0.0, 0.0) and first["pwl"][-1][1] == VDD
+    assert first["leakage"] == 2e-10 and second["leakage"] == 3e-10
+
+
+def settled_edge():
+    return run.edges(run.steps("tt"), VDD, False, {True: 2e-10, False: 3e-10})[0]
+
+
+def ended(supply, input_level=VDD, end=1e-9):
+    time = np.array([0.0, end / 2, end])
+    return {"time": time, "v(in1)": np.array([0.0, VDD / 2, input_level]), "vdd1#branch": -np.full(3, supply)}
+
+
+@pytest.mark.parametrize("away, tail", [(run.SETTLED_CURRENT * 0.99, False), (run.SETTLED_CURRENT * 1.01, True),
+                                        (-run.SETTLED_CURRENT * 0.99, False), (-run.SETTLED_CURRENT * 1.01, True)])
+def test_supply_just_inside_or_past_its_limit_of_leakage(away, tail):
+    edge = settled_edge()
+    assert run.needs_tail(ended(edge["leakage"] + away), edge) is tail
+
+
+def test_input_short_of_its_rail_needs_a_tail():
+    edge = settled_edge()
+    assert run.needs_tail(ended(edge["leakage"], input_level=VDD * 0.99), edge)
+
+
+def test_run_that_reached_its_last_stop_needs_no_tail():
+    edge = settled_edge()
+    assert not run.needs_tail(ended(edge["leakage"] + 1e-6, end=edge["stop"] * 1e-9), edge)

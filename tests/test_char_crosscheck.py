@@ -9,6 +9,9 @@ from brenka.char import run, setup
 
 CASES = Path(__file__).resolve().parent / "cases"
 SLEW, LOAD = 3, 3
+# The hand deck keeps the characteriser's former timeline: both edges in one run, 20 ns apart after each ramp
+RISE_AT_NS, SETTLE_NS = 0.2, 20.0
+HAND_STEP = 0.001           # ns, finer than any step of the characteriser
 
 
 @pytest.fixture(scope="module")
@@ -20,22 +23,22 @@ def both(tmp_path_factory):
     netlist = str(tech.kit_file("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"))
     options = spice["options"]
 
-    job = ("sg13g2_inv_1", corner, "A", "Y", {}, "negative_unate", netlist, options, str(folder / "arc"))
-    arc = run.run_arc(job)
     leakage = run.run_leakage(("sg13g2_inv_1", corner, netlist, options, str(folder / "leakage")))["leakage"]
+    job = ("sg13g2_inv_1", corner, "A", "Y", {}, "negative_unate", netlist, options, str(folder / "arc"), leakage)
+    arc = run.run_arc(job)
     tables = run.tables("sg13g2_inv_1", corner, [arc], leakage)
 
     step = run.steps(corner.name)[SLEW]
     longest = max(s["ramp"] for s in run.steps(corner.name))
-    fall_at = round(run.RISE_AT_NS + longest + run.SETTLE_NS, 6)
-    stop = round(fall_at + longest + run.SETTLE_NS, 6)
+    fall_at = round(RISE_AT_NS + longest + SETTLE_NS, 6)
+    stop = round(fall_at + longest + SETTLE_NS, 6)
     deck = (CASES / "inv_point.sp").read_text().format(
         models="\n".join(setup.model_lines(corner)), temp=corner.temp, vdd=corner.vdd, options=options,
-        netlist=netlist, rise_at=run.RISE_AT_NS, fall_at=fall_at, ramp=step["ramp"], load=setup.LOADS_PF[LOAD],
-        tmax=step["tmax"], stop=stop)
+        netlist=netlist, rise_at=RISE_AT_NS, fall_at=fall_at, ramp=step["ramp"], load=setup.LOADS_PF[LOAD],
+        tmax=HAND_STEP, stop=stop)
     log = run.run_ngspice(folder / "hand", deck)
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.M)}
-    window = (fall_at - run.RISE_AT_NS) * 1e-9
+    window = (fall_at - RISE_AT_NS) * 1e-9
     return corner, tables, values, window, leakage
 
 

@@ -1,11 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from brenka import tech
 from brenka.catalog import entry as catalog_entry
-from brenka.char import flop, netlist, setup
+from brenka.char import flop, measure, netlist, setup
 from brenka.char.spice import CharError
 
+ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 CORNER = setup.Corner("tt", "tt", VDD, 25)
 FAIL = 1 / flop.PUSHOUT
@@ -20,13 +23,32 @@ class Cliff:
         self.x0, self.slope = x0, slope
         self.calls = []
 
-    def __call__(self, xs):
-        self.calls.append(list(xs))
-        return [FAIL if x < self.x0 else -self.slope * (x - self.x0) for x in xs]
+    def __call__(self, x):
+        self.calls.append(x)
+        return FAIL if x < self.x0 else -self.slope * (x - self.x0)
+
+
+class Pushout:
+    """Margin of a flop whose clock-to-Q grows smoothly as x falls and passes the pushout limit at x0."""
+
+    def __init__(self, x0):
+        self.x0 = x0
+        self.calls = []
+
+    def __call__(self, x):
+        self.calls.append(x)
+        c2q = 1.0 + 0.1 * np.exp(-(x - self.x0) / 0.05)
+        return FAIL if c2q > 3 else 1 / flop.PUSHOUT - 1 / c2q
 
 
 def resolved(passing, failing):
-    return passing - failing <= flop.RESOLUTION_SHARE * max(abs(passing), flop.RESOLUTION_FLOOR)
+    return passing - failing <= flop.tolerance(passing)
+
+
+def test_tolerance_is_the_larger_of_its_share_and_its_floor():
+    assert flop.tolerance(0.01) == flop.RESOLUTION_FLOOR
+    assert flop.tolerance(-1.0) == pytest.approx(flop.RESOLUTION_SHARE)
+    assert flop.tolerance(1.0) == pytest.approx(flop.RESOLUTION_SHARE)
 
 
 @pytest.mark.parametrize("x0", [0.01, 0.37, 0.99])
@@ -35,37 +57,44 @@ def test_search_inside_the_bracket_converges_to_its_resolution(x0):
     passing, failing = flop.search(margin, 0.0, 1.0)
     assert failing < x0 <= passing
     assert resolved(passing, failing)
-    assert margin([passing])[0] <= 0 < margin([failing])[0]
+    assert margin(passing) <= 0 < margin(failing)
+
+
+@pytest.mark.parametrize("x0", [-0.2, 0.12, 0.55])
+def test_search_of_a_smooth_pushout_lands_within_its_resolution(x0):
+    margin = Pushout(x0)
+    passing, failing = flop.search(margin, x0 - 0.3, x0 + 0.4)
+    assert failing < x0 <= passing
+    assert resolved(passing, failing)
+    assert len(margin.calls) <= 8
 
 
 def test_search_calls_are_bounded_by_the_step_count():
     margin = Cliff(0.37)
     flop.search(margin, 0.0, 1.0)
-    assert 1 < len(margin.calls) <= 1 + flop.MAX_STEPS
-    assert len(margin.calls[0]) == flop.PROBES + 1
-    assert all(len(xs) <= flop.PROBES for xs in margin.calls[1:])
+    assert 2 < len(margin.calls) <= 2 + flop.MAX_STEPS
 
 
-# A step of 2.07 ns in ramp between neighbours, from a seed 10 ps below the answer
+# A step of 2.07 ns in ramp between neighbours, from a guess 10 ps below the answer
 @pytest.mark.parametrize("x0", [0.0, 0.03])
 def test_search_resolves_an_answer_near_zero_after_a_large_ramp_step(x0):
     margin = Cliff(x0)
     reach = 0.05 + 0.1 * abs(x0 - 0.01) + 2.07
-    passing, failing = flop.search(margin, x0 - 0.01 - reach / 2, x0 - 0.01 + reach)
+    passing, failing = flop.search(margin, x0 - 0.01 - reach, x0 - 0.01 + reach)
     assert failing < x0 <= passing
-    assert passing - failing <= flop.RESOLUTION_SHARE * max(abs(passing), flop.RESOLUTION_FLOOR)
-    assert len(margin.calls) <= 1 + flop.MAX_STEPS
+    assert resolved(passing, failing)
+    assert len(margin.calls) <= 2 + flop.MAX_STEPS
 
 
 def test_search_that_does_not_resolve_within_its_steps_fails():
     margin = Cliff(0.3, slope=0.0)
     with pytest.raises(CharError, match=f"not resolved after {flop.MAX_STEPS} steps"):
         flop.search(margin, -1e5, 1e5)
-    assert len(margin.calls) == 1 + flop.MAX_STEPS
+    assert len(margin.calls) == 2 + flop.MAX_STEPS
 
 
-# Two widenings from [0, 1] reach down to -3 and up to 4
-@pytest.mark.parametrize("x0", [-2.99, 3.99])
+# Six doublings from [0, 1] reach down to -63 and up to 64
+@pytest.mark.parametrize("x0", [-62.99, 63.99])
 def test_search_just_inside_the_widened_bracket_converges(x0):
     margin = Cliff(x0)
     passing, failing = flop.search(margin, 0.0, 1.0)
@@ -73,24 +102,24 @@ def test_search_just_inside_the_widened_bracket_converges(x0):
     assert resolved(passing, failing)
 
 
-@pytest.mark.parametrize("x0", [-3.01, 4.01])
+@pytest.mark.parametrize("x0", [-63.01, 64.01])
 def test_search_just_outside_the_widened_bracket_fails(x0):
     margin = Cliff(x0)
     with pytest.raises(CharError, match="not bracketed"):
         flop.search(margin, 0.0, 1.0)
-    assert len(margin.calls) == 1 + flop.WIDENINGS
+    assert len(margin.calls) == 2 + flop.WIDENINGS
 
 
 def test_search_of_a_flop_that_never_captures_fails():
     calls = []
 
-    def never(xs):
-        calls.append(xs)
-        return [FAIL] * len(xs)
+    def never(x):
+        calls.append(x)
+        return FAIL
 
     with pytest.raises(CharError, match="not bracketed.*does not capture"):
         flop.search(never, 0.0, 1.0)
-    assert len(calls) == 1 + flop.WIDENINGS
+    assert len(calls) == 2 + flop.WIDENINGS
 
 
 def test_bracket_ignores_the_order_of_insertion():
@@ -114,6 +143,41 @@ def test_bracket_without_a_failing_point_fails():
         flop._bracket({0.0: -0.1, 1.0: -0.2})
 
 
+# GUESSES
+RAMPS = {(i, j): (flop.ramp(flop.CONSTRAINT_SLEWS_NS[i]), flop.ramp(flop.CONSTRAINT_SLEWS_NS[j]))
+         for i in range(4) for j in range(4)}
+
+
+def test_guess_with_nothing_known_is_none():
+    assert flop.predict({}, (0, 0), RAMPS) is None
+
+
+def test_guess_from_one_neighbour_keeps_its_answer_and_reaches_a_third_of_the_ramp_step():
+    value, reach = flop.predict({(0, 0): 0.3}, (1, 0), RAMPS)
+    assert value == 0.3
+    assert reach == pytest.approx(0.01 + 0.02 * 0.3 + (RAMPS[(1, 0)][0] - RAMPS[(0, 0)][0]) / 3)
+
+
+def test_guess_extends_a_line_of_two_answers_along_the_ramp():
+    slope = 0.3
+    known = {(0, 0): 0.2, (1, 0): 0.2 + slope * (RAMPS[(1, 0)][0] - RAMPS[(0, 0)][0])}
+    value, reach = flop.predict(known, (2, 0), RAMPS)
+    assert value == pytest.approx(0.2 + slope * (RAMPS[(2, 0)][0] - RAMPS[(0, 0)][0]))
+    assert reach < 0.1
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.9), (0.9, 0.5)])
+def test_guess_between_unequal_estimates_spans_both_in_either_order(low, high):
+    known = {(0, 0): 0.0, (0, 1): low, (1, 0): 0.1}
+    value, reach = flop.predict(known, (1, 1), RAMPS)
+    assert value == pytest.approx(0.1 + low)
+    known = {(0, 0): 0.0, (0, 1): high, (1, 0): 0.1, (2, 1): 0.0, (3, 1): -(0.1 + low)}
+    value, reach = flop.predict(known, (1, 1), RAMPS)
+    estimates = [0.1 + high, 0.0 + (0.0 - -(0.1 + low)) / (RAMPS[(2, 1)][0] - RAMPS[(3, 1)][0]) *
+                 (RAMPS[(1, 1)][0] - RAMPS[(2, 1)][0])]
+    assert value - reach <= min(estimates) and max(estimates) <= value + reach
+
+
 # SEARCH POINT
 @pytest.fixture
 def job(tmp_path):
@@ -121,46 +185,91 @@ def job(tmp_path):
             "folder": str(tmp_path / "run")}
 
 
-def fake_evaluate(relaxed, x0, calls):
-    def evaluate(job, probe, xs, load):
-        calls.append(list(xs))
-        return [relaxed if x is None else (None if x < x0 else relaxed * (1 + 0.01 * np.exp(-(x - x0))))
-                for x in xs]
+class FakeBench:
+    def __init__(self, job):
+        self.job, self.vdd, self.relaxed = job, VDD, {}
+        self.entry = catalog_entry(job["cell"])
+
+
+@pytest.fixture
+def bench(job):
+    return FakeBench(job)
+
+
+def fake_evaluate(x0, calls):
+    def evaluate(bench, probe, x, relaxed, settle, tmax):
+        calls.append(x)
+        bench.job["transients"] = bench.job.get("transients", 0) + 1
+        return None if x < x0 else relaxed * (1 + 0.01 * np.exp(-(x - x0)))
     return evaluate
 
 
+def fake_relaxed(relaxed, calls):
+    def measure_relaxed(bench, probe, tmax):
+        calls.append((probe.value, probe.clock_slew))
+        bench.job["transients"] = bench.job.get("transients", 0) + 1
+        return relaxed, 0.1
+    return measure_relaxed
+
+
 @pytest.mark.parametrize("x0", [0.12, -0.3])
-def test_search_point_reports_the_least_pass_with_its_guard(monkeypatch, job, x0):
-    calls = []
-    monkeypatch.setattr(flop, "evaluate", fake_evaluate(3e-10, x0, calls))
-    found = flop.search_point(job, "hold", 1, 0.0186, 0.0186, None)
+def test_search_point_reports_the_least_pass_with_its_guard(monkeypatch, bench, x0):
+    calls, relaxed = [], []
+    monkeypatch.setattr(flop, "evaluate", fake_evaluate(x0, calls))
+    monkeypatch.setattr(flop, "measure_relaxed", fake_relaxed(0.3, relaxed))
+    found = flop.search_point(bench, "hold", 1, 0.0186, 0.0186, None)
     assert found["failing"] < x0 <= found["passing"]
     assert resolved(found["passing"], found["failing"])
-    assert found["value"] == pytest.approx(found["passing"] + flop.GUARD_NS)
-    assert found["relaxed"] == 3e-10
-    assert calls[0][0] is None and all(None not in xs for xs in calls[1:])
-    assert len(calls) <= 1 + flop.MAX_STEPS
+    guard = max(flop.GUARD_FLOOR, flop.GUARD_SHARE * abs(found["passing"]))
+    assert found["value"] == pytest.approx(found["passing"] + guard)
+    assert found["relaxed"] == 0.3
+    assert found["transients"] == len(calls) + 1
+    assert len(calls) <= 2 + flop.WIDENINGS + flop.MAX_STEPS
 
 
-def test_seeded_search_point_brackets_around_its_neighbour(monkeypatch, job):
+def test_resolution_and_guard_keep_an_answer_within_two_percent_or_two_ps_of_the_least_pass():
+    for least in (-1.0, -0.05, 0.0, 0.02, 0.1, 1.0, 2.5):
+        # the widest last bracket: the passing end lies its own tolerance above the least passing offset
+        passing = least
+        for _ in range(50):
+            passing = least + flop.tolerance(passing)
+        worst = passing + max(flop.GUARD_FLOOR, flop.GUARD_SHARE * abs(passing)) - least
+        assert worst <= max(0.002, 0.02 * abs(least)) + 1e-12, least
+
+
+def test_search_point_measures_the_relaxed_copy_once_for_each_level_and_clock_slew(monkeypatch, bench):
+    relaxed = []
+    monkeypatch.setattr(flop, "evaluate", fake_evaluate(0.2, []))
+    monkeypatch.setattr(flop, "measure_relaxed", fake_relaxed(0.3, relaxed))
+    for d_slew in (0.0186, 0.51636):
+        flop.search_point(bench, "setup", 1, d_slew, 0.0186, None)
+    flop.search_point(bench, "setup", 1, 0.0186, 0.51636, None)
+    assert relaxed == [(1, 0.0186), (1, 0.51636)]
+
+
+def test_guessed_search_point_brackets_around_its_guess(monkeypatch, bench):
     calls = []
-    monkeypatch.setattr(flop, "evaluate", fake_evaluate(3e-10, 0.2, calls))
-    found = flop.search_point(job, "setup", 1, 0.0186, 0.0186, (0.19, 0.0186, 0.0186))
+    monkeypatch.setattr(flop, "evaluate", fake_evaluate(0.2, calls))
+    monkeypatch.setattr(flop, "measure_relaxed", fake_relaxed(0.3, []))
+    found = flop.search_point(bench, "setup", 1, 0.0186, 0.0186, (0.19, 0.03))
     assert found["failing"] < 0.2 <= found["passing"]
-    reach = 0.05 + 0.1 * 0.19
-    assert calls[0][1] == pytest.approx(0.19 - reach / 2) and calls[0][-1] == pytest.approx(0.19 + reach)
+    assert calls[:2] == [pytest.approx(0.22), pytest.approx(0.16)]
 
 
-def test_search_point_whose_relaxed_copy_does_not_capture_fails(monkeypatch, job):
-    monkeypatch.setattr(flop, "evaluate", lambda job, probe, xs, load: [None] * len(xs))
+def test_search_point_whose_relaxed_copy_does_not_capture_fails(monkeypatch, bench):
+    def broken(bench, probe, tmax):
+        raise CharError("the relaxed copy does not capture")
+
+    monkeypatch.setattr(flop, "measure_relaxed", broken)
     with pytest.raises(CharError, match="relaxed copy does not capture"):
-        flop.search_point(job, "setup", 1, 0.0186, 0.0186, None)
+        flop.search_point(bench, "setup", 1, 0.0186, 0.0186, None)
 
 
-def test_search_point_of_a_flop_that_never_captures_a_probe_fails(monkeypatch, job):
-    monkeypatch.setattr(flop, "evaluate", fake_evaluate(3e-10, np.inf, []))
+def test_search_point_of_a_flop_that_never_captures_a_probe_fails(monkeypatch, bench):
+    monkeypatch.setattr(flop, "evaluate", fake_evaluate(np.inf, []))
+    monkeypatch.setattr(flop, "measure_relaxed", fake_relaxed(0.3, []))
     with pytest.raises(CharError, match="sg13g2_dfrbpq_1 setup of 1 .*not bracketed"):
-        flop.search_point(job, "setup", 1, 0.0186, 0.0186, None)
+        flop.search_point(bench, "setup", 1, 0.0186, 0.0186, None)
 
 
 # WAVES
@@ -373,10 +482,14 @@ def chain_value(kind, value, i, j):
     return round(base + 0.01 * i + 0.001 * j, 6)
 
 
+REACHED = 0.995              # share of vdd that a rising Q has reached where its run stops
+
+
 def clock_to_q_result(i, j):
     return {edge: {"delay": (2e-10 if edge == "rise" else 1.8e-10) + 1e-11 * i + 1e-12 * j,
                    "slew": 1e-10 + 1e-12 * j, "supply": (5e-14 if edge == "rise" else 2e-14) + 1e-15 * j,
-                   "window": 6e-9} for edge in ("rise", "fall")}
+                   "window": 6e-9, "load_charge": LOADS[j] * 1e-12 * VDD * (REACHED if edge == "rise" else -1)}
+            for edge in ("rise", "fall")}
 
 
 def job_results():
@@ -417,12 +530,12 @@ def test_pulse_widths_go_under_high_and_low_as_the_wider_of_both_levels(table):
 
 
 @pytest.mark.parametrize("edge, before, after", [("rise", (0, 1, 0), (1, 1, 1)), ("fall", (0, 0, 1), (1, 0, 0))])
-def test_clock_to_q_energy_takes_off_leakage_and_only_a_rising_load(table, edge, before, after):
+def test_clock_to_q_energy_takes_off_leakage_and_the_charge_of_a_rising_load(table, edge, before, after):
     i, j = 2, 5
     point = clock_to_q_result(i, j)[edge]
     energy = point["supply"] - (supply_leakage(before) + supply_leakage(after)) * VDD / 2 * point["window"]
     if edge == "rise":
-        energy -= LOADS[j] * 1e-12 * VDD ** 2
+        energy -= LOADS[j] * 1e-12 * REACHED * VDD ** 2
     assert table["clock_to_q"][f"{edge}_power"][i][j] == pytest.approx(energy * 1e12, abs=1e-11)
     assert table["clock_to_q"][f"cell_{edge}"][i][j] == pytest.approx(point["delay"] * 1e9)
 
@@ -520,3 +633,58 @@ def test_leakage_with_a_supply_that_sinks_current_fails(monkeypatch, job):
     monkeypatch.setattr(flop, "transient", fake_leakage(supply))
     with pytest.raises(CharError, match="sinks .* in !CLK&D&!Q"):
         flop.leakage_run(job)
+
+
+# STORED LEVEL
+class StoredBench:
+    job = {"cell": "brenka_dfsp_1", "corner": CORNER}
+    vdd = VDD
+    check_stored = flop.Bench.check_stored
+
+
+STORED_TIME = np.linspace(0, 1e-9, 101)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("away, holds", [(flop.HELD - 0.001, True), (flop.HELD + 0.001, False)])
+def test_stored_level_just_inside_or_past_its_limit_before_the_edge(level, away, holds):
+    rail = VDD * level
+    q = np.full_like(STORED_TIME, rail)
+    q[50] = rail + (away if level == 0 else -away) * VDD
+    wave = {"time": STORED_TIME, "q": q}
+    if holds:
+        StoredBench().check_stored(wave, level, 0.6, "test")
+    else:
+        with pytest.raises(CharError, match="operating point does not hold Q"):
+            StoredBench().check_stored(wave, level, 0.6, "test")
+
+
+def test_stored_level_that_moves_only_after_the_edge_holds():
+    q = np.where(STORED_TIME > 0.7e-9, VDD, 0.0)
+    StoredBench().check_stored({"time": STORED_TIME, "q": q}, 0, 0.6, "test")
+
+
+# A node held only on gates follows D through its pass device's leakage at the operating point
+def test_operating_point_of_a_dynamic_latch_does_not_hold_its_level(tmp_path):
+    corners, spice = setup.configuration(ROOT / "signoff/brenka.toml")
+    corner = next(c for c in corners if c.name == "tt")
+    job = {"cell": "brenka_dfsp_1", "corner": corner, "netlist": str(ROOT / "tests/cases/dynamic_flop.spice"),
+           "options": spice["options"], "folder": str(tmp_path)}
+    bench = flop.Bench(job, [1], [setup.loads(1)[flop.CONSTRAINT_LOAD_INDEX]], "bench")
+    try:
+        with pytest.raises(CharError, match="operating point does not hold Q at 1.2 V"):
+            flop.measure_relaxed(bench, flop.Probe("setup", 0, 0.0186, 0.0186), 0.003)
+    finally:
+        bench.close()
+
+
+# WINDOW
+def test_q_that_crossed_in_time_but_has_not_settled_when_the_run_ends_fails_the_run():
+    wave = q_wave([3.0e-9, 3.4e-9, 9.0e-9], [0.0, VDD * 0.6, VDD * 0.85])
+    with pytest.raises(flop.WindowError, match="crossed at"):
+        flop.clock_to_q(wave, VDD, EDGE, START, 1, STOP, deadline=3.5e-9)
+
+
+def test_q_that_crossed_after_its_deadline_and_has_not_settled_is_a_failed_capture():
+    wave = q_wave([3.0e-9, 3.4e-9, 9.0e-9], [0.0, VDD * 0.4, VDD * 0.85])
+    assert flop.clock_to_q(wave, VDD, EDGE, START, 1, STOP, deadline=3.5e-9) is None

@@ -125,7 +125,11 @@ def hand_setup(kit):
 
 @pytest.fixture(scope="module")
 def our_setup(kit):
-    return flop.search_point(job(kit, "setup"), "setup", 1, D_SLEW, CLOCK_SLEW, None)
+    bench = flop.Bench(job(kit, "setup"), [0], [setup.loads(1)[flop.CONSTRAINT_LOAD_INDEX]], "bench")
+    try:
+        return flop.search_point(bench, "setup", 1, D_SLEW, CLOCK_SLEW, None)
+    finally:
+        bench.close()
 
 
 def least_pass(passes):
@@ -144,17 +148,20 @@ def test_hand_setup_deck_brackets_its_answer_in_the_fine_steps(hand_setup):
 
 
 # The hand answer lies within one of its 2 ps steps, ours within its last bracket, and the two runs use different
-# time steps (5 ps here, flop.py's step_limit there), which moves the pushout point by up to GUARD_NS.
+# time steps (5 ps here, flop.py's step_limit there) and timelines, which move the pushout point by up to 2 ps.
+TIME_STEP_SHIFT = 0.002
+
+
 def test_setup_agrees_with_the_hand_deck(our_setup, hand_setup):
     passing, _ = least_pass(hand_setup[1])
-    tolerance = STEP + flop.GUARD_NS + (our_setup["passing"] - our_setup["failing"])
+    tolerance = STEP + TIME_STEP_SHIFT + (our_setup["passing"] - our_setup["failing"])
     assert our_setup["passing"] == pytest.approx(passing, abs=tolerance)
 
 
-def test_guarded_setup_is_not_below_a_failing_hand_offset(our_setup, hand_setup):
+def test_setup_is_not_below_a_failing_hand_offset(our_setup, hand_setup):
     _, failing = least_pass(hand_setup[1])
     assert our_setup["value"] > failing
 
 
 def test_relaxed_clock_to_q_agrees_with_the_hand_deck(our_setup, hand_setup):
-    assert our_setup["relaxed"] == pytest.approx(hand_setup[0], rel=0.02)
+    assert our_setup["relaxed"] * 1e-9 == pytest.approx(hand_setup[0], rel=0.02)

@@ -8,8 +8,8 @@ module brenka_a21oi_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.198, 0.157);
-    (A2 => Y) = (0.205, 0.160);
+    (A1 => Y) = (0.200, 0.158);
+    (A2 => Y) = (0.206, 0.160);
     (B1 => Y) = (0.199, 0.105);
   endspecify
 endmodule

@@ -8,8 +8,8 @@ module brenka_a21oi_2 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.197, 0.156);
-    (A2 => Y) = (0.204, 0.159);
+    (A1 => Y) = (0.198, 0.157);
+    (A2 => Y) = (0.205, 0.160);
     (B1 => Y) = (0.196, 0.104);
   endspecify
 endmodule

@@ -6,7 +6,7 @@ module brenka_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.144, 0.139);
+    (A => X) = (0.144, 0.140);
   endspecify
 endmodule
 `endcelldefine

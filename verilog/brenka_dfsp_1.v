@@ -9,8 +9,8 @@ module brenka_dfsp_1 (Q, CLK, D);
   always @(posedge CLK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.289, 0.350);
-    $setuphold(posedge CLK, D, 0.494, 0.140);
+    (posedge CLK => (Q +: D)) = (0.290, 0.352);
+    $setuphold(posedge CLK, D, 0.444, 0.139);
   endspecify
 endmodule
 `endcelldefine

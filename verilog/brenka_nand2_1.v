@@ -7,7 +7,7 @@ module brenka_nand2_1 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.118, 0.150);
+    (A => Y) = (0.118, 0.151);
     (B => Y) = (0.120, 0.152);
   endspecify
 endmodule

@@ -7,7 +7,7 @@ module brenka_nand2_2 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.117, 0.148);
+    (A => Y) = (0.116, 0.149);
     (B => Y) = (0.120, 0.152);
   endspecify
 endmodule

@@ -7,8 +7,8 @@ module brenka_nor2_1 (Y, A, B);
   input B;
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.193, 0.106);
-    (B => Y) = (0.191, 0.104);
+    (A => Y) = (0.194, 0.107);
+    (B => Y) = (0.192, 0.104);
   endspecify
 endmodule
 `endcelldefine

@@ -2,34 +2,47 @@ import itertools
 from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
+
 from brenka.catalog import entry as catalog_entry
-from brenka.char import measure, netlist, setup
+from brenka.char import measure, netlist, session, setup
 from brenka.char.spice import TEMPLATES, CharError, run_ngspice
 
 CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 PUSHOUT = 1.10               # clock-to-Q may grow this far over its relaxed value at a constraint
-MAX_STEPS = 7                # steps after the first transient before a search that has not resolved fails
-RESOLUTION_SHARE = 0.1       # a search stops once its bracket is this share of its answer,
-RESOLUTION_FLOOR = 0.01      # or of this many ns for an answer nearer zero
-PROBES = 4                   # copies of the cell in each step of a search
-# Clock-to-Q can jump from near its relaxed value to a failed capture within a picosecond, and where that
-# cliff lies moves by about 2 ps with ngspice's time steps, so each answer keeps this much beyond the last pass.
-GUARD_NS = 0.002
-WIDENINGS = 2                # times a seeded bracket may grow before the search fails
+MAX_STEPS = 12               # transients after the bracket before a search that has not resolved fails
+RESOLUTION_SHARE = 0.013     # a search stops once its bracket is this share of its answer,
+RESOLUTION_FLOOR = 0.0013    # or this many ns, whichever is larger
+# A finer time step moves where a capture fails by up to about 0.5 ps at sharp edges, so each answer keeps this
+# share of itself, or this many ns, beyond the last pass
+GUARD_SHARE = 0.005
+GUARD_FLOOR = 0.0005
+WIDENINGS = 6                # times a bracket may grow, doubling, before the search fails
 CONSTRAINT_LOAD_INDEX = 1    # Q load of the constraint and pulse-width runs
 FUNCTION = 0.10              # share of vdd that a stored level may lie from its rail
+STOP_SHARE = 0.005           # a run may stop once Q lies this share of vdd from its new rail
+HELD = 0.02                  # share of vdd that Q may lie from the old level's rail before the measured edge
 
-# Timeline (ns): a fast priming pulse stores the old level, then the measured edges follow
+# Timeline (ns). Each transient starts from an operating point that stores the old level, which the run checks.
+START = 0.05                 # first edge after the operating point
+CAPTURE_SETTLE = 2.0         # longest wait after the relaxed clock edge for Q to settle
+POWER_SETTLE = 1.5           # quiet time after an edge of the pin energy runs
+POWER_TAIL = 0.2             # the last part of that time, whose supply energy must be negligible
+POWER_TAIL_SHARE = 0.01
+POWER_TAIL_FLOOR = 2e-18     # J
+EDGE_SETTLE = 20.0           # longest wait for Q after an edge of the clock-to-Q runs
+INNER_SETTLE = 1.0           # least time after a clock edge for the inner nodes to settle
+# A node held only through a weak coupling device settles within about 100 us at tt, so leakage is read at 1 ms
+# and must hold within LEAKAGE_DRIFT of its value half a millisecond before
 FAST_SLEW = 0.0186
 PRIME_AT = 0.05
 PRIME_HIGH = 0.6
 HOLD_MARGIN = 0.4
-LOW_MIN = 0.3
-CAPTURE_SETTLE = 2.0
-RELAXED_LEAD = 2.0
-EDGE_SETTLE = 6.0            # quiet time after each edge of the clock-to-Q and power runs
-# A node held only through a weak coupling device settles within about 100 us at tt, so leakage is read at 1 ms
-# and must hold within LEAKAGE_DRIFT of its value half a millisecond before
+# A priming run ends 2 ns after its last edge, by which every node must lie still within 1% of vdd over the
+# last 0.5 ns: after 0.4 ns at ss the leader can still be moving, and a nodeset taken then finds the wrong state
+PRIME_SETTLE = 2.0
+PRIME_QUIET = 0.5
+PRIME_STILL = 0.01
 LEAKAGE_STOP = 1e6
 LEAKAGE_WINDOW = 1e5
 LEAKAGE_STEP = 1e3
@@ -78,6 +91,9 @@ class Wave:
 
     def text(self):
         return " ".join(f"{time:.6f}n {level:.6g}" for time, level in self.points)
+
+    def seconds(self):
+        return [(time * 1e-9, level) for time, level in self.points]
 
     def end(self):
         return self.points[-1][0]
@@ -130,7 +146,7 @@ def transient(job, copies, stop, tmax, title):
             options=job["options"], netlist=job["netlist"], ports=ports, nodes=port_nodes(entry, ports),
             held=list(entry.held), copies=[{"label": c["label"], "clk": c["clk"].text(), "d": c["d"].text(),
                                             "load": c["load"]} for c in copies],
-            stop=round(stop, 6), tmax=round(tmax, 6), file="waves.txt")
+            stop=round(stop, 6), tmax=round(tmax, 6), file="waves.txt", nodeset={})
         try:
             run_ngspice(folder, text)
             break
@@ -150,18 +166,148 @@ def transient(job, copies, stop, tmax, title):
     return waves
 
 
-def step_limit(*slews):
-    return min(max(min(ramp(s) for s in slews) / 10, 0.002), 0.02)
+def step_limit(load, drive, *slews):
+    """Largest time step (ns) of a run with these input slews, and of the Q edge into a load (pF) where one is
+    measured; a search's verdicts need only the input ramps resolved."""
+    return setup.largest_step(min(ramp(s) for s in slews), load, drive)
+
+
+# BENCH
+class Bench:
+    """Copies of the flop kept loaded in the process's ngspice; each transient starts from an operating point.
+
+    stored gives each copy's old level (0 or 1). For every set of CLK and D levels that transients start from, a
+    priming run first stores the old level with a fast CLK pulse and then moves CLK and D to those levels, and the
+    circuit is loaded with a nodeset of every node at its end, so that the operating point starts from the stored
+    state. Every transient checks that Q starts at the old level and still holds it when its first measured edge
+    begins; a node held only dynamically fails that check.
+    """
+
+    def __init__(self, job, stored, loads, name, load_current=False):
+        self.job, self.entry, self.vdd = job, catalog_entry(job["cell"]), job["corner"].vdd
+        self.stored, self.loads, self.name = list(stored), list(loads), name
+        self.load_current = load_current
+        self.relaxed = {}
+        self.circuits = {}
+
+    def circuit(self, levels):
+        """The circuit whose operating point has each copy's CLK and D at levels (0 or 1 each)."""
+        if levels in self.circuits:
+            return self.circuits[levels]
+        folder = Path(self.job["folder"]) / self.name / f"op{len(self.circuits)}"
+        fast = ramp(FAST_SLEW)
+        clock_up = PRIME_AT + PRIME_HIGH + fast + HOLD_MARGIN
+        data_moves = clock_up + fast + HOLD_MARGIN
+        sources = {"vtimer": [(0.0, 0.0), (START * 1e-9, 1.0)]}
+        for k, (level, (clock_level, data_level)) in enumerate(zip(self.stored, levels), 1):
+            clock = prime(self.vdd)
+            if clock_level:
+                clock.to(clock_up, fast, self.vdd)
+            data = Wave(self.vdd * level)
+            if data_level != level:
+                data.to(data_moves, fast, self.vdd * data_level)
+            sources[f"vclk{k}"] = clock.seconds() + [(1.0, clock.level)]
+            sources[f"vd{k}"] = data.seconds() + [(1.0, data.level)]
+        priming = session.Circuit(folder / "prime", self.deck({}, f"{self.name} priming"))
+        try:
+            # The priming run's state only seeds the nodeset, so its steps may be coarse
+            nodes = priming.settled_nodes(sources, setup.STEP_CEILING * 1e-9,
+                                          (data_moves + fast + PRIME_SETTLE) * 1e-9, PRIME_QUIET * 1e-9,
+                                          PRIME_STILL * self.vdd)
+        finally:
+            priming.close()
+        self.job["transients"] = self.job.get("transients", 0) + 1
+        copies = range(1, len(self.stored) + 1)
+        driven = {f"{node}{k}" for k in copies for node in ("vdd", "clk", "d")} | {"timer"}
+        driven |= {f"held{k}_{pin}" for k in copies for pin, _ in self.entry.held}
+        nodeset = {node: value for node, value in nodes.items() if node not in driven}
+        self.circuits[levels] = session.Circuit(folder, self.deck(nodeset, f"{self.name} from {levels}"))
+        if self.load_current:
+            self.circuits[levels].save(["@cload1[i]"])
+        return self.circuits[levels]
+
+    def deck(self, nodeset, title):
+        ports = netlist.ports(self.job["netlist"], self.job["cell"])
+        copies = [{"label": f"stores {level}", "clk": "0 0 1n 0",
+                   "d": f"0 {self.vdd * level:g} 1n {self.vdd * level:g}", "load": load}
+                  for level, load in zip(self.stored, self.loads)]
+        return TEMPLATES.get_template("flop.sp.j2").render(
+            cell=self.job["cell"], title=title, corner=self.job["corner"],
+            models=setup.model_lines(self.job["corner"]), options=self.job["options"], netlist=self.job["netlist"],
+            ports=ports, nodes=port_nodes(self.entry, ports), held=list(self.entry.held), copies=copies,
+            nodeset=nodeset, file=None)
+
+    def close(self):
+        for circuit in self.circuits.values():
+            circuit.close()
+        self.circuits = {}
+
+    def alter_load(self, load):
+        """Every circuit's first copy gets the load (pF)."""
+        self.loads[0] = load
+        for circuit in self.circuits.values():
+            circuit.alter("cload1", load * 1e-12)
+
+    def run(self, waves, stop, tmax, until=(), earliest=None):
+        """One transient of (clock, data) waves per copy; each copy's time, CLK, D, Q and currents. The run ends
+        at stop, or once every condition of until holds and the time is past earliest (ns)."""
+        # The timer passes 0.999 V exactly at earliest
+        sources = {"vtimer": [(0.0, 0.0), ((earliest or START) / 0.999 * 1e-9, 1.0)]}
+        if until:
+            until = tuple(until) + (("v(timer)", "gt", 0.999),)
+        for k, (clock, data) in enumerate(waves, 1):
+            sources[f"vclk{k}"] = clock.seconds()
+            sources[f"vd{k}"] = data.seconds()
+        names = ["@cload1[i]"] if self.load_current else []
+        for k in range(1, len(waves) + 1):
+            names += [f"v(clk{k})", f"v(d{k})", f"v(q{k})", f"vdd{k}#branch", f"vclk{k}#branch", f"vd{k}#branch"]
+        levels = tuple((int(clock.points[0][1] > self.vdd / 2), int(data.points[0][1] > self.vdd / 2))
+                       for clock, data in waves)
+        circuit = self.circuit(levels)
+        for attempt in range(RETRIES + 1):
+            try:
+                found = circuit.transient(sources, tmax * 1e-9, stop * 1e-9, names, until)
+                break
+            except CharError as error:
+                # ngspice's step control sometimes stalls at a ramp's corner; a finer step passes it
+                if "timestep too small" not in str(error).lower() or attempt == RETRIES:
+                    raise
+                tmax *= 0.6
+        self.job["transients"] = self.job.get("transients", 0) + 1
+        return [{"time": found["time"], "clk": found[f"v(clk{k})"], "d": found[f"v(d{k})"], "q": found[f"v(q{k})"],
+                 "supply": found[f"vdd{k}#branch"], "clk_current": found[f"vclk{k}#branch"],
+                 "d_current": found[f"vd{k}#branch"], "load_current": found.get("@cload1[i]") if k == 1 else None}
+                for k in range(1, len(waves) + 1)]
+
+    def check_stored(self, wave, level, until, what):
+        """Q must lie within HELD of its old rail at the operating point and until the given time."""
+        rail = self.vdd * level
+        time, q = wave["time"], wave["q"]
+        inside = time <= until * 1e-9
+        worst = float(np.max(np.abs(q[inside] - rail))) if np.any(inside) else abs(q[0] - rail)
+        if worst > HELD * self.vdd:
+            raise CharError(f"{self.job['cell']} at {self.job['corner'].name}, {what}: the operating point does not "
+                            f"hold Q at {rail:g} V; Q lies {worst:.4g} V from it before {until:.4g} ns")
+
+
+def q_until(level, vdd, copies):
+    """Stop conditions: every copy's Q within STOP_SHARE of vdd of the rail of level."""
+    if level:
+        return tuple((f"v(q{k})", "gt", vdd * (1 - STOP_SHARE)) for k in range(1, copies + 1))
+    return tuple((f"v(q{k})", "lt", vdd * STOP_SHARE) for k in range(1, copies + 1))
 
 
 # CAPTURE
-def clock_to_q(wave, vdd, edge_at, start, value, stop):
+class WindowError(CharError):
+    pass
+
+
+def clock_to_q(wave, vdd, edge_at, start, value, stop, deadline=None):
     """Clock-to-Q of a capture of value at the clock's 50% point edge_at, Q moving after start; None where Q is
-    wrong at the end or crosses back."""
+    wrong at the end or crosses back. With a deadline (s), a Q that crossed by it without crossing back but has not
+    reached FUNCTION of its rail by the end fails the run, because the window was too short to judge it."""
     time, q = wave["time"], wave["q"]
     rail = vdd if value else 0.0
-    if abs(measure.value_at(time, q, stop) - rail) > FUNCTION * vdd:
-        return None
     try:
         moment = measure.crossing(time, q, vdd / 2, bool(value), start, stop)
     except measure.MeasureError:
@@ -170,7 +316,14 @@ def clock_to_q(wave, vdd, edge_at, start, value, stop):
         measure.crossing(time, q, vdd / 2, not value, moment, stop)
         return None
     except measure.MeasureError:
-        return moment - edge_at
+        pass
+    if abs(measure.value_at(time, q, stop) - rail) > FUNCTION * vdd:
+        if deadline is not None and moment <= deadline:
+            raise WindowError(f"Q crossed at {moment * 1e9:.4f} ns but lies "
+                              f"{abs(measure.value_at(time, q, stop) - rail):.4g} V from its rail at the end of the "
+                              f"run, {stop * 1e9:.4f} ns")
+        return None
+    return moment - edge_at
 
 
 def prime(vdd):
@@ -180,109 +333,153 @@ def prime(vdd):
 
 
 class Probe:
-    """Waves of one constraint or pulse-width probe; x is the constrained time, None for the relaxed copy."""
+    """Waves of one constraint or pulse-width probe; x is the constrained time, None for the relaxed copy.
+
+    Every probe starts from an operating point that stores the old level with CLK at its first level. The relaxed
+    copy has D at the new level from the start and the clock rising at START: D settled for ever before the edge.
+    A setup probe moves D x before the edge, and a hold probe holds D at the new level until x after it.
+    """
 
     def __init__(self, kind, value, d_slew, clock_slew):
         self.kind, self.value = kind, value
         self.d_slew, self.clock_slew = d_slew, clock_slew
         self.d_ramp, self.clock_ramp = ramp(d_slew), ramp(clock_slew)
-        self.relaxed_setup = self.d_ramp / 2 + self.clock_ramp / 2 + RELAXED_LEAD
-        self.relaxed_width = self.clock_ramp + RELAXED_LEAD + CAPTURE_SETTLE
 
-    def default_bracket(self):
-        if self.kind == "setup":
-            return -self.clock_ramp / 2 - 0.3, self.d_ramp / 2 + self.clock_ramp / 2 + 1.5
-        if self.kind == "hold":
-            return -(self.d_ramp / 2 + self.clock_ramp / 2) - 0.3, self.d_ramp / 2 + self.clock_ramp / 2 + 1.5
-        return 0.01, self.clock_ramp + 1.5
+    def default_bracket(self, relaxed):
+        """A bracket for a point with no answer near it, scaled by the relaxed clock-to-Q (ns)."""
+        spread = self.d_ramp / 2 + self.clock_ramp / 2
+        if self.kind in ("setup", "hold"):
+            return -0.3 * relaxed - spread, 1.6 * relaxed + spread
+        return 0.3 * relaxed, 1.6 * relaxed + self.clock_ramp
 
-    def earliest_edge(self, x):
-        after_prime = PRIME_AT + ramp(FAST_SLEW) + HOLD_MARGIN
-        clock_low = PRIME_AT + PRIME_HIGH + ramp(FAST_SLEW) + LOW_MIN + self.clock_ramp / 2
-        if self.kind == "setup":
-            lead = self.relaxed_setup if x is None else x
-            return max(after_prime + lead + self.d_ramp / 2, clock_low)
-        if self.kind in ("hold", "mpw_high"):
-            return max(after_prime + self.relaxed_setup + self.d_ramp / 2, clock_low)
-        width = self.relaxed_width if x is None else x
-        return after_prime + self.d_ramp + LOW_MIN + width + self.clock_ramp / 2
-
-    def waves(self, edge_at, x, vdd):
+    def timeline(self, x, vdd):
+        """Clock and data waves, the clock's measured 50% time and the last input event (ns)."""
         old, new = (0.0, vdd) if self.value else (vdd, 0.0)
-        data = Wave(old)
-        if self.kind == "mpw_low":
-            clock = Wave(0.0).to(PRIME_AT, ramp(FAST_SLEW), vdd)
-            data.to(PRIME_AT + ramp(FAST_SLEW) + HOLD_MARGIN, self.d_ramp, new)
-            width = self.relaxed_width if x is None else x
-            clock.pulse(edge_at - width, width, self.clock_ramp, 0.0)
-            return clock, data
-        clock = prime(vdd)
+        half = self.clock_ramp / 2
+        if x is None:
+            edge = START + half
+            return Wave(0.0).to(START, self.clock_ramp, vdd), Wave(new), edge, edge + half
         if self.kind == "setup":
-            lead = self.relaxed_setup if x is None else x
-            data.to(edge_at - lead - self.d_ramp / 2, self.d_ramp, new)
-            clock.to(edge_at - self.clock_ramp / 2, self.clock_ramp, vdd)
-        elif self.kind == "hold":
-            if x is None:
-                data.to(edge_at - self.relaxed_setup - self.d_ramp / 2, self.d_ramp, new)
-            else:
-                data.pulse(edge_at - self.relaxed_setup, self.relaxed_setup + x, self.d_ramp, new)
-            clock.to(edge_at - self.clock_ramp / 2, self.clock_ramp, vdd)
-        else:
-            data.to(edge_at - self.relaxed_setup - self.d_ramp / 2, self.d_ramp, new)
-            width = self.relaxed_width if x is None else x
-            clock.pulse(edge_at, width, self.clock_ramp, vdd)
-        return clock, data
-
-    def last_event(self, edge_at, x):
-        if self.kind == "hold" and x is not None:
-            return edge_at + x + self.d_ramp / 2
+            edge = START + max(x + self.d_ramp / 2, half)
+            data = Wave(old).to(edge - x - self.d_ramp / 2, self.d_ramp, new)
+            return Wave(0.0).to(edge - half, self.clock_ramp, vdd), data, edge, max(edge + half,
+                                                                                  edge - x + self.d_ramp / 2)
+        if self.kind == "hold":
+            edge = START + max(half, self.d_ramp / 2 - x)
+            data = Wave(new).to(edge + x - self.d_ramp / 2, self.d_ramp, old)
+            return Wave(0.0).to(edge - half, self.clock_ramp, vdd), data, edge, max(edge + half,
+                                                                                  edge + x + self.d_ramp / 2)
         if self.kind == "mpw_high":
-            return edge_at + (self.relaxed_width if x is None else x) + self.clock_ramp / 2
-        if self.kind == "setup" and x is not None:
-            return max(edge_at + self.clock_ramp / 2, edge_at - x + self.d_ramp / 2)
-        return edge_at + self.clock_ramp / 2
+            edge = START + half
+            clock = Wave(0.0).pulse(edge, x, self.clock_ramp, vdd)
+            return clock, Wave(new), edge, clock.end()
+        edge = START + half + x
+        clock = Wave(vdd).pulse(edge - x, x, self.clock_ramp, 0.0)
+        return clock, Wave(new), edge, clock.end()
 
 
-def evaluate(job, probe, xs, load):
-    """Clock-to-Q of each probe x (None: the relaxed copy) in one transient; None where the capture fails."""
-    vdd = job["corner"].vdd
-    edge_at = max(probe.earliest_edge(x) for x in xs)
-    stop = max(max(probe.last_event(edge_at, x) for x in xs) + 0.5,
-               edge_at + probe.clock_ramp / 2 + CAPTURE_SETTLE)
-    copies = []
-    for x in xs:
-        clock, data = probe.waves(edge_at, x, vdd)
-        copies.append({"label": f"{probe.kind} {'relaxed' if x is None else f'{x:.6f} ns'}", "clk": clock, "d": data,
-                       "load": load})
-    tmax = step_limit(probe.d_slew, probe.clock_slew)
-    waves = transient(job, copies, stop, tmax, f"{probe.kind} of {'1' if probe.value else '0'}")
-    return [clock_to_q(wave, vdd, edge_at * 1e-9, (edge_at - probe.clock_ramp / 2) * 1e-9, probe.value, stop * 1e-9)
-            for wave in waves]
+def measure_relaxed(bench, probe, tmax):
+    """Clock-to-Q of the relaxed copy and the time its Q takes from 50% to STOP_SHARE of its rail (ns)."""
+    vdd = bench.vdd
+    clock, data, edge, last = probe.timeline(None, vdd)
+    until = q_until(probe.value, vdd, 1) + (("v(clk1)", "gt", vdd * (1 - STOP_SHARE)),)
+    wave = bench.run([(clock, data)], edge + probe.clock_ramp / 2 + CAPTURE_SETTLE, tmax, until)[0]
+    bench.check_stored(wave, 1 - probe.value, edge - probe.clock_ramp / 2, f"{probe.kind} of {probe.value} relaxed")
+    end = float(wave["time"][-1])
+    rail = vdd * probe.value
+    if abs(wave["q"][-1] - rail) > STOP_SHARE * vdd * 1.01:
+        raise CharError(f"{bench.job['cell']} {probe.kind} of {probe.value} at {bench.job['corner'].name}, "
+                        f"CLK slew {probe.clock_slew} ns: the relaxed copy does not capture within "
+                        f"{CAPTURE_SETTLE} ns")
+    c2q = clock_to_q(wave, vdd, edge * 1e-9, (edge - probe.clock_ramp / 2) * 1e-9, probe.value, end)
+    if c2q is None:
+        raise CharError(f"{bench.job['cell']} {probe.kind} of {probe.value} at {bench.job['corner'].name}, "
+                        f"CLK slew {probe.clock_slew} ns: the relaxed copy does not capture")
+    return c2q * 1e9, end * 1e9 - edge - c2q * 1e9
+
+
+def evaluate(bench, probe, x, relaxed, settle, tmax):
+    """Clock-to-Q (ns) of probe x in its own transient, None where the capture fails.
+
+    The run lasts until the latest passing Q, PUSHOUT times the relaxed clock-to-Q after the edge, has had the
+    relaxed copy's settling time, and as long again after the last input event. It ends at that deadline where Q
+    has not yet crossed mid-supply.
+    """
+    vdd = bench.vdd
+    clock, data, edge, last = probe.timeline(x, vdd)
+    deadline = edge + PUSHOUT * relaxed
+    stop = max(deadline + settle, last + relaxed + settle)
+    # A Q still on the old side of mid-supply at the deadline has failed, so its run ends there
+    unmoved = (("v(q1)", "lt" if probe.value else "gt", vdd / 2),)
+    wave = bench.run([(clock, data)], stop, tmax, unmoved, deadline)[0]
+    first = min(edge - probe.clock_ramp / 2, edge - x - probe.d_ramp / 2 if probe.kind == "setup" else np.inf)
+    bench.check_stored(wave, 1 - probe.value, max(first, START), f"{probe.kind} of {probe.value} at {x:.6f} ns")
+    try:
+        c2q = clock_to_q(wave, vdd, edge * 1e-9, (edge - probe.clock_ramp / 2) * 1e-9, probe.value,
+                         float(wave["time"][-1]), deadline * 1e-9)
+    except WindowError as error:
+        raise CharError(f"{bench.job['cell']} {probe.kind} of {probe.value} at {bench.job['corner'].name}, "
+                        f"{x:.6f} ns: {error}") from None
+    return None if c2q is None else c2q * 1e9
 
 
 # SEARCH
-def search(measure_at, lo, hi):
+def tolerance(x):
+    return max(RESOLUTION_FLOOR, RESOLUTION_SHARE * abs(x))
+
+
+def search(measure_at, lo, hi, slope=None):
     """The least passing x inside [lo, hi], and the failing x below it.
 
-    measure_at(xs) gives the margin of each x in one transient: 1/PUSHOUT less the relaxed clock-to-Q over this
-    one, so a capture that fails has the margin 1/PUSHOUT, and a point passes at a margin of zero or less.
-    Margins rise from passing to failing as x falls. The first transient takes the bracket's ends and PROBES - 1
-    points between them. Each step then takes the secant point between the bracket's ends with PROBES - 1 points
-    that split the bracket evenly, so the bracket shrinks at least PROBES times a step even where the margin
-    jumps from a pass to a failed capture. Steps go on until the bracket is RESOLUTION_SHARE of the answer (or
-    of RESOLUTION_FLOOR) and fail after MAX_STEPS. A bracket that does not hold the answer widens, doubling, a
-    fixed number of times, and then fails.
+    measure_at(x) gives the margin of one x: 1/PUSHOUT less the relaxed clock-to-Q over this one, so a capture
+    that fails has the margin 1/PUSHOUT and a point passes at a margin of zero or less. Margins rise from passing
+    to failing as x falls. Given the slope of growth() over x near the answer of a neighbouring point, the search
+    first measures the middle of [lo, hi] and, where Q captured there, takes a Newton step to the answer and
+    measures a tolerance around it, which often closes the search. Otherwise both ends are measured, and a bracket
+    that does not hold the answer widens, doubling, WIDENINGS times at most. Inside it each step takes the Illinois
+    secant point of growth(), which runs nearly straight in x near the pushout limit, pulled half a tolerance
+    towards the middle so that an estimate close to the answer closes the bracket from the other side. A step
+    bisects where the failing end does not capture or the bracket did not halve in two steps. The search fails
+    after MAX_STEPS steps.
     """
-    xs = [lo] + [lo + (hi - lo) * k / PROBES for k in range(1, PROBES)] + [hi]
-    seen = dict(zip(xs, measure_at(xs)))
+    seen = {}
+
+    def at(x):
+        seen[x] = measure_at(x)
+        return seen[x]
+
+    if slope is not None and slope < 0:
+        middle = (lo + hi) / 2
+        margin = at(middle)
+        if margin < 1 / PUSHOUT and growth(margin) > MEANINGFUL_GROWTH:
+            aim = middle - growth(margin) / slope
+            if lo - (hi - lo) <= aim <= hi + (hi - lo):
+                half = 0.45 * tolerance(aim)
+                at(aim + half)
+                at(aim - half)
+        passing = [x for x in seen if seen[x] <= 0]
+        failing = [x for x in seen if seen[x] > 0]
+        if passing and failing and min(passing) > max(failing):
+            lo, hi = max(failing), min(passing)
+        elif passing:
+            hi = min(passing)
+            lo = min(lo, hi - (hi - lo) / 2)
+        else:
+            lo = max(failing)
+            hi = max(hi, lo + (hi - lo) / 2)
+
+    if hi not in seen:
+        at(hi)
+    if lo not in seen:
+        at(lo)
     width = hi - lo
     for _ in range(WIDENINGS):
         if seen[lo] <= 0:
             lo -= width
-            seen[lo] = measure_at([lo])[0]
+            at(lo)
         elif seen[hi] > 0:
             hi += width
-            seen[hi] = measure_at([hi])[0]
+            at(hi)
         else:
             break
         width *= 2
@@ -290,20 +487,53 @@ def search(measure_at, lo, hi):
         raise CharError(f"the search is not bracketed: {lo:.4f} ns {describe(seen[lo])}, "
                         f"{hi:.4f} ns {describe(seen[hi])}")
     lo, hi = _bracket(seen)
+    widths = [hi - lo]
+    kept = None
+    weight = {"lo": 1.0, "hi": 1.0}
     for _ in range(MAX_STEPS):
-        if hi - lo <= RESOLUTION_SHARE * max(abs(hi), RESOLUTION_FLOOR):
+        if hi - lo <= tolerance(hi):
             return hi, lo
-        secant = hi - seen[hi] * (hi - lo) / (seen[hi] - seen[lo])
-        edge = 0.02 * (hi - lo)
-        secant = min(max(secant, lo + edge), hi - edge)
-        even = [lo + (hi - lo) * k / PROBES for k in range(1, PROBES)]
-        xs = sorted(set([secant] + even))
-        seen.update(zip(xs, measure_at(xs)))
+        span = hi - lo
+        middle = (lo + hi) / 2
+        stalled = len(widths) >= 3 and widths[-1] > widths[-3] / 2
+        if seen[lo] >= 1 / PUSHOUT or stalled:
+            x = middle
+        else:
+            y_lo, y_hi = growth(seen[lo]) * weight["lo"], growth(seen[hi]) * weight["hi"]
+            x = hi - y_hi * span / (y_hi - y_lo)
+            pull = min(tolerance(hi) / 2, abs(middle - x))
+            x += pull if middle > x else -pull
+            x = min(max(x, lo + 0.02 * span), hi - 0.02 * span)
+        passed = at(x) <= 0
         lo, hi = _bracket(seen)
-    if hi - lo <= RESOLUTION_SHARE * max(abs(hi), RESOLUTION_FLOOR):
+        side = "hi" if passed else "lo"
+        if side == kept:
+            weight["lo" if passed else "hi"] /= 2
+        else:
+            weight = {"lo": 1.0, "hi": 1.0}
+        kept = side
+        widths.append(hi - lo)
+    if hi - lo <= tolerance(hi):
         return hi, lo
     raise CharError(f"the search has not resolved after {MAX_STEPS} steps: the answer lies between {lo:.4f} and "
                     f"{hi:.4f} ns")
+
+
+MEANINGFUL_GROWTH = float(np.log(0.002) - np.log(PUSHOUT - 1))     # below 0.2% of growth the log says little
+
+
+def slope_of(seen, lo, hi):
+    """The slope of growth() between a bracket's ends where Q captured at both, else None."""
+    if seen[lo] >= 1 / PUSHOUT or min(growth(seen[lo]), growth(seen[hi])) <= MEANINGFUL_GROWTH or hi <= lo:
+        return None
+    return (growth(seen[hi]) - growth(seen[lo])) / (hi - lo)
+
+
+def growth(margin):
+    """log of the clock-to-Q's growth over its relaxed value, less that of the pushout limit: zero at the limit,
+    positive where a capture is too slow."""
+    ratio = 1 / (1 / PUSHOUT - margin)
+    return float(np.log(max(ratio - 1, 1e-6)) - np.log(PUSHOUT - 1))
 
 
 def _bracket(seen):
@@ -328,35 +558,72 @@ def describe(margin):
     return f"captures at {1 / (1 / PUSHOUT - margin):.3f} times the relaxed clock to Q"
 
 
-def search_point(job, kind, value, d_slew, clock_slew, seed):
+def predict(known, point, ramps):
+    """A guess at the answer of a grid point and how far it may lie off, from the answers known around it.
+
+    known maps grid points to answers and ramps maps every point to its D and CLK ramps. A row or column of two
+    known points next to the point is extended along the ramp; a neighbour with a known pair beside it gives its
+    own answer shifted as much as that pair differs. Where neither exists the nearest answer stands, with a reach
+    of a third of the change of ramp.
+    """
+    i, j = point
+    guesses = []
+    nearest = []
+    for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        near, far = (i + di, j + dj), (i + 2 * di, j + 2 * dj)
+        if near not in known:
+            continue
+        axis = 0 if di else 1
+        step = ramps[point][axis] - ramps[near][axis]
+        nearest.append((abs(step), known[near]))
+        if far in known:
+            slope = (known[near] - known[far]) / (ramps[near][axis] - ramps[far][axis])
+            guesses.append((known[near] + slope * step, abs(step)))
+        for si, sj in ((dj, di), (-dj, -di)):
+            side, across = (near[0] + si, near[1] + sj), (i + si, j + sj)
+            if side in known and across in known:
+                guesses.append((known[near] + known[across] - known[side], abs(step)))
+    if guesses:
+        values = [guess for guess, _ in guesses]
+        centre = (max(values) + min(values)) / 2
+        step = max(step for _, step in guesses)
+        return centre, 0.01 + 0.01 * abs(centre) + (max(values) - min(values)) / 2 + 0.03 * step
+    if not nearest:
+        return None
+    step, value = min(nearest)
+    return value, 0.01 + 0.02 * abs(value) + step / 3
+
+
+def search_point(bench, kind, value, d_slew, clock_slew, guess, slope=None):
+    """One constraint at one grid point; guess is an answer and its reach (ns), and slope that of growth() over x
+    near a neighbouring answer, times its relaxed clock-to-Q, because growth() moves on the time scale of the
+    clock-to-Q."""
     probe = Probe(kind, value, d_slew, clock_slew)
-    load = setup.loads(catalog_entry(job["cell"]).drive)[CONSTRAINT_LOAD_INDEX]
-    relaxed = []
+    job = bench.job
+    where = f"{job['cell']} {kind} of {value} at {job['corner'].name}, D slew {d_slew} ns, CLK slew {clock_slew} ns"
+    tmax = step_limit(None, bench.entry.drive, d_slew, clock_slew)
+    before = job.get("transients", 0)
+    # The relaxed copy has D static, so it depends on the stored level and the clock slew alone
+    key = (value, clock_slew)
+    if key not in bench.relaxed:
+        bench.relaxed[key] = measure_relaxed(bench, probe, tmax)
+    relaxed, settle = bench.relaxed[key]
+    seen = {}
 
-    def measure_at(xs):
-        found = evaluate(job, probe, ([None] if not relaxed else []) + list(xs), load)
-        if not relaxed:
-            if found[0] is None:
-                raise CharError(f"{job['cell']} {kind} of {value} at {job['corner'].name}, D slew {d_slew} ns, "
-                                f"CLK slew {clock_slew} ns: the relaxed copy does not capture")
-            relaxed.append(found.pop(0))
-        return [1 / PUSHOUT - (0.0 if c2q is None else relaxed[0] / c2q) for c2q in found]
+    def measure_at(x):
+        c2q = evaluate(bench, probe, x, relaxed, settle, tmax)
+        seen[x] = 1 / PUSHOUT - (0.0 if c2q is None else relaxed / c2q)
+        return seen[x]
 
-    if seed is None:
-        lo, hi = probe.default_bracket()
-    else:
-        # The answer moves at most by about the change of the ramps from the neighbouring point
-        value_there, d_there, clock_there = seed
-        reach = 0.05 + 0.1 * abs(value_there) + abs(ramp(d_slew) - ramp(d_there)) + \
-            abs(ramp(clock_slew) - ramp(clock_there))
-        lo, hi = value_there - reach / 2, value_there + reach
+    lo, hi = probe.default_bracket(relaxed) if guess is None else (guess[0] - guess[1], guess[0] + guess[1])
     try:
-        found, below = search(measure_at, lo, hi)
+        found, below = search(measure_at, lo, hi, None if slope is None else slope / relaxed)
     except CharError as error:
-        raise CharError(f"{job['cell']} {kind} of {value} at {job['corner'].name}, D slew {d_slew} ns, "
-                        f"CLK slew {clock_slew} ns: {error}") from None
-    return {"value": found + GUARD_NS, "passing": found, "failing": below,
-            "relaxed": relaxed[0]}
+        raise CharError(f"{where}: {error}") from None
+    return {"value": found + max(GUARD_FLOOR, GUARD_SHARE * abs(found)), "passing": found, "failing": below,
+            "relaxed": relaxed,
+            "slope": None if slope_of(seen, below, found) is None else slope_of(seen, below, found) * relaxed,
+            "transients": job.get("transients", 0) - before}
 
 
 def snake(rows, cols):
@@ -369,56 +636,64 @@ def snake(rows, cols):
 
 
 def run_chain(job, kind, value):
-    """Every grid point of one constraint or pulse width, each search seeded from the point before it."""
+    """Every grid point of one constraint or pulse width, each search bracketed from the answers before it."""
     slews = CONSTRAINT_SLEWS_NS
     points = snake(len(slews), len(slews)) if kind in ("setup", "hold") else [(0, j) for j in range(len(slews))]
+    load = setup.loads(catalog_entry(job["cell"]).drive)[CONSTRAINT_LOAD_INDEX]
+    ramps = {(i, j): (ramp(FAST_SLEW if kind.startswith("mpw") else slews[i]), ramp(slews[j])) for i, j in points}
+    bench = Bench(job, [1 - value], [load], "bench")
     found = {}
-    seed = None
-    for i, j in points:
-        d_slew = FAST_SLEW if kind.startswith("mpw") else slews[i]
-        result = search_point(job, kind, value, d_slew, slews[j], seed)
-        found[(i, j)] = result
-        seed = (result["passing"], d_slew, slews[j])
+    known = {}
+    slope = None
+    try:
+        for i, j in points:
+            d_slew = FAST_SLEW if kind.startswith("mpw") else slews[i]
+            result = search_point(bench, kind, value, d_slew, slews[j], predict(known, (i, j), ramps), slope)
+            found[(i, j)] = result
+            known[(i, j)] = result["passing"]
+            if result["slope"] is not None:
+                slope = result["slope"]
+    finally:
+        bench.close()
     return found
 
 
 # CLOCK-TO-Q, POWER AND LEAKAGE
 def clock_to_q_run(job, slew_index):
-    """Q rising then falling at one CLK slew, one copy per load."""
+    """Q rising and then falling at one CLK slew. Each load is a transient of its own from an operating point with
+    D already at the new level, and stops once Q has settled, so a light load is not stepped as long as the
+    heaviest."""
     entry = catalog_entry(job["cell"])
     vdd = job["corner"].vdd
     slew = setup.SLEWS_NS[slew_index]
-    clock_ramp, fast = ramp(slew), ramp(FAST_SLEW)
-    phase = clock_ramp + EDGE_SETTLE
-    # Q settles from the priming pulse into the largest load before the first measured edge
-    first = PRIME_AT + PRIME_HIGH + fast + EDGE_SETTLE + clock_ramp / 2
-    edges = [first, first + 2 * phase]
+    clock_ramp = ramp(slew)
     loads = setup.loads(entry.drive)
-    copies = []
-    for load in loads:
-        clock = prime(vdd)
-        data = Wave(0.0).to(PRIME_AT + fast + HOLD_MARGIN, fast, vdd)
-        for k, edge_at in enumerate(edges):
-            clock.to(edge_at - clock_ramp / 2, clock_ramp, vdd).to(edge_at + phase - clock_ramp / 2, clock_ramp, 0.0)
-            if k == 0:
-                data.to(edge_at + phase + clock_ramp / 2 + LOW_MIN, fast, 0.0)
-        copies.append({"label": f"{load} pF", "clk": clock, "d": data, "load": load})
-    stop = edges[-1] + 2 * phase - clock_ramp / 2
-    waves = transient(job, copies, stop, step_limit(slew), f"clock to Q at CLK slew {slew} ns")
-    found = []
-    for load, wave in zip(loads, waves):
-        per_edge = {}
-        for edge_at, rising in zip(edges, (True, False)):
-            start, end = (edge_at - clock_ramp / 2) * 1e-9, (edge_at + phase - clock_ramp / 2) * 1e-9
-            try:
-                delay, out_slew = measure.edge(wave["time"], wave["clk"], wave["q"], vdd, start, end, True, rising)
-            except measure.MeasureError as error:
-                raise CharError(f"{job['cell']} clock to Q at {job['corner'].name}, CLK slew {slew} ns, "
-                                f"load {load} pF: {error}") from None
-            supply = -vdd * measure.integral(wave["time"], wave["supply"], start, end)
-            per_edge["rise" if rising else "fall"] = {"delay": delay, "slew": out_slew, "supply": supply,
-                                                     "window": end - start}
-        found.append(per_edge)
+    found = [{} for _ in loads]
+    for rising in (True, False):
+        old = 0 if rising else 1
+        bench = Bench(job, [old], [loads[0]], f"q_{'rise' if rising else 'fall'}", load_current=True)
+        try:
+            for k, load in enumerate(loads):
+                bench.alter_load(load)
+                waves = [(Wave(0.0).to(START, clock_ramp, vdd), Wave(vdd * (1 - old)))]
+                until = q_until(1 - old, vdd, 1) + (("v(clk1)", "gt", vdd * (1 - STOP_SHARE)),)
+                wave = bench.run(waves, START + clock_ramp + EDGE_SETTLE, step_limit(load, entry.drive, slew), until,
+                                 START + clock_ramp + INNER_SETTLE)[0]
+                what = f"clock to Q at {job['corner'].name}, CLK slew {slew} ns, load {load} pF"
+                bench.check_stored(wave, old, START, what)
+                start, end = START * 1e-9, float(wave["time"][-1])
+                try:
+                    delay, out_slew = measure.edge(wave["time"], wave["clk"], wave["q"], vdd, start, end, True,
+                                                   rising)
+                except measure.MeasureError as error:
+                    raise CharError(f"{job['cell']} {what}: {error}") from None
+                # The load's charge comes from its own current over the supply's time points, as for an arc
+                supply = -vdd * measure.integral(wave["time"], wave["supply"], start, end)
+                load_charge = measure.integral(wave["time"], wave["load_current"], start, end)
+                found[k]["rise" if rising else "fall"] = {"delay": delay, "slew": out_slew, "supply": supply,
+                                                          "window": end - start, "load_charge": load_charge}
+        finally:
+            bench.close()
     return found
 
 
@@ -428,50 +703,58 @@ POWER_STATES = (("!D&!Q", "clock", 0), ("D&Q", "clock", 1), ("D&!Q", "overwrite"
                 ("!CLK", "data", 0), ("CLK", "data", 1))
 
 
+def power_waves(vdd, edge_ramp, edge, when, moving, level):
+    """Clock and data of one state at one edge, each edge from its own operating point; None where the state
+    measures nothing at that edge."""
+    start = START
+    up = Wave(0.0).to(start, edge_ramp, vdd)
+    down = Wave(vdd).to(start, edge_ramp, 0.0)
+    if moving == "clock":
+        return (up if edge == "rise" else down), Wave(vdd * level)
+    if moving == "overwrite":
+        # CLK high holds Q while D is opposite; its fall writes the leader, and a rising CLK here would switch Q
+        return (None if edge == "rise" else down), Wave(vdd * (1 - level))
+    return Wave(vdd * level), (up if edge == "rise" else down)
+
+
 def power_run(job, slew_index):
     """Energy and charge of CLK edges with D static at Q, and of D edges with CLK static, at one slew."""
     entry = catalog_entry(job["cell"])
     vdd = job["corner"].vdd
     slew = setup.SLEWS_NS[slew_index]
-    edge_ramp, fast = ramp(slew), ramp(FAST_SLEW)
-    phase = edge_ramp + EDGE_SETTLE
-    rise_at = PRIME_AT + PRIME_HIGH + fast + LOW_MIN + HOLD_MARGIN + edge_ramp / 2
+    edge_ramp = ramp(slew)
     load = setup.loads(entry.drive)[CONSTRAINT_LOAD_INDEX]
-    copies = []
-    for when, moving, level in POWER_STATES:
-        if moving == "clock":
-            clock = prime(vdd)
-            clock.to(rise_at - edge_ramp / 2, edge_ramp, vdd).to(rise_at + phase - edge_ramp / 2, edge_ramp, 0.0)
-            data = Wave(vdd * level)
-        elif moving == "overwrite":
-            # A fast rise stores the level; D turns while CLK is high, and only the falling edge is measured
-            clock = prime(vdd)
-            clock.to(rise_at - edge_ramp / 2, fast, vdd).to(rise_at + phase - edge_ramp / 2, edge_ramp, 0.0)
-            data = Wave(vdd * level).to(rise_at - edge_ramp / 2 + fast + HOLD_MARGIN, fast, vdd * (1 - level))
-        else:
-            clock = Wave(0.0).to(PRIME_AT, fast, vdd)
-            if not level:
-                clock.to(PRIME_AT + PRIME_HIGH, fast, 0.0)
-            data = Wave(0.0).to(rise_at - edge_ramp / 2, edge_ramp, vdd).to(rise_at + phase - edge_ramp / 2,
-                                                                             edge_ramp, 0.0)
-        copies.append({"label": when, "clk": clock, "d": data, "load": load})
-    stop = rise_at + 2 * phase - edge_ramp / 2
-    waves = transient(job, copies, stop, step_limit(slew), f"pin energy at slew {slew} ns")
-    found = {}
-    for (when, moving, level), wave in zip(POWER_STATES, waves):
-        current = wave["d_current"] if moving == "data" else wave["clk_current"]
-        stored = measure.value_at(wave["time"], wave["q"], stop * 1e-9)
-        expected = 0 if moving == "data" else level
-        if abs(stored - vdd * expected) > FUNCTION * vdd:
-            raise CharError(f"{job['cell']} at {job['corner'].name}, {when}: Q ends at {stored:.4g} V, not at "
-                            f"the level {expected} that it holds")
-        per_edge = {}
-        for edge, start in (("rise", rise_at - edge_ramp / 2), ("fall", rise_at + phase - edge_ramp / 2)):
-            window = (start * 1e-9, (start + phase) * 1e-9)
-            per_edge[edge] = {"supply": -vdd * measure.integral(wave["time"], wave["supply"], *window),
-                              "charge": measure.pin_charge(wave["time"], current, *window),
-                              "window": window[1] - window[0]}
-        found[when] = per_edge
+    stored = [0 if moving == "data" else level for _, moving, level in POWER_STATES]
+    bench = Bench(job, stored, [load] * len(POWER_STATES), "power")
+    found = {when: {} for when, _, _ in POWER_STATES}
+    stop = START + edge_ramp + POWER_SETTLE
+    try:
+        for edge in ("rise", "fall"):
+            waves = []
+            for (when, moving, level), old in zip(POWER_STATES, stored):
+                clock, data = power_waves(vdd, edge_ramp, edge, when, moving, level)
+                waves.append((clock if clock is not None else Wave(vdd), data))
+            runs = bench.run(waves, stop, step_limit(load, entry.drive, slew))
+            for (when, moving, level), old, wave in zip(POWER_STATES, stored, runs):
+                if moving == "overwrite" and edge == "rise":
+                    continue
+                what = f"pin energy of {when} at {job['corner'].name}, slew {slew} ns, {edge}"
+                bench.check_stored(wave, old, START, what)
+                end = float(wave["time"][-1])
+                if abs(wave["q"][-1] - vdd * old) > FUNCTION * vdd:
+                    raise CharError(f"{job['cell']} {what}: Q ends at {wave['q'][-1]:.4g} V, not at the level {old} "
+                                    "that it holds")
+                window = (START * 1e-9, end)
+                supply = -vdd * measure.integral(wave["time"], wave["supply"], *window)
+                tail = -vdd * measure.integral(wave["time"], wave["supply"], end - POWER_TAIL * 1e-9, end)
+                if abs(tail) > max(POWER_TAIL_SHARE * abs(supply), POWER_TAIL_FLOOR):
+                    raise CharError(f"{job['cell']} {what}: the supply still draws {tail * 1e15:.4g} fJ in the last "
+                                    f"{POWER_TAIL} ns of the run, so the window is too short")
+                current = wave["d_current"] if moving == "data" else wave["clk_current"]
+                found[when][edge] = {"supply": supply, "charge": measure.pin_charge(wave["time"], current, *window),
+                                     "window": end - window[0]}
+    finally:
+        bench.close()
     return found
 
 
@@ -601,7 +884,7 @@ def tables(cell, corner, results):
                 energy = point["supply"] - (_leakage_of(leakage, before) + _leakage_of(leakage, after)) / 2 * \
                     point["window"]
                 if edge == "rise":
-                    energy -= loads[j] * 1e-12 * vdd ** 2
+                    energy -= point["load_charge"] * vdd
                 rows[f"cell_{edge}"].append(round(point["delay"] * 1e9, 9))
                 rows[f"{edge}_transition"].append(round(point["slew"] * 1e9, 9))
                 rows[f"{edge}_power"].append(round(energy * 1e12, 12))

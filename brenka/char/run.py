@@ -4,16 +4,21 @@ import json
 import os
 import re
 import sys
+import time
 from dataclasses import asdict
 from multiprocessing import Pool
 from pathlib import Path
 
 from brenka.catalog import CELLS, entry as catalog_entry
-from brenka.char import flop, measure, netlist, setup
+from brenka.char import flop, measure, netlist, session, setup
 from brenka.char.spice import TEMPLATES, CharError, run_ngspice
 
-RISE_AT_NS = 0.2
-SETTLE_NS = 20.0             # quiet time after each input ramp; the output must reach its rail within it
+RAMP_AT_NS = 0.05           # the input ramp starts this long after the operating point
+SETTLE_NS = 20.0             # longest quiet time after the input ramp; an output not settled by then fails
+STOP_SHARE = 0.005           # a transient stops once the output lies within this share of vdd of its new rail
+SETTLED_CURRENT = 1e-9       # A: a run goes on while the supply lies further than this from the new state's leakage,
+TAIL_WAIT = 1.0              # for this long after the ramp (ns) and then in a tail run with the largest step TAIL_STEP
+TAIL_STEP = 0.1
 CAPACITANCE_POINT = (1, 1)   # slew and load index where pin capacitance is taken
 
 
@@ -44,15 +49,48 @@ def arcs_of(entry, pin, output):
 
 # DECKS
 def steps(corner_name):
+    """The slews of an arc run, each with its ramp."""
     found = []
     for index, slew in enumerate(setup.SLEWS_NS):
-        ramp = round(slew / (setup.SLEW_HIGH - setup.SLEW_LOW), 6)
-        tmax = round(min(max(ramp / 10, 0.002), 0.02), 6)
-        found.append({"slew": slew, "ramp": ramp, "tmax": tmax, "tstep": tmax, "file": f"slew{index}.txt"})
+        found.append({"slew": slew, "ramp": round(slew / (setup.SLEW_HIGH - setup.SLEW_LOW), 6)})
     return found
 
 
-def arc_deck(cell, corner, pin, output, side, ports, netlist_path, options):
+def pwl(ramp, old, new):
+    """Points (s, V) of an input that holds old and ramps to new from RAMP_AT_NS."""
+    return [(0.0, old), (RAMP_AT_NS * 1e-9, old), ((RAMP_AT_NS + ramp) * 1e-9, new)]
+
+
+def edges(plan, vdd, rising_first, currents, loads=setup.LOADS_PF, drive=1):
+    """One run for each slew, input edge and load. It starts from the operating point at the old input level and
+    stops once the output lies within STOP_SHARE of vdd of its new rail, the input has reached its rail and the
+    supply lies within SETTLED_CURRENT of the new state's leakage, which currents gives (A) after a rising and after
+    a falling input. Its largest step resolves the output edge.
+
+    A node that floats after the edge draws current for several ns after the output has settled, and that energy
+    belongs to the edge. So a run whose supply has not settled TAIL_WAIT after the ramp stops once the output has,
+    and a tail run with coarse steps repeats the edge and keeps what it draws after the first run, until the
+    supply settles or SETTLE_NS after the ramp.
+    """
+    found = []
+    for index, step in enumerate(plan):
+        for input_rising in (True, False):
+            output_rising = input_rising == rising_first
+            leakage = currents[input_rising]
+            until = (("v(out1)", "gt", vdd * (1 - STOP_SHARE)) if output_rising else
+                     ("v(out1)", "lt", vdd * STOP_SHARE),)
+            arrived = ("v(in1)", "gt", vdd * (1 - 1e-5)) if input_rising else ("v(in1)", "lt", vdd * 1e-5)
+            found.append({**step, "input_rising": input_rising, "output_rising": output_rising,
+                          "stop": round(RAMP_AT_NS + step["ramp"] + SETTLE_NS, 6), "until": until,
+                          "leakage": leakage, "arrived": arrived,
+                          "settled": (arrived, ("vdd1#branch", "gt", -(leakage + SETTLED_CURRENT)),
+                                      ("vdd1#branch", "lt", -(leakage - SETTLED_CURRENT))),
+                          "pwl": pwl(step["ramp"], 0.0 if input_rising else vdd, vdd if input_rising else 0.0),
+                          "tmax": [setup.largest_step(step["ramp"], load, drive) for load in loads]})
+    return found
+
+
+def arc_deck(cell, corner, pin, output, side, ports, netlist_path, options, sense, leakage):
     entry = catalog_entry(cell)
     nodes = {}
     for port in ports:
@@ -70,15 +108,13 @@ def arc_deck(cell, corner, pin, output, side, ports, netlist_path, options):
             nodes[port] = f"open#_{port}"
         else:
             raise CharError(f"{cell}: port {port} of the netlist is not in the catalog")
-    plan = steps(corner.name)
-    longest = max(step["ramp"] for step in plan)
-    fall_at = round(RISE_AT_NS + longest + SETTLE_NS, 6)
-    stop = round(fall_at + longest + SETTLE_NS, 6)
+    currents = {rising: leakage_at(leakage, {**side, pin: int(rising)}) / corner.vdd for rising in (True, False)}
+    plan = edges(steps(corner.name), corner.vdd, sense == "positive_unate", currents, setup.loads(entry.drive),
+                 entry.drive)
     text = TEMPLATES.get_template("arc.sp.j2").render(
         cell=cell, pin=pin, corner=corner, side=side, models=setup.model_lines(corner), options=options,
-        netlist=netlist_path, loads=setup.loads(entry.drive), nodes=nodes, ports=ports, steps=plan,
-        rise_at=RISE_AT_NS, fall_at=fall_at, stop=stop)
-    return text, plan, fall_at, stop
+        netlist=netlist_path, loads=setup.loads(entry.drive), nodes=nodes, ports=ports, edges=plan)
+    return text, plan
 
 
 def static_states(cell, ports):
@@ -124,38 +160,87 @@ def columns(count):
 
 
 def run_arc(job):
-    cell, corner, pin, output, side, sense, netlist_path, options, folder = job
+    """One arc at one corner; the job ends with the cell's leakage at that corner, as run_leakage gives it."""
+    cell, corner, pin, output, side, sense, netlist_path, options, folder, leakage = job
     ports = netlist.ports(netlist_path, cell)
-    text, plan, fall_at, stop = arc_deck(cell, corner, pin, output, side, ports, netlist_path, options)
-    run_ngspice(folder, text)
-    rising_first = sense == "positive_unate"
+    text, plan = arc_deck(cell, corner, pin, output, side, ports, netlist_path, options, sense, leakage)
     loads = setup.loads(catalog_entry(cell).drive)
-    names = columns(len(loads))
-    raw = []
-    for step in plan:
-        data = measure.read_table(Path(folder) / step["file"], names)
-        time = data["time"]
-        per_load = []
-        for k in range(1, len(loads) + 1):
-            vin, vout = data[f"v(in{k})"], data[f"v(out{k})"]
-            windows = ((RISE_AT_NS * 1e-9, fall_at * 1e-9, True), (fall_at * 1e-9, stop * 1e-9, False))
-            figures = {}
-            for start, end, input_rising in windows:
-                output_rising = input_rising == rising_first
+    raw = [[{} for _ in loads] for _ in setup.SLEWS_NS]
+    names = ["v(in1)", "v(out1)", "vdd1#branch", "vin1#branch", "@cload1[i]"]
+    with session.Circuit(folder, text) as circuit:
+        circuit.save(["@cload1[i]"])
+        for index, edge in enumerate(plan):
+            for k, load in enumerate(loads):
+                where = f"{cell} {pin} at {corner.name}, slew {edge['slew']} ns, load {load} pF"
+                circuit.alter("cload1", load * 1e-12)
+                # The run goes on for its tail while that settles within TAIL_WAIT of the ramp's end
+                waited = (RAMP_AT_NS + edge["ramp"] + TAIL_WAIT) * 1e-9
+                sources = {"vin1": edge["pwl"], "vtimer": [(0.0, 0.0), (waited / 0.999, 1.0)]}
+                data = circuit.transient(sources, edge["tmax"][k] * 1e-9, edge["stop"] * 1e-9, names,
+                                         edge["until"] + edge["settled"], edge["until"] + (("v(timer)", "gt", 0.999),))
+                tail = None
+                end = float(data["time"][-1])
+                if needs_tail(data, edge):
+                    # The tail run repeats the edge with coarse steps and keeps what it draws after the timing run
+                    sources["vtimer"] = [(0.0, 0.0), (end / 0.999, 1.0)]
+                    rest = circuit.transient(sources, TAIL_STEP * 1e-9, edge["stop"] * 1e-9,
+                                             ["vdd1#branch", "v(out1)", "vin1#branch", "@cload1[i]"],
+                                             edge["settled"] + (("v(timer)", "gt", 0.999),))
+                    last = float(rest["time"][-1])
+                    if last > end:
+                        tail = {"supply": -corner.vdd * measure.integral(rest["time"], rest["vdd1#branch"], end, last),
+                                "charge": measure.pin_charge(rest["time"], rest["vin1#branch"], end, last),
+                                "load": measure.integral(rest["time"], rest["@cload1[i]"], end, last),
+                                "window": last - end}
                 try:
-                    delay, slew = measure.edge(time, vin, vout, corner.vdd, start, end, input_rising, output_rising)
+                    figures = edge_figures(data, edge, load, corner.vdd, tail)
                 except measure.MeasureError as error:
-                    raise CharError(f"{cell} {pin} at {corner.name}, slew {step['slew']} ns, "
-                                    f"load {loads[k - 1]} pF: {error}") from None
-                supply = -corner.vdd * measure.integral(time, data[f"i(vdd{k})"], start, end)
-                charge = measure.pin_charge(time, data[f"i(vin{k})"], start, end)
-                edge = "rise" if output_rising else "fall"
-                figures[edge] = {"delay": delay, "slew": slew, "supply": supply, "charge": charge,
-                                 "window": end - start, "input_rising": input_rising}
-            per_load.append(figures)
-        raw.append(per_load)
+                    raise CharError(f"{where}: {error}") from None
+                raw[index // 2][k]["rise" if edge["output_rising"] else "fall"] = figures
     return {"cell": cell, "corner": corner.name, "pin": pin, "output": output, "side": side,
             "sense": sense, "raw": raw}
+
+
+def needs_tail(data, edge):
+    """Whether a run ended before its input reached its rail or its supply settled, and before its last stop."""
+    settled = all(circuit_holds(data, condition) for condition in edge["settled"])
+    return not settled and float(data["time"][-1]) < edge["stop"] * 1e-9
+
+
+def circuit_holds(data, condition):
+    vector, relation, value = condition
+    last = data[vector][-1]
+    return last > value if relation == "gt" else last < value
+
+
+def edge_figures(data, edge, load, vdd, tail=None):
+    """Delay, slew, supply energy, pin charge and load charge of one edge's transient, with the supply energy,
+    charges and time of its tail run, if it had one.
+
+    The run starts from an operating point, so the output must begin at its old rail, and it fails if the output has
+    not settled within measure.SETTLED of its new rail at the end. The charge into the load comes from the load
+    capacitor's own current over the same time points as the supply's, so that a rising output's internal energy,
+    the supply's less V times that charge, keeps no error of the integration of a large load current.
+    """
+    time = data["time"]
+    start, end = RAMP_AT_NS * 1e-9, float(time[-1])
+    vin, vout = data["v(in1)"], data["v(out1)"]
+    old = 0.0 if edge["output_rising"] else vdd
+    if abs(vout[0] - old) > measure.SETTLED * vdd:
+        raise measure.MeasureError(f"the operating point puts the output at {vout[0]:.4g} V, not at its old level "
+                                   f"{old:g} V")
+    delay, slew = measure.edge(time, vin, vout, vdd, start, end, edge["input_rising"], edge["output_rising"])
+    supply = -vdd * measure.integral(time, data["vdd1#branch"], start, end)
+    charge = measure.pin_charge(time, data["vin1#branch"], start, end)
+    load_charge = measure.integral(time, data["@cload1[i]"], start, end)
+    window = end - start
+    if tail is not None:
+        supply += tail["supply"]
+        charge += tail["charge"]
+        load_charge += tail["load"]
+        window += tail["window"]
+    return {"delay": delay, "slew": slew, "supply": supply, "charge": charge, "window": window,
+            "input_rising": edge["input_rising"], "load_charge": load_charge}
 
 
 def run_leakage(job):
@@ -197,10 +282,30 @@ def parse_leakage(log, states, vdd):
 
 
 def run_job(job):
+    """A list of the job's results, each with its share of the job's seconds."""
     kind, arguments = job
+    start = time.perf_counter()
     if kind == "flop":
-        return flop.run_job(*arguments)
-    return run_arc(arguments) if kind == "arc" else run_leakage(arguments)
+        results = flop.run_job(*arguments)
+    else:
+        results = run_arc(arguments) if kind == "arc" else run_leakage(arguments)
+    results = results if isinstance(results, list) else [results]
+    for result in results:
+        result["seconds"] = (time.perf_counter() - start) / len(results)
+    return results
+
+
+def share(results):
+    """Seconds of worker time in combinational arc runs, flip-flop searches and the rest."""
+    found = {"combinational arcs": 0.0, "flip-flop searches": 0.0, "the rest": 0.0}
+    for result in results:
+        if "raw" in result:
+            found["combinational arcs"] += result["seconds"]
+        elif result.get("flop") == "flop_chain":
+            found["flip-flop searches"] += result["seconds"]
+        else:
+            found["the rest"] += result["seconds"]
+    return found
 
 
 # TABLES
@@ -246,13 +351,12 @@ def tables(cell, corner, arc_results, leakage):
                         row = []
                         for j, figures in enumerate(per_load):
                             point = dict(figures[edge])
-                            load_f = loads[j] * 1e-12
                             state = dict(run["side"])
                             before = leakage_at(leakage, {**state, pin: 0 if point["input_rising"] else 1})
                             after = leakage_at(leakage, {**state, pin: 1 if point["input_rising"] else 0})
                             energy = point["supply"] - (before + after) / 2 * point["window"]
                             if edge == "rise":
-                                energy -= load_f * corner.vdd ** 2
+                                energy -= point["load_charge"] * corner.vdd
                             point["energy"] = energy
                             row.append(point)
                         table.append(row)
@@ -307,10 +411,21 @@ def characterise(cells, corners, extracted, out, options, processes):
         except KeyError as error:
             raise CharError(str(error)) from None
         netlist.ports(Path(extracted, f"{cell}.spice"), cell)
-    # The flops' searches are the longest jobs, so they start first
-    jobs = sorted(jobs_for(cells, corners, extracted, out, options), key=lambda job: job[0] != "flop")
+    # The flops' search chains are the longest jobs, so they start first, and the other flop runs next
+    jobs = sorted(jobs_for(cells, corners, extracted, out, options),
+                  key=lambda job: 0 if job[0] == "flop" and job[1][0] == "flop_chain" else 1 if job[0] == "flop" else 2)
+    start = time.perf_counter()
     with Pool(processes) as pool:
-        results = pool.map(run_job, jobs, chunksize=1)
+        # An arc's runs stop on the leakage of the state they reach, so the leakage runs come first
+        results = [result for found in pool.map(run_job, [job for job in jobs if job[0] == "leakage"], chunksize=1)
+                   for result in found]
+        leakage = {(result["cell"], result["corner"]): result["leakage"] for result in results}
+        rest = [(kind, arguments + (leakage[(arguments[0], arguments[1].name)],)) if kind == "arc" else (kind, arguments)
+                for kind, arguments in jobs if kind != "leakage"]
+        results += [result for found in pool.map(run_job, rest, chunksize=1) for result in found]
+    spent = share(results)
+    print(f"characterisation on {processes} processes took {time.perf_counter() - start:.1f} s; worker time: " +
+          ", ".join(f"{name} {seconds:.1f} s" for name, seconds in spent.items()))
     written = []
     for corner in corners:
         for cell in cells:

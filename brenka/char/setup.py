@@ -12,8 +12,26 @@ MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
 
+# An output edge, from rail to rail like a ramp, is estimated at no less than 40 ps and 3.3 ps per fF of load and
+# unit of drive, two thirds of the fastest seen in the kit's and our cells at tt (a 20 to 80% slew of 26 ps into
+# 1 fF, and of 540 ps into 180 fF, on falling _1 outputs)
+EDGE_NS_PER_PF = 3.3
+EDGE_FLOOR = 0.04            # ns
+STEP_SHARE = 0.1             # largest time step as a share of the faster of the input ramp and the output edge
+STEP_FLOOR, STEP_CEILING = 0.002, 0.02     # ns
+
+
 class SetupError(RuntimeError):
     pass
+
+
+def largest_step(ramp, load=None, drive=1):
+    """Largest time step (ns) of a transient whose input ramps over ramp (ns): a tenth of the ramp, or, given the
+    load (pF) of a measured output, a tenth of the estimated output edge. ngspice steps finely at a ramp's corners
+    and its truncation-error control follows the cell's inner nodes, so a fast ramp into a heavy load needs no
+    finer step, and the input's crossings are exact on its straight ramp; an output edge's crossings are not."""
+    fastest = ramp if load is None else max(EDGE_FLOOR, EDGE_NS_PER_PF * load / drive)
+    return round(min(max(fastest * STEP_SHARE, STEP_FLOOR), STEP_CEILING), 6)
 
 
 def loads(drive):
