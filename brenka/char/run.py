@@ -448,7 +448,8 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out", default="build/char")
     parser.add_argument("--corner", action="append", help="default: every corner of the configuration")
-    parser.add_argument("--processes", type=int, default=os.cpu_count())
+    parser.add_argument("--processes", type=int, default=len(os.sched_getaffinity(0)),
+                        help="default: the cores this process may run on, as nproc counts them")
     args = parser.parse_args(argv)
     try:
         corners, spice = setup.configuration(args.config)
