@@ -275,3 +275,43 @@ The circuit of brenka_dfdnu_1 changed from TRIGON's Schmitt-trigger leader and s
      - medium
      - (dna, dnb) is a protected pair, and the study found (dna, n11b) and (dnb, n11) at 0.70 V as well. (da, db) did not flip Q.
      - As 32.
+
+Review of the faster characterisation
+-------------------------------------
+
+Before the faster characterisation was put into the flow, one reviewer, given only the requirements of the issue and a plan of the method with its first results, and none of the source, worked cases through it with decks of the reviewer's own on the kit's models and our extracted cells. The plan then stopped an arc's transient once the output had settled, primed each flip-flop circuit for 0.4 ns before taking its nodeset, and returned a constraint's passing end with no guard. The C V dv load correction, the probe windows, the hold probe that starts with D at the new level, and the 1.5 ns windows of the pin energies held in the reviewer's runs, and the search and a scan gave the same verdict for each offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A slow input ramp goes on after the output has settled. In 175 of 392 transients (seven cells, both edges, all slews, the two lightest loads, tt and ss) the run stopped before the ramp ended. brenka_buf_1 falling at tt, 2.5074 ns and 1 fF, gave 14.59 fJ against 17.98 fJ over the former 20 ns window, and a pin capacitance of 2.20 against 3.40 fF.
+     - high
+     - A run stops only once the input has reached its rail as well, and a tail run with coarse steps adds what the edge draws after the first run (README, Characterisation).
+     - ``tests/test_char.py`` (a run whose input is short of its rail needs a tail) and ``tests/test_char_reference.py`` at 0.6408 ns into 23.4 fF, against a single fine transient over the former windows. The accuracy table of the README, run of dde8ff1.
+   * - 39
+     - A node that floats after the edge keeps drawing supply current for several ns after the output has settled. brenka_a21oi_1 A1 rising at tt, 0.0186 ns and 1 fF, took 0.297 fJ where the output settled against 0.546 fJ over 20 ns, and came within 2% only 11.6 to 15.3 ns after the edge.
+     - high
+     - A run goes on until the supply lies within 1 nA of the new state's leakage, or for 1 ns after the ramp and then in a tail run with steps of up to 0.1 ns, until it does or 20 ns after the ramp. The leakage runs come first for that.
+     - ``tests/test_char.py`` (supply just inside and just past 1 nA of leakage, either side). The accuracy table of the README.
+   * - 40
+     - At ss, 0.4 ns after D moved, the leader was still moving (ld 0.978 V, ldn 0.298 V), and an operating point from a nodeset taken then put Q at 1.08 V with the cell storing 0. The Q check of the plan then stops the run.
+     - high
+     - The priming run waits 2 ns after its last edge, and every node must lie still within 1% of the supply over the last 0.5 ns, or the run fails.
+     - ``tests/test_session.py`` (a node still moving at the end of a priming run fails) and ``tests/test_flop.py`` (the operating point of a dynamic latch does not hold its level). Both corners of brenka_dfsp_1 characterised at dde8ff1.
+   * - 41
+     - With steps of 1 and 0.5 ps instead of the plan's 3.1 ps, the hold of D rising moved from 84.68 to 85.09 ps at tt and from 141.60 to 142.07 ps at ss. An answer returned at the passing end with no guard may fail a check that simulates with finer steps.
+     - medium
+     - A search stops at a bracket of 1.3% or 1.3 ps and returns its passing end plus 0.5% or 0.5 ps, which keeps every answer within 1.8% or 1.8 ps of the least passing offset.
+     - ``tests/test_flop.py`` (resolution and guard stay within 2% or 2 ps, and the guard is added) and the scan table of the README.
+   * - 42
+     - One probe transient of brenka_dfsp_1 took 0.077 to 0.199 s, and three copies (72 devices, about brenka_sdfdnu_1's size) 3.0 to 6.1 times as long. At 7 to 9.5 transients a search, the hardened flip-flops' 320 searches would take more than the 6 minutes on two cores by themselves.
+     - medium
+     - None within this issue. The README gives the projection from a run of the searches on brenka_dfdnu_1's schematic, and plan:budget:flop_search stays pending with it.
+     - README, CI time.

@@ -60,7 +60,7 @@ def test_identical_folders_pass(tmp_path, capsys):
     assert [found["figure"] for found in rows] == list(accuracy.FIGURES)
     assert all(found["difference"] == 0 and found["within"] for found in rows)
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "| figure | largest difference | where | old | new | limit | within |"
+    assert lines[0] == "| figure | largest difference | where | old | new | limit | within | past the limit |"
     assert "| leakage (informational) |" in lines[-1]
 
 
@@ -252,3 +252,14 @@ def test_nothing_to_compare_fails(tmp_path):
     tie = {"cell": "brenka_tiehi", "slews_ns": SLEWS, "loads_pf": LOADS, "arcs": [], "pins": {},
            "leakage": [{"when": "L_HI", "value_pw": 11.0}]}
     fails(*pair(tmp_path, [tie], [tie]), "no delay, slew, energy values")
+
+
+def test_points_past_the_limit_are_counted_in_either_order(tmp_path):
+    for order, (first, second) in enumerate(((0.3, 0.0005), (0.0005, 0.3))):
+        changed = gate()
+        changed["arcs"][0]["cell_rise"][0][0] += first
+        changed["arcs"][1]["cell_rise"][1][1] += second
+        old, new = write(tmp_path / f"old{order}", [gate()]), write(tmp_path / f"new{order}", [changed])
+        delay = row(accuracy.compare(old, new), "delay")
+        assert (delay["past"], delay["count"]) == (1, 2 * 2 * 49)
+        assert delay["difference"] == pytest.approx(300.0)

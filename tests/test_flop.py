@@ -110,6 +110,14 @@ def test_search_just_outside_the_widened_bracket_fails(x0):
     assert len(margin.calls) == 2 + flop.WIDENINGS
 
 
+# A guess of 1.0 to 1.01 ns, 0.8 ns above the answer, widens from 0.151 ns rather than its own 0.01 ns
+def test_narrow_guess_far_from_the_answer_widens_from_its_floor():
+    margin = Cliff(0.2)
+    passing, failing = flop.search(margin, 1.0, 1.01)
+    assert failing < 0.2 <= passing
+    assert resolved(passing, failing)
+
+
 def test_search_of_a_flop_that_never_captures_fails():
     calls = []
 

@@ -100,3 +100,40 @@ def test_searched_setup_lies_within_its_allowance_of_the_scan(searched_and_scann
 def test_search_and_scan_share_their_relaxed_clock_to_q(searched_and_scanned):
     found, _, _, relaxed = searched_and_scanned
     assert found["relaxed"] == pytest.approx(relaxed, rel=1e-9)
+
+
+# PULSE WIDTHS OF BOTH LEVELS
+@pytest.fixture
+def char_folder(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "brenka_dfsp_1.json").write_text('{"min_pulse_width": {"low": [0.3, 0.6, 1.0, 1.5]}}')
+    return tmp_path
+
+
+def narrower_level_below(low_passes):
+    def fake(job, kind, value, d_slew, clock_slew, low, high, step=scan.STEP):
+        if value in low_passes:
+            raise scan.ScanError(f"the lowest offset scanned, {low:.4f} ns, passes")
+        return 0.298, 0.296, 0.25, {}
+    return fake
+
+
+def test_pulse_width_whose_narrower_level_passes_all_through_the_range_is_judged_by_the_wider(
+        monkeypatch, char_folder, capsys):
+    monkeypatch.setattr(scan, "scan", narrower_level_below({0}))
+    assert scan.main(["tt:mpw_low:both:0:0", "--char", str(char_folder), "--netlist", "none.spice",
+                      "--config", str(ROOT / "signoff/brenka.toml"), "--out", str(char_folder / "out")]) == 0
+    assert "| 298.0 | 296.0 |" in capsys.readouterr().out
+
+
+def test_pulse_width_that_passes_all_through_the_range_at_both_levels_fails(monkeypatch, char_folder):
+    monkeypatch.setattr(scan, "scan", narrower_level_below({0, 1}))
+    assert scan.main(["tt:mpw_low:both:0:0", "--char", str(char_folder), "--netlist", "none.spice",
+                      "--config", str(ROOT / "signoff/brenka.toml"), "--out", str(char_folder / "out")]) == 2
+
+
+def test_single_level_that_passes_all_through_the_range_fails(monkeypatch, char_folder):
+    monkeypatch.setattr(scan, "scan", narrower_level_below({1}))
+    (char_folder / "tt" / "brenka_dfsp_1.json").write_text('{"setup": {"rise": [[0.3]]}}')
+    assert scan.main(["tt:setup:1:0:0", "--char", str(char_folder), "--netlist", "none.spice",
+                      "--config", str(ROOT / "signoff/brenka.toml"), "--out", str(char_folder / "out")]) == 2

@@ -46,7 +46,7 @@ def deck(cell, corner, pin, side, ports, netlist_path, options, ramp, load, step
              f"{fall_at + ramp:.6f}n 0)"]
     lines += [f"vside_{name} side_{name} 0 {corner.vdd if level else 0}" for name, level in side.items()]
     lines += [f"x1 {' '.join(nodes)} {cell}", f"cload y 0 {load}p", ".control", "set wr_singlescale",
-              "set wr_vecnames", f"tran {step}n {stop:.6f}n 0 {step}n", "wrdata waves.txt v(a) v(y) i(vdd) i(vin)",
+              "set wr_vecnames", f"tran {step}n {stop + 0.1:.6f}n 0 {step}n", "wrdata waves.txt v(a) v(y) i(vdd) i(vin)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", fall_at, stop
 

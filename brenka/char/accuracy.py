@@ -135,6 +135,7 @@ def pairs(old, new, label):
 def compare(old_dir, new_dir):
     old_paths, new_paths = results(old_dir), results(new_dir)
     largest = {}
+    tally = {}
     for label in matched(old_paths, new_paths, "results"):
         old, new = load(old_paths[label]), load(new_paths[label])
         try:
@@ -143,6 +144,9 @@ def compare(old_dir, new_dir):
                 scale, unit, absolute, relative, judged = FIGURES[figure]
                 allowed = max(absolute, relative * abs(old_value))
                 share = abs(new_value - old_value) / allowed
+                counts = tally.setdefault(figure, [0, 0])
+                counts[0] += share > 1.0
+                counts[1] += 1
                 if figure not in largest or share > largest[figure]["share"]:
                     largest[figure] = {
                         "figure": figure, "judged": judged, "where": where, "unit": unit,
@@ -157,17 +161,20 @@ def compare(old_dir, new_dir):
     missing = [figure for figure, spec in FIGURES.items() if spec[4] and figure not in largest]
     if missing:
         raise AccuracyError(f"no {', '.join(missing)} values to compare")
+    for figure, (past, count) in tally.items():
+        largest[figure]["past"], largest[figure]["count"] = past, count
     return [largest[figure] for figure in FIGURES if figure in largest]
 
 
 def markdown(rows):
-    lines = ["| figure | largest difference | where | old | new | limit | within |", "|---|---|---|---|---|---|---|"]
+    lines = ["| figure | largest difference | where | old | new | limit | within | past the limit |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         figure = row["figure"] if row["judged"] else f"{row['figure']} (informational)"
         unit = row["unit"]
         lines.append(f"| {figure} | {row['difference']:+.4g} {unit}, {row['share']:.1%} of limit | {row['where']} "
                      f"| {row['old']:.6g} {unit} | {row['new']:.6g} {unit} | {row['limit']} "
-                     f"| {'yes' if row['within'] else 'no'} |")
+                     f"| {'yes' if row['within'] else 'no'} | {row['past']} of {row['count']} |")
     return "\n".join(lines)
 
 

@@ -18,6 +18,8 @@ RESOLUTION_FLOOR = 0.0013    # or this many ns, whichever is larger
 GUARD_SHARE = 0.005
 GUARD_FLOOR = 0.0005
 WIDENINGS = 6                # times a bracket may grow, doubling, before the search fails
+WIDEN_FLOOR = 0.05           # ns
+WIDEN_SHARE = 0.1
 CONSTRAINT_LOAD_INDEX = 1    # Q load of the constraint and pulse-width runs
 FUNCTION = 0.10              # share of vdd that a stored level may lie from its rail
 STOP_SHARE = 0.005           # a run may stop once Q lies this share of vdd from its new rail
@@ -472,7 +474,8 @@ def search(measure_at, lo, hi, slope=None):
         at(hi)
     if lo not in seen:
         at(lo)
-    width = hi - lo
+    # A narrow guess that misses widens from a step of at least WIDEN_FLOOR and WIDEN_SHARE of the answer
+    width = max(hi - lo, WIDEN_FLOOR + WIDEN_SHARE * max(abs(lo), abs(hi)))
     for _ in range(WIDENINGS):
         if seen[lo] <= 0:
             lo -= width

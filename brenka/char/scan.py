@@ -124,8 +124,16 @@ def main(argv=None):
                 job = {"cell": args.cell, "corner": by_name[corner_name], "netlist": str(Path(netlist).resolve()),
                        "options": spice.get("options", ""),
                        "folder": str(Path(args.out, corner_name, f"{kind}_{value}_{i}_{j}").resolve())}
-                least, failing, _, _ = scan(job, kind, value, d_slew, slews[j], low, high)
+                try:
+                    least, failing, _, _ = scan(job, kind, value, d_slew, slews[j], low, high)
+                except ScanError as error:
+                    # Of a pulse width's two levels, the narrower may pass all through the wider one's range
+                    if len(values) == 1 or "lowest offset" not in str(error):
+                        raise
+                    continue
                 leasts.append((least, failing))
+            if not leasts:
+                raise ScanError(f"{corner_name} {kind}: the lowest offset scanned passes at both levels")
             least, failing = max(leasts)
             within, allowed = judge(found, least, failing)
             failed |= not within
