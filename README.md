@@ -179,16 +179,16 @@ brenka_dfsp_1 is 23 sites wide (11.04 by 3.78 um, 41.73 um2 against the goal of 
 
 It has a schematic with its circuit study (`doc/dfsp_study.rst`, `make study-dfsp`). On the schematic it captures and holds both values at tt 1.20 V, ss 1.08 V 125 C and tt 0.70 V. `signoff/clocking.toml` runs the clock-edge bench (`brenka/study/falling.py`) on the cell's extracted netlist at tt, ss, ff 1.32 V at 125 C and -40 C, fs 1.32 V at 125 C and tt 0.70 V. It lets CLK fall with D opposite to Q at every kit table slew up to the CLK max_transition of `brenka/catalog.py`, 2.5074 ns, and then raises CLK at the same slew. At 906dd5b, with the keepers, no run disturbs Q and every rising edge captures D at every corner, so both rows of the bench pass (`signoff run signoff/clocking.toml`, SIGNOFF PASS). The largest move of Q is at the 0.0186 ns slew with Q held at 1: 0.31% of the supply at tt, 0.41% at ss, 0.28% at ff 125 C, 0.23% at ff -40 C, 0.32% at fs and 0.72% at 0.70 V (0.33, 0.44, 0.29, 0.25, 0.35 and 0.74% at b7c259f, before the keepers). On the schematic of 40bffdb the bench found 0.55% at tt, and the circuit study's own sweep, a separate deck and driver, 0.2% (`signoff sim signoff/clocking.toml falling --schematic -D slews=all` and `make study-dfsp`). The datasheet gives the device sizes and their reasons.
 
-Its Liberty, from the characterisation of the layout of commit 14b93fd, with the keepers (README, Characterisation), gives at tt, with the figures of 74483c1, before the keepers, in parentheses:
+Its Liberty, from the characterisation of commit 086ddea on the layout of commit 14b93fd, with the keepers (README, Characterisation), gives at tt, with the figures of the former characteriser's run of e85c307 on the same layout in parentheses:
 
 | figure | at slews of 0.0186 ns | at slews of 2.5074 ns |
 |---|---|---|
-| clock to Q, rise / fall, 1 fF | 157 / 211 ps (175 / 234) | 1204 / 1299 ps (1247 / 1355) |
-| setup, stored 1 / stored 0 | 292 / 494 ps (321 / 494) | 2468 / 1500 ps (2395 / 1458) |
-| hold, stored 1 / stored 0 | 140 / 71 ps (185 / 53) | 2583 / 932 ps (2673 / 2029) |
-| minimum pulse width, high / low | 195 / 373 ps (202 / 374) | 2217 / 1497 ps (2325 / 1443) |
+| clock to Q, rise / fall, 1 fF | 157 / 211 ps (157 / 211) | 1206 / 1299 ps (1204 / 1299) |
+| setup, stored 1 / stored 0 | 283 / 444 ps (292 / 494) | 2433 / 1496 ps (2468 / 1500) |
+| hold, stored 1 / stored 0 | 139 / 70 ps (140 / 71) | 2452 / 927 ps (2583 / 932) |
+| minimum pulse width, high / low | 178 / 371 ps (195 / 373) | 2096 / 1469 ps (2217 / 1497) |
 
-Setup and hold both grow with the slews, so the window in which D must be still is about 0.6 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. With the keepers the entries of the two setup tables move by -9 to +14%, every hold entry of a stored 1 shrinks, and the hold of a stored 0 at slow edges falls to less than half, which fits a leader that now resists a D that moves after the edge. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 3.8 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 754 ps (725 ps before the keepers), because the pMOS pass devices pull the leader down slowly. The figures of the other sections that name an earlier commit (energy, upsets, the comparison with the kit and the routed block) come from the cell before its keepers and were not run again. In the routed block of this tree both rows of slack still meet at a 4 ns clock with no hold buffer, with 1.158 ns of setup slack and 0.231 ns of hold slack at tt (`make block-sta checks`, README, Routed block).
+The former searches stopped at a bracket of a tenth of the answer and returned its passing end plus 2 ps, so their constraints lay up to 12% above the least passing offset (the setup of a stored 0 by 52 ps). The searches of 086ddea return the least passing offset within 1.8% or 1.8 ps, which a 2 ps scan confirms at six points (README, Characterisation). Setup and hold both grow with the slews, so the window in which D must be still is about 0.6 ns wide at sharp edges and about 5 ns at 2.5074 ns. Both pass pairs of a single-phase flip-flop without a local clock inverter conduct in part while a slow CLK edge crosses mid-supply, which would account for this; no separate run isolated it. With the keepers the entries of the two setup tables moved by -9 to +14% against the run of 74483c1, every hold entry of a stored 1 shrank, and the hold of a stored 0 at slow edges fell to less than half, which fits a leader that now resists a D that moves after the edge. D loads its driver with 17 fF while CLK is low, because it writes the leader through MPP1, against 3.8 fF for CLK. At ss the setup of a stored 0 at 0.0186 ns is 743 ps (754 ps from the former characteriser), because the pMOS pass devices pull the leader down slowly. The figures of the other sections that name an earlier commit (energy, upsets and the routed block) come from the cell before its keepers and were not run again. In the routed block of this tree both rows of slack still meet at a 4 ns clock with no hold buffer, with 1.158 ns of setup slack and 0.231 ns of hold slack at tt (`make block-sta checks`, README, Routed block).
 
 ## brenka_dfdnu_1
 
@@ -375,21 +375,70 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 `brenka.char.run` characterises the netlists that `signoff extract` writes to `build/extracted`, with the kit's ngspice models and the `[spice]` options of `signoff/brenka.toml`, at the corners of the locked limits (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). `brenka.views.liberty` writes `lib/brenka_tt_1p20V_25C.lib` and `lib/brenka_ss_1p08V_125C.lib`, and `brenka.views.verilog` takes the specify delays of `verilog/` from the tt Liberty at its second slew (0.0966 ns) and second load (0.0234 pF). Signoff's rebuilt check compares the committed views with the ones just built.
 
 - Tables use the kit's 7 x 7 grid: slew 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for the _1 cells and the flip-flop and 0.001 to 0.6 pF for the _2 cells, whose max_capacitance is 0.6 pF as the kit's _2 cells state. The input is a straight ramp whose 20 to 80% time is the index value, delay is taken at 50% and slew from 20 to 80%.
-- One ngspice run covers one arc at one corner. It holds seven copies of the cell, one per load, each on its own supply and input source, and steps through the seven slews with `alterparam` and `reset`. Each copy sees a rising and then a falling input edge, 20 ns apart. Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`.
-- Internal energy is the supply energy of an edge less the leakage over the window, and less C V^2 of the load on a rising output. Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
+- Every transient starts from an operating point at the old input levels, so no run waits through a first edge. A combinational cell holds every level statically, and the run checks that its output starts within 1% of the supply of its old rail.
+- One ngspice run covers one arc at one corner. It holds one copy of the cell on its own supply and input source and runs one transient for each slew, input edge and load, changing the input's PWL and the load capacitor with `alter`. A transient stops once the output lies within 0.5% of the supply of its new rail, the input has reached its rail and the supply current lies within 1 nA of the new state's leakage, or 20 ns after the ramp. An output that has not settled within 1% of its rail at the end fails the run.
+- The largest time step is a tenth of the output edge, estimated as no less than 40 ps and 3.3 ps per fF of load and unit of drive (two thirds of the fastest edges of the kit's and our cells at tt), within 2 and 20 ps. ngspice steps finely at the input ramp's corners by itself, and the input's crossings are exact on its straight ramp. The former rule, a tenth of the input ramp, stepped a slow input into a light load at 20 ps across an output edge of about 50 ps, which put its delays up to 3 ps and its slews up to 5 ps off a run at 0.5 ps steps (table below).
+- A node that floats after the edge, such as the stack node of a21oi or nor2, draws supply current for several ns after the output has settled, and its energy belongs to the edge. Where the supply has not settled 1 ns after the ramp, the transient stops once the output has, and a tail run repeats the edge with a largest step of 0.1 ns and adds the supply energy, pin charge and load charge that it draws after the first run, until the supply settles or 20 ns after the ramp.
+- Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`. The leakage runs come first, because every arc run stops on the leakage of the state it reaches. Arc runs and flip-flop runs use ngspice's shared library (`libngspice.so.0`, from the same build as the `ngspice` command), loaded once in each worker, so that a run's transients need no new process and its vectors are read without files.
+- Internal energy is the supply energy of an edge less the leakage over its window, and, on a rising output, less V times the charge into the load. That charge is the integral of the load capacitor's own current over the supply's time points, so the large load term leaves no integration error in the difference (the former runs took off C V^2). Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
 - Where an arc has several side states, each point takes the slowest state, with its slew and energy.
-- `tests/test_char_crosscheck.py` runs the characteriser on the kit's sg13g2_inv_1 and a separate deck of `.meas` statements at slew 0.3294 ns and load 64.8 fF. Delay agrees within 1%, slew within 2%, internal energy within 5% (or 0.02 fJ), and pin capacitance within a factor of 1.43 of an AC small-signal run.
+- `tests/test_char_crosscheck.py` runs the characteriser on the kit's sg13g2_inv_1 and a separate deck of `.meas` statements at slew 0.3294 ns and load 64.8 fF, stepped at 1 ps over the former 20 ns windows. Delay agrees within 1%, slew within 2%, internal energy within 5% (or 0.02 fJ), and pin capacitance within a factor of 1.43 of an AC small-signal run. `tests/test_char_reference.py` runs the same cell at a slow input into a light load against `benches/char_reference/reference.py`, a single transient at 0.5 ps steps with the former windows, within 1% or 1 ps for delay and slew and 2% or 0.02 fJ for energy.
 
-A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, models and options. Every transient holds one or more copies of the cell on their own supplies. Each copy first stores the old level with a fast CLK pulse (slew 0.0186 ns), and the measured edges follow.
+A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, models and options.
 
-- Clock to Q is a 7 x 7 table over CLK slew and load. One transient for each CLK slew holds one copy a load, and Q rises at one edge and falls at the next. Q's internal power related to CLK is the supply energy of that rising CLK edge, less leakage and, for a rising Q, less the load's C V^2.
-- Setup and hold are 4 x 4 tables over D slew and CLK slew on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns), with Q loaded by 0.0234 pF. An offset passes when Q ends at the stored level and its clock to Q is at most 1.10 times the relaxed value, taken in the same transient with D settled 2 ns before the edge. The hold of a stored 1 is Liberty's fall_constraint, because D falls after the edge. Minimum pulse width, high and low, is the wider of the widths that store a 0 and a 1.
-- Each search takes a bracket around the answer of its neighbouring grid point, widens it twice at most, and fails with no number when it still does not hold the answer. Every step runs one transient of four copies: the secant point between the bracket's ends and three points that split it evenly, because clock to Q can jump from a passing value to a failed capture within 0.1 ps. Steps go on until the bracket is a tenth of the answer, or 1 ps near zero, and the search fails after seven. The answer is the last passing offset plus 2 ps, about how far the failing edge moves with ngspice's time steps.
-- CLK's internal power is taken with D static at Q (rise and fall), and for a falling CLK with D opposite Q, which writes the leader. D's internal power is taken with CLK static low and high. Pin capacitance is the source's charge over vdd at slew 0.0966 ns, the larger over those states.
+- Each run holds one or more copies of the cell on their own supplies in the shared library. For each set of CLK and D levels that its transients start from, a priming run first stores the old level with a fast CLK pulse (slew 0.0186 ns), moves CLK and D to those levels and waits 2 ns, by which every node must lie still within 1% of the supply over the last 0.5 ns. The circuit is then loaded again with a nodeset of every node at the end of that run, and each transient starts from its operating point. Every transient checks that Q lies within 2% of the supply of its old rail from the operating point until its measured CLK edge begins, so a level held only dynamically fails (`tests/cases/dynamic_flop.spice`, finding 26).
+- Clock to Q is a 7 x 7 table over CLK slew and load. Each load is a transient of its own, from an operating point with D already at the new level, and stops once Q lies within 0.5% of its rail and at least 1 ns after the CLK ramp, by when the inner nodes have settled. Q's internal power related to CLK is the supply energy of that rising CLK edge, less leakage and, for a rising Q, less V times the load's charge.
+- Setup and hold are 4 x 4 tables over D slew and CLK slew on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns), with Q loaded by 0.0234 pF. An offset passes when Q ends at the new level and its clock to Q is at most 1.10 times the relaxed value. The relaxed copy starts with D already at the new level, settled for ever before the edge, and is run once for each stored level and CLK slew in a chain of searches. A setup probe starts with D at the old level and moves it x before the CLK edge; a hold probe starts with D at the new level and takes it back x after the edge; a pulse-width probe starts from the clock's first level with D at the new level. The hold of a stored 1 is Liberty's fall_constraint, because D falls after the edge. Minimum pulse width, high and low, is the wider of the widths that store a 0 and a 1.
+- Each probe is a transient of its own. It lasts until Q has had the relaxed copy's settling time after 1.10 times the relaxed clock to Q, and as long after the last input event, and ends at that deadline where Q has not crossed mid-supply. A Q that crossed in time but lies more than 10% of the supply from its rail at the end fails the run, because the window was too short to judge it.
+- Each search brackets a guess from the answers known around its grid point (a line of two answers extended along the ramp, or a neighbour's answer shifted as much as an adjacent pair differs), and widens the bracket, doubling, six times at most. Within it each step takes the Illinois secant point of log(clock to Q / relaxed - 1), which runs nearly straight near the pushout limit, or the middle where the failing end does not capture at all. Given the slope of that logarithm at the neighbouring point, the search first takes a Newton step from the bracket's middle. It stops once the bracket is 1.3% of the answer or 1.3 ps, whichever is larger, fails after 12 steps, and returns the passing end plus 0.5% or 0.5 ps, about how far the failing point moves with a finer time step (design review, finding 41). Every setup, hold and pulse width therefore lies within 1.8% or 1.8 ps of the least passing offset.
+- CLK's internal power is taken with D static at Q (rise and fall), and for a falling CLK with D opposite Q, which writes the leader. D's internal power is taken with CLK static low and high. Each edge is a transient of its own from its operating point, 1.5 ns after the ramp, and a run whose supply still draws more than 1% of the edge's energy (or 2 aJ) in its last 0.2 ns fails. Pin capacitance is the source's charge over vdd at slew 0.0966 ns, the larger over those states.
 - Leakage is given for all eight levels of CLK, D and Q, read over the last 0.1 ms of a 1 ms transient. A state whose supply current still moves by more than 1% in the last half millisecond fails, because a node held through a coupling device settles within about 100 us.
-- `tests/test_flop_crosscheck.py` runs the characteriser on the kit's sg13g2_dfrbpq_1 at tt against two separate decks. Clock to Q at CLK slew 0.0966 ns and load 23.4 fF agrees within 2% on both edges (244.3 and 229.2 ps against 245.0 and 229.7 ps). The setup of a stored 1 at D and CLK slews of 0.51636 ns, 192.4 ps, lies within 0.4 ps of the least passing offset of a deck that steps the offset by 2 ps.
+- `tests/test_flop_crosscheck.py` runs the characteriser on the kit's sg13g2_dfrbpq_1 at tt against two separate decks. Clock to Q at CLK slew 0.0966 ns and load 23.4 fF agrees within 2% on both edges. The setup of a stored 1 at D and CLK slews of 0.51636 ns lies within 2 ps of the least passing offset of a deck that steps the offset by 2 ps from a primed timeline of its own.
 
-In the characterisation of brenka_dfsp_1 at commit 74483c1, each corner took 80 searches. tt took 228 transients and ss 212, about 2.7 transients a search. With the keepers (layout of 14b93fd) tt took 238 and ss 221, and the characterisation of all 13 cells took 1786 s with two processes on a shared machine.
+### Constraints against a 2 ps scan
+
+`python3 -m brenka.char.scan` steps the offset of one grid point in 2 ps, each offset in a transient of its own with the characteriser's timeline and pass rule, and judges the Liberty value: it must lie above the last failing offset and at most 2% or 2 ps above the least passing one. The table comes from its run on the extracted brenka_dfsp_1 against the characterisation of commit 086ddea (`--char` of that run's results). The first three rows are the points of the issue, whose scan at 6fff24b, before the keepers and with the former timeline of a priming pulse and D settled 2 ns before the edge, put the setup of a stored 0 at 424 ps and of a stored 1 at about 290 to 300 ps. The former Liberty gave 494.3 and 292.4 ps for them. A pulse width of both levels is the wider of the two, as in the Liberty. `tests/test_scan.py` runs the first row's search and scan on the schematic of brenka_dfsp_1, because the tests run before extraction.
+
+| corner | constraint | D slew, CLK slew (ns) | characterised (ps) | least passing (ps) | failing below (ps) | above the least (ps) | allowed (ps) | within |
+|---|---|---|---|---|---|---|---|---|
+| tt | setup of stored 0 | 0.0186, 0.0186 | 443.6 | 442.0 | 440.0 | 1.6 | 8.8 | yes |
+| tt | setup of stored 1 | 0.0186, 0.0186 | 282.6 | 282.0 | 280.0 | 0.6 | 5.6 | yes |
+| tt | hold of stored 1 | 0.0186, 0.0186 | 138.8 | 138.0 | 136.0 | 0.8 | 2.8 | yes |
+| tt | hold of stored 0 | 0.51636, 1.263 | 527.2 | 526.0 | 524.0 | 1.2 | 10.5 | yes |
+| ss | setup of stored 1 | 2.5074, 0.51636 | 1834.7 | 1818.0 | 1816.0 | 16.7 | 36.4 | yes |
+| ss | mpw_low of both levels | 0.0186, 1.263 | 1338.0 | 1330.0 | 1328.0 | 8.0 | 26.6 | yes |
+
+### Accuracy against the former method
+
+`python3 -m brenka.char.accuracy` compares two characterisation runs point by point. The table compares the run of 086ddea (the Liberty of this tree) with the former characteriser's run of e85c307 (CI, eight cores), both on the extracted netlists of e85c307, at tt and ss. Its limits are those of the issue: 1% or 1 ps for delay and slew, and 2% or 0.02 fJ for energy.
+
+| figure | largest difference | where | old | new | limit | within | past the limit |
+|---|---|---|---|---|---|---|---|
+| delay | +3.57 ps, 357.0% of limit | tt/brenka_a21oi_2 A1 to Y cell_rise, slew 0.3294 ns, load 1 fF | 87.9374 ps | 91.5078 ps | 1 ps or 1% | no | 103 of 3724 |
+| slew | -41.06 ps, 2322.5% of limit | tt/brenka_a21oi_2 B1 to Y fall_transition, slew 1.263 ns, load 1 fF | 176.785 ps | 135.727 ps | 1 ps or 1% | no | 291 of 3724 |
+| energy | +1.045 fJ, 531.4% of limit | ss/brenka_dfsp_1 clock to Q rise_power, slew 0.0186 ns, load 300 fF | 9.83294 fJ | 10.878 fJ | 0.02 fJ or 2% | no | 329 of 3892 |
+| pin capacitance (informational) | +0.101 fF, 81.4% of limit | tt/brenka_a21oi_2 A2 fall_capacitance | 6.20289 fF | 6.30384 fF | 0.01 fF or 2% | yes | 0 of 80 |
+| leakage (informational) | +0 pW, 0.0% of limit | ss/brenka_a21oi_1 when !A1&!A2&!B1&Y | 173.666 pW | 173.666 pW | 0.01 pW or 1% | yes | 0 of 100 |
+
+
+Against the new code at 0.5 ps steps, on brenka_inv_1, brenka_nor2_1 and brenka_a21oi_2 at tt (588 points of each figure):
+
+| figure | former run, largest difference | past the limit | run of 086ddea, largest difference | past the limit |
+|---|---|---|---|---|
+| delay | 357% of the limit (a21oi_2 A1, 0.3294 ns, 1 fF) | 28 | 61% (inv_1, 0.0966 ns, 108 fF) | 0 |
+| slew | 3031% (a21oi_2 B1, 1.263 ns, 1 fF) | 59 | 65% (inv_1, 0.174 ns, 39 fF) | 0 |
+| energy | 393% (a21oi_2 B1, 1.263 ns, 1 fF) | 114 | 141% (a21oi_2 A1, 0.0186 ns, 1 fF: 0.513 against 0.541 fJ) | 6 |
+
+The six energies of the new run past the limit are of edges into 1 fF whose supply has a tail, and lie within 0.03 fJ. The former run's figures there mix all four causes below.
+
+The differences past the limits have four causes, each checked at the point of the table with a separate single fine transient, `benches/char_reference/reference.py` (0.5 ps steps over the former 20 ns windows):
+
+- Light loads with slow inputs. The former runs stepped at a tenth of the input ramp, up to 20 ps, across output edges of about 50 ps. At brenka_a21oi_1 A1 with Y rising, 0.3294 ns into 1 fF, a run of the new code at 0.5 ps steps gives 102.17 ps of delay and 63.60 ps of slew, where the former run gave 98.94 and 68.49 ps and the run of 086ddea 102.16 and 63.77 ps.
+- The history of a node that floats. A node of brenka_a21oi_2's pull-up network floats after Y falls, and its level when Y rises again depends on how long it has leaked. The former runs raised Y 20 ns after it fell, the new ones from the settled operating point. At the delay row the reference gives 87.96 ps with the former history, and the new code at 0.5 ps steps 91.50 ps from the settled state, so the new figure is the slower and settled case.
+- The slowest side state. An arc with several side states takes, at each point, the state with the largest delay and that state's slew. At the slew row two states of brenka_a21oi_2's B1 differ in delay by 0.2 ps and in slew by 40 ps. The reference gives 100.27 ps and 135.67 ps for state A1 = A2 = 0 and 100.04 ps and 175.55 ps for A1 = 1, A2 = 0, and the new run (100.26, 135.73 ps) is the first of them.
+- A clock to Q into 300 fF at ss. Q took longer than the former 6 ns window to settle, so the former energy, less C V^2, lost the rest of the load's charge. The former code at 0.5 ps steps gives 10.72 to 10.89 fJ into 1 to 180 fF and 9.84 fJ into 300 fF, and the new run 10.88 fJ.
+
+Leakage is read as before and did not move. Pin capacitance moved by at most 0.10 fF (1.6%).
 
 ## Comparison with the kit
 
