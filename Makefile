@@ -13,7 +13,7 @@ SEQ_LEF := $(SEQ_CELLS:%=build/lef/%.lef)
 LIBS := build/lib/brenka_tt_1p20V_25C.lib build/lib/brenka_ss_1p08V_125C.lib
 CHAR_SOURCES := brenka/char/*.py brenka/char/templates/* brenka/catalog.py signoff/brenka.toml
 
-.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare seu-compare study-dfsp study-dfdnu unit \
+.PHONY: all requirements cells lef extract char liberty verilog block block-sta compare seu-compare study-dfsp study-dfdnu char-dfdnu unit \
 	test signoff checks clean
 
 all: requirements cells lef verilog block block-sta
@@ -122,6 +122,14 @@ study-dfsp: requirements
 
 study-dfdnu: requirements
 	$(call TIMED,dfdnu study) $(PYTHON) -m benches.dfdnu_study.study --out build/dfdnu_study -j $(CELL_JOBS)
+
+# The hardened flip-flop's characterisation on its schematic, to time it before its layout exists
+char-dfdnu: requirements
+	mkdir -p build/dfdnu_char
+	$(PYTHON) -c "from brenka.study.flops import spice_netlist; \
+		spice_netlist('schematics/brenka_dfdnu_1.cdl', 'brenka_dfdnu_1', 'build/dfdnu_char', 'brenka_dfdnu_1.spice')"
+	$(call TIMED,dfdnu characterisation) $(PYTHON) -m brenka.char.run --extracted build/dfdnu_char \
+		--out build/dfdnu_char/char brenka_dfdnu_1
 
 # CHECKS
 unit: requirements

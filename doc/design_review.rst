@@ -119,7 +119,7 @@ Before the flip-flop work, a further reading of the requirements and the archite
      - One transient of a 22-device flip-flop takes about 0.6 s, and six bisection steps over 320 searches per corner come to about 37 minutes on two cores against 15 minutes for all characterisation.
      - high
      - Seeded secant searches inside a bracket, short transients around the capturing edge, and a cost per search measured on brenka_dfsp_1 before the other flip-flops are characterised.
-     - ``brenka/char/flop.py`` seeds each search from its neighbouring grid point, runs four copies a step around a secant point and stops at a resolution or fails after seven steps (findings 19 and 20). One search of brenka_dfsp_1 costs 5.9 s of one core (README, CI time), and signoff's arcs check passes its setup, hold and pulse widths at tt and ss. Transients still begin with a priming pulse rather than just before the capturing edge, so the hardened flip-flops need cheaper searches before they fit the budget.
+     - ``brenka/char/flop.py`` brackets each search from the answers around its grid point and runs one probe a transient from an operating point, ending a failed probe at its deadline (README, Characterisation, and findings 19, 20 and 38 to 42). The README's CI table gives the cost of a search of brenka_dfsp_1 and the projection for the hardened flip-flops, which do not fit the budget yet (finding 42), and signoff's arcs check passed setup, hold and pulse widths at tt and ss at dde8ff1.
    * - 11
      - CTS can leave a register clock pin slower than the cell's CLK max_transition, or a path with negative hold slack, while every CI step passes.
      - medium
@@ -194,12 +194,12 @@ One reviewer looked for faults in the flip-flop characteriser, the load index by
      - brenka_dfsp_1 needed 309 transients a corner, and its 287 s on eight processes put one transient at 2 to 4 s of one core. The flip-flop alone would take 10 to 19 minutes on two cores, where the budget gave 15 minutes to all characterisation, and three flip-flops would not fit at all. No cost of one search was given.
      - high
      - The cost of one search is measured and the budget table renewed from a run pinned to two cores. Transients still start from a priming pulse rather than from node sets, because the kit's flip-flops of the comparison carry no labels to set.
-     - The README's CI table and the search cost beside it. Starting transients from node sets on the labelled nodes of our own flip-flops is left for the hardened flip-flop, whose searches the budget cannot hold otherwise.
+     - The README's CI table and the search cost beside it. Since 086ddea transients start from operating points, with a nodeset of every node taken from a priming run, so the kit's flip-flops need no labels (finding 40).
    * - 20
      - The margin is close to a step from a relaxed pass to a failed capture, so the secant point gains almost nothing and a fixed count of steps can leave a bracket of 5 to 12 ps. Near zero that breaks the arcs check's "disturbed 30% short": a true limit of 30 ps was reported as 43.2 ps, where the cell still passes 30% short.
      - high
      - A search goes on until its bracket is a tenth of its answer, or of 10 ps for an answer nearer zero, and fails after seven steps. The guard beyond the last pass is 2 ps, without a share of the answer.
-     - ``tests/test_flop.py`` resolves answers at 0 and 30 ps after a 2.07 ns ramp step and fails a search that does not resolve within its steps. The arcs check of ``signoff run signoff/brenka.toml`` passes setup, hold and pulse width at tt and ss. brenka_dfsp_1 has no constraint below 53 ps.
+     - ``tests/test_flop.py`` resolves answers at 0 and 30 ps after a 2.07 ns ramp step and fails a search that does not resolve within its steps. Since 086ddea a search stops at 1.3% or 1.3 ps and keeps 0.5% or 0.5 ps beyond its last pass (finding 41). The arcs check of ``signoff run signoff/brenka.toml`` passed setup, hold and pulse width at tt and ss at dde8ff1, where brenka_dfsp_1's smallest positive constraint is 40 ps.
    * - 21
      - A falling CLK with D opposite Q writes the leader, and no table held that energy. A clock pin group without conditions would also add the CLK rise energy to the Q arc's, which already holds the whole edge.
      - medium

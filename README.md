@@ -11,7 +11,7 @@ make          # cells, LEF, extracted netlists, Liberty, Verilog, the routed blo
 make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/pcells.toml and signoff/clocking.toml, then make checks
 ```
 
-`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them. `make study-dfdnu` repeats the circuit study of the hardened flip-flop brenka_dfdnu_1 on its schematic (`doc/dfdnu_study.rst`, 48 minutes on seven worker processes of an eight-core machine at commit 63ce97d, 40 of them in the upset strikes).
+`make study-dfsp` repeats the circuit study of brenka_dfsp_1 on its schematic (about six minutes on two cores), `make compare` characterises the kit's cells beside ours for the comparison with the kit (README, Comparison with the kit), and `make seu-compare` strikes brenka_dfsp_1 and sg13g2_dfrbp_1 (README, Upsets); `make test` runs none of them. After `make`, `python3 -m brenka.char.scan tt:setup:0:0:0` scans a flip-flop constraint in 2 ps steps around its Liberty value, `python3 -m brenka.char.accuracy --old DIR --new DIR` compares two characterisation runs, and `python3 -m benches.char_reference.reference CELL PIN CORNER I J` runs one table point in a single fine transient (README, Characterisation). `make study-dfdnu` repeats the circuit study of the hardened flip-flop brenka_dfdnu_1 on its schematic (`doc/dfdnu_study.rst`, 48 minutes on seven worker processes of an eight-core machine at commit 63ce97d, 40 of them in the upset strikes).
 
 `make` installs the Python packages of `requirements.txt` when they are missing. The flow needs these tools on the path:
 
@@ -20,6 +20,7 @@ make test     # pytest, then make, then signoff on signoff/brenka.toml, signoff/
 | signoff | the project's sign-off; only a last line of `SIGNOFF PASS` means signed off |
 | KLayout (Python module `klayout`, and `klayout` for the PCell load test) | PCells, router, LEF writer |
 | Magic, Netgen, ngspice | run by signoff for LVS, extraction and simulation |
+| ngspice's shared library (`libngspice.so.0`) | the characteriser's transients, loaded once in each worker process |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rules, layer map, LEF, GDS and models |
 | OpenSTA (`sta`) | the routed block's timing at tt and ss, and a unit test of the Liberty writer's output |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the routed block |
