@@ -20,11 +20,20 @@ def circuit(tmp_path, cap, name):
 def test_priming_run_whose_nodes_still_move_fails(tmp_path, cap, settled):
     with circuit(tmp_path, cap, f"prime{cap}") as rc:
         if settled:
-            nodes = rc.settled_nodes({"v1": STEP}, 10e-12, 3e-9, 0.5e-9, 0.01)
+            nodes = rc.settled_nodes({"v1": STEP}, 10e-12, [3e-9], 0.5e-9, 0.01)
             assert nodes["n"] == pytest.approx(1.0, abs=0.01)
         else:
-            with pytest.raises(CharError, match="still moving: n"):
-                rc.settled_nodes({"v1": STEP}, 10e-12, 3e-9, 0.5e-9, 0.01)
+            with pytest.raises(CharError, match="still moving after 3 ns: n"):
+                rc.settled_nodes({"v1": STEP}, 10e-12, [3e-9], 0.5e-9, 0.01)
+
+
+# A time constant of 1 ns moves the node by more than 1% in the last 0.5 ns at 3 ns, and by less at 6 ns
+def test_priming_run_goes_on_to_its_next_stop_while_nodes_move(tmp_path):
+    with circuit(tmp_path, "1p", "longer") as rc:
+        with pytest.raises(CharError, match="still moving"):
+            rc.settled_nodes({"v1": STEP}, 10e-12, [3e-9], 0.5e-9, 0.01)
+        nodes = rc.settled_nodes({"v1": STEP}, 10e-12, [3e-9, 6e-9], 0.5e-9, 0.01)
+        assert nodes["n"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_transient_stops_where_its_conditions_hold_and_the_next_runs_whole(tmp_path):

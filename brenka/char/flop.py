@@ -41,8 +41,10 @@ PRIME_AT = 0.05
 PRIME_HIGH = 0.6
 HOLD_MARGIN = 0.4
 # A priming run ends 2 ns after its last edge, by which every node must lie still within 1% of vdd over the
-# last 0.5 ns: after 0.4 ns at ss the leader can still be moving, and a nodeset taken then finds the wrong state
+# last 0.5 ns: after 0.4 ns at ss the leader can still be moving, and a nodeset taken then finds the wrong state.
+# A slower node (one of sg13g2_dfrbp_1's at ss) gets 2 ns more at a time, up to 10 ns.
 PRIME_SETTLE = 2.0
+PRIME_TRIES = 5
 PRIME_QUIET = 0.5
 PRIME_STILL = 0.01
 LEAKAGE_STOP = 1e6
@@ -213,8 +215,8 @@ class Bench:
         priming = session.Circuit(folder / "prime", self.deck({}, f"{self.name} priming"))
         try:
             # The priming run's state only seeds the nodeset, so its steps may be coarse
-            nodes = priming.settled_nodes(sources, setup.STEP_CEILING * 1e-9,
-                                          (data_moves + fast + PRIME_SETTLE) * 1e-9, PRIME_QUIET * 1e-9,
+            stops = [(data_moves + fast + PRIME_SETTLE * k) * 1e-9 for k in range(1, PRIME_TRIES + 1)]
+            nodes = priming.settled_nodes(sources, setup.STEP_CEILING * 1e-9, stops, PRIME_QUIET * 1e-9,
                                           PRIME_STILL * self.vdd)
         finally:
             priming.close()

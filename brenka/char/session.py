@@ -136,30 +136,32 @@ class Circuit:
                 return
         raise CharError(f"ngspice holds no circuit titled {self.title!r}")
 
-    def settled_nodes(self, sources, tmax, stop, quiet, still):
+    def settled_nodes(self, sources, tmax, stops, quiet, still):
         """Voltage of every circuit node at the end of one transient, for a nodeset of the state it leaves. Every
-        node must have moved less than still (V) over the last quiet (s) of the run, or the state is not yet
-        settled and the run fails."""
+        node must have moved less than still (V) over the last quiet (s) of the run; the run is tried with each stop
+        (s) of stops in turn, and fails where nodes still move at the last."""
         self.select()
         self._alter(sources)
         self.ngspice.command("delete all")
-        self.ngspice.command(f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}")
-        self.transients += 1
-        time = self.ngspice.vector("time")
-        found, moving = {}, []
-        for name in self.ngspice.names():
-            if name == "time" or "#" in name:
-                continue
-            values = self.ngspice.vector(name)
-            found[name] = float(values[-1])
-            if abs(values[-1] - np.interp(time[-1] - quiet, time, values)) > still:
-                moving.append(name)
-        self.ngspice.command("destroy all")
-        if not found:
-            raise CharError(f"a transient in {self.folder} left no node voltages")
-        if moving:
-            raise CharError(f"a priming run in {self.folder} ends with nodes still moving: {', '.join(moving[:5])}")
-        return found
+        for stop in stops:
+            self.ngspice.command(f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}")
+            self.transients += 1
+            time = self.ngspice.vector("time")
+            found, moving = {}, []
+            for name in self.ngspice.names():
+                if name == "time" or "#" in name:
+                    continue
+                values = self.ngspice.vector(name)
+                found[name] = float(values[-1])
+                if abs(values[-1] - np.interp(time[-1] - quiet, time, values)) > still:
+                    moving.append(name)
+            self.ngspice.command("destroy all")
+            if not found:
+                raise CharError(f"a transient in {self.folder} left no node voltages")
+            if not moving:
+                return found
+        raise CharError(f"a priming run in {self.folder} ends with nodes still moving after {stops[-1] * 1e9:.4g} ns: "
+                        f"{', '.join(moving[:5])}")
 
     def save(self, vectors):
         """Keeps these vectors besides the node voltages and source currents in every later run."""
