@@ -279,7 +279,7 @@ The circuit of brenka_dfdnu_1 changed from TRIGON's Schmitt-trigger leader and s
 Review of the faster characterisation
 -------------------------------------
 
-Before the faster characterisation was put into the flow, one reviewer, given only the requirements of the issue and a plan of the method with its first results, and none of the source, worked cases through it with decks of the reviewer's own on the kit's models and our extracted cells. The plan then stopped an arc's transient once the output had settled, primed each flip-flop circuit for 0.4 ns before taking its nodeset, and returned a constraint's passing end with no guard. The C V dv load correction, the probe windows, the hold probe that starts with D at the new level, and the 1.5 ns windows of the pin energies held in the reviewer's runs, and the search and a scan gave the same verdict for each offset.
+Before the faster characterisation was put into the flow, one reviewer, given only the requirements and a plan of the method with its first results, and none of the source, worked cases through it with decks of the reviewer's own on the kit's models and our extracted cells. The plan then stopped an arc's transient once the output had settled, primed each flip-flop circuit for 0.4 ns before taking its nodeset, and returned a constraint's passing end with no guard. The C V dv load correction, the probe windows, the hold probe that starts with D at the new level, and the 1.5 ns windows of the pin energies held in the reviewer's runs, and the search and a scan gave the same verdict for each offset.
 
 .. list-table::
    :header-rows: 1
@@ -313,5 +313,5 @@ Before the faster characterisation was put into the flow, one reviewer, given on
    * - 42
      - One probe transient of brenka_dfsp_1 took 0.077 to 0.199 s, and three copies (72 devices, about brenka_sdfdnu_1's size) 3.0 to 6.1 times as long. At 7 to 9.5 transients a search, the hardened flip-flops' 320 searches would take more than the 6 minutes on two cores by themselves.
      - medium
-     - None within this issue. The README gives the projection from a run of the searches on brenka_dfdnu_1's schematic, and plan:budget:flop_search stays pending with it.
+     - None yet. The README gives the projection from ``make char-dfdnu`` on brenka_dfdnu_1's schematic, and plan:budget:flop_search stays pending with it.
      - README, CI time.

@@ -193,7 +193,7 @@ The former searches stopped at a bracket of a tenth of the answer and returned i
 
 ## brenka_dfdnu_1
 
-brenka_dfdnu_1 is the hardened single-phase flip-flop of use case 2. It exists as a schematic (`schematics/brenka_dfdnu_1.cdl`, 68 devices) with its circuit study (`doc/dfdnu_study.rst`), and has no layout, LEF or Liberty yet. Its leader and its follower each hold two copies of D and two of its complement, interlocked by C-elements, so that an upset of any one node is corrected. `PROTECTED_PAIRS` in `brenka/catalog.py` lists the eleven node pairs whose joint upset flips Q. Each pair joins the two halves of the circuit, so the layout must put the halves apart. The datasheet gives its devices and its departures from TRIGON.
+brenka_dfdnu_1 is the hardened single-phase flip-flop of use case 2. It exists as a schematic (`schematics/brenka_dfdnu_1.cdl`, 68 devices) with its circuit study (`doc/dfdnu_study.rst`), and has no layout, LEF or Liberty yet. Its leader and its follower each hold two copies of D and two of its complement, interlocked by C-elements, so that an upset of any one node is corrected. `PROTECTED_PAIRS` in `brenka/catalog.py` lists the eleven node pairs whose joint upset flips Q. Each pair joins the two halves of the circuit, so the layout must put the halves apart. The datasheet gives its devices and its departures from TRIGON. `make char-dfdnu` characterises it on its schematic to time its searches before the layout exists (README, CI time).
 
 `make study-dfdnu` at commit 63ce97d (its upset tables judged again with the protected pairs of the next commit) found:
 
@@ -398,7 +398,7 @@ A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, model
 
 ### Constraints against a 2 ps scan
 
-`python3 -m brenka.char.scan` steps the offset of one grid point in 2 ps, each offset in a transient of its own with the characteriser's timeline and pass rule, and judges the Liberty value: it must lie above the last failing offset and at most 2% or 2 ps above the least passing one. The table comes from its run on the extracted brenka_dfsp_1 against the characterisation of commit 086ddea (`--char` of that run's results). The first three rows are the points of the issue, whose scan at 6fff24b, before the keepers and with the former timeline of a priming pulse and D settled 2 ns before the edge, put the setup of a stored 0 at 424 ps and of a stored 1 at about 290 to 300 ps. The former Liberty gave 494.3 and 292.4 ps for them. A pulse width of both levels is the wider of the two, as in the Liberty. `tests/test_scan.py` runs the first row's search and scan on the schematic of brenka_dfsp_1, because the tests run before extraction.
+`python3 -m brenka.char.scan` steps the offset of one grid point in 2 ps, each offset in a transient of its own with the characteriser's timeline and pass rule, and judges the Liberty value: it must lie above the last failing offset and at most 2% or 2 ps above the least passing one. The table comes from its run on the extracted brenka_dfsp_1 against the characterisation of commit 086ddea (`--char` of that run's results). The first three rows are the points of an earlier scan at 6fff24b, before the keepers and with the former timeline of a priming pulse and D settled 2 ns before the edge, which put the setup of a stored 0 at 424 ps and of a stored 1 at about 290 to 300 ps. The former Liberty gave 494.3 and 292.4 ps for them. A pulse width of both levels is the wider of the two, as in the Liberty. `tests/test_scan.py` runs the first row's search and scan on the schematic of brenka_dfsp_1, because the tests run before extraction.
 
 | corner | constraint | D slew, CLK slew (ns) | characterised (ps) | least passing (ps) | failing below (ps) | above the least (ps) | allowed (ps) | within |
 |---|---|---|---|---|---|---|---|---|
@@ -411,7 +411,7 @@ A flip-flop (`brenka/char/flop.py`) is characterised on the same netlists, model
 
 ### Accuracy against the former method
 
-`python3 -m brenka.char.accuracy` compares two characterisation runs point by point. The table compares the run of 086ddea (the Liberty of this tree) with the former characteriser's run of e85c307 (CI, eight cores), both on the extracted netlists of e85c307, at tt and ss. Its limits are those of the issue: 1% or 1 ps for delay and slew, and 2% or 0.02 fJ for energy.
+`python3 -m brenka.char.accuracy` compares two characterisation runs point by point. The table compares the run of 086ddea (the Liberty of this tree) with the former characteriser's run of e85c307 (CI, eight cores), both on the extracted netlists of e85c307, at tt and ss. Its limits are 1% or 1 ps for delay and slew, and 2% or 0.02 fJ for energy.
 
 | figure | largest difference | where | old | new | limit | within | past the limit |
 |---|---|---|---|---|---|---|---|
@@ -443,7 +443,7 @@ Leakage is read as before and did not move. Pin capacitance moved by at most 0.1
 
 ## Comparison with the kit
 
-The tables come from one run of `make compare` on the tree of commit 74483c1 (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. The flip-flop table was printed from that run's results by `brenka.char.compare` as it stands now, which reads the clock energy with D static from the states D = Q only. Loads follow each cell's drive, so the _2 cells are compared at 46.8 and 360 fF.
+The tables come from runs of `make compare` (tt, 1.20 V, 25 C), which characterises both libraries' extracted cells with the same code. The table of the combinational cells comes from the run of commit 74483c1, with the former characteriser. The flip-flop table comes from the run of commit bf962c8, on the extracted netlists of e85c307, whose searches give every setup and hold within 1.8% or 1.8 ps of its least passing offset (README, Characterisation). That run took 390 s on eight workers for 11 of our cells and 12 of the kit's. Loads follow each cell's drive, so the _2 cells are compared at 46.8 and 360 fF.
 
 Our cells use the kit's device widths, so most figures lie within a few percent of the kit's. Our buffers have a larger first stage (0.74 and 1.12 um against the kit's 0.55 and 0.84 um), which makes brenka_buf_2 6% faster at 0.0966 ns and 46.8 fF. brenka_a21oi_2 is now two a21oi_1 networks in parallel in the kit's 8 sites: its delays lie within 1.3% of sg13g2_a21oi_2's, and it takes 4 to 6% less energy. The buffered cell that it replaces was 34 to 82% slower at light load in the run of commit 49fe040 and took 1.9 to 2.7 times the energy. The extraction carries wiring capacitance and no resistance, so the contacts that the router gives back to the X2 cells (README, Row template) show only as a little more capacitance, and their lower resistance is not in these figures.
 
@@ -522,35 +522,35 @@ Our cells use the kit's device widths, so most figures lie within a few percent 
 | sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.0966 ns, 46.8 fF | 197.4 / 103.9 | 213.3 / 82.1 | 11.169 | 209.4 |
 | sg13g2_a21oi_2 | 14.5152 | B1 to Y | 0.3294 ns, 360 fF | 1182.0 / 554.3 | 1467.4 / 545.1 | 11.717 | 209.4 |
 
-brenka_dfsp_1 is 21% smaller than sg13g2_dfrbp_1 and 15% smaller than sg13g2_dfrbpq_1, which has no Q_N, and leaks 2 to 2.3 times less. A clock edge with D static at Q costs it about nothing from its supply, because CLK drives only the gates of its pass devices, where the kit's flip-flops take 21 fJ a clock cycle; its CLK pin is 21% larger, 4.0 against 3.3 fF, and that charge comes from the clock driver. It is 20 to 60% slower from CLK to Q at light load and much slower to set up, and its hold times are positive where the kit's are negative (README, brenka_dfsp_1).
+brenka_dfsp_1 is 21% smaller than sg13g2_dfrbp_1 and 15% smaller than sg13g2_dfrbpq_1, which has no Q_N, and leaks 2.2 to 2.4 times less. A clock edge with D static at Q costs it about nothing from its supply, because CLK drives only the gates of its pass devices, where the kit's flip-flops take 22 fJ a clock cycle; its CLK pin is 14% larger, 3.8 against 3.3 fF, and that charge comes from the clock driver. It is 12 to 52% slower from CLK to Q at 0.0966 ns and 23.4 fF and much slower to set up, and its hold times are positive where the kit's are negative (README, brenka_dfsp_1). With the exact searches the kit's holds moved by up to 25 ps against the former run, to -52.3 and -38.7 ps for sg13g2_dfrbp_1 at 0.0186 ns, where the former gave -27.2 and -34.6 ps.
 
 | cell | area (um2) | CLK slew, Q load | clock to Q rise / fall (ps) | D and CLK slew | setup rise / fall (ps) | hold rise / fall (ps) | CLK capacitance (fF) | CLK energy rise + fall, D static (fJ) | leakage, mean of states (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| brenka_dfsp_1 | 41.7312 | 0.0966 ns, 23.4 fF | 311.4 / 372.6 | 0.0186 ns | 321.2 / 494.3 | 52.6 / 184.7 | 4.01 | -0.012 | 233.8 |
-| brenka_dfsp_1 | 41.7312 | 0.3294 ns, 180 fF | 861.2 / 864.2 | 0.51636 ns | 658.6 / 703.6 | 435.4 / 641.2 | 4.01 | -0.012 | 233.8 |
-| sg13g2_dfrbp_1 | 52.6176 | 0.0966 ns, 23.4 fF | 257.6 / 246.6 | 0.0186 ns | 161.6 / 148.1 | -27.2 / -34.6 | 3.31 | 21.331 | 545.6 |
-| sg13g2_dfrbp_1 | 52.6176 | 0.3294 ns, 180 fF | 756.4 / 656.7 | 0.51636 ns | 240.4 / 218.6 | -115.0 / -111.0 | 3.31 | 21.331 | 545.6 |
-| sg13g2_dfrbpq_1 | 48.9888 | 0.0966 ns, 23.4 fF | 231.2 / 232.4 | 0.0186 ns | 162.6 / 148.1 | -38.6 / -39.8 | 3.31 | 21.304 | 487.6 |
-| sg13g2_dfrbpq_1 | 48.9888 | 0.3294 ns, 180 fF | 729.6 / 642.1 | 0.51636 ns | 240.6 / 217.2 | -134.9 / -115.8 | 3.31 | 21.304 | 487.6 |
+| brenka_dfsp_1 | 41.7312 | 0.0966 ns, 23.4 fF | 289.5 / 351.9 | 0.0186 ns | 282.6 / 443.6 | 69.7 / 138.8 | 3.79 | -0.001 | 225.8 |
+| brenka_dfsp_1 | 41.7312 | 0.3294 ns, 180 fF | 841.1 / 847.6 | 0.51636 ns | 676.5 / 703.8 | 210.6 / 599.7 | 3.79 | -0.001 | 225.8 |
+| sg13g2_dfrbp_1 | 52.6176 | 0.0966 ns, 23.4 fF | 258.0 / 245.8 | 0.0186 ns | 156.5 / 147.4 | -52.3 / -38.7 | 3.32 | 22.099 | 545.6 |
+| sg13g2_dfrbp_1 | 52.6176 | 0.3294 ns, 180 fF | 756.1 / 655.4 | 0.51636 ns | 235.4 / 211.4 | -155.9 / -118.5 | 3.32 | 22.099 | 545.6 |
+| sg13g2_dfrbpq_1 | 48.9888 | 0.0966 ns, 23.4 fF | 231.8 / 232.0 | 0.0186 ns | 160.8 / 144.7 | -60.8 / -42.0 | 3.32 | 22.092 | 487.6 |
+| sg13g2_dfrbpq_1 | 48.9888 | 0.3294 ns, 180 fF | 729.6 / 641.3 | 0.51636 ns | 237.0 / 209.8 | -161.3 / -121.2 | 3.32 | 22.092 | 487.6 |
 
 ## CI time
 
-CI runs `.ci/run`, which installs the Python packages, checks that the tools are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step.
+CI runs `.ci/run`, which installs the Python packages, checks that the tools and ngspice's shared library are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step, and the characterisation prints its worker time by kind of run.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 644929b, with shared/ beside it, pinned to two cores with `taskset -c 0,1`. Unit tests and single runs of this work, not pinned, shared the machine for part of the time. The cell builds of that run add up to 148 s of the two cores. Characterisation is the longest step, and by the search cost below the flip-flop takes more than a third of it. The run of 74483c1, with `make compare` on six other cores, took 1375 s to characterise and 1738 s in all.
-
-One search of brenka_dfsp_1 costs 5.9 s of one core at tt and at ss, with 2.4 to 2.6 transients a search of up to six copies each. That was measured on one otherwise idle core by running the 16 setup searches of a stored 1 as one chain at each corner; the 16 hold searches of a stored 0 at tt took 6.9 s each. The flip-flop's 160 searches therefore take about 16 minutes of one core, eight on two. The budget column is the two-core budget renewed from that figure: characterisation gets 25 minutes and the block and signoff steps give up the time they have not used. The hardened flip-flops would bring the searches to about 640, which at this cost would take 31 minutes on two cores, so their searches must become cheaper first (doc/design_review.rst, finding 19).
+The figures below come from one run of `.ci/run` on a clean clone of commit a9e2b3d, with shared/ beside it, pinned to two cores with `taskset -c 0,1`, on an otherwise quiet machine. The characteriser's pool takes as many workers as the cores the process may run on, so it ran two. The cell builds of that run add up to 102 s of the two cores.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (798 tests) | 132 s | 3 min |
-| cells and LEF (16 cells), extract | 148 s of cell builds, 7 s | 3 min |
-| characterisation, tt and ss (12 cells with 44 arc runs and 24 leakage runs; brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs) | 1500 s | 25 min |
-| block, synthesis to route, and its OpenSTA runs | 53 s | 5 min |
-| signoff brenka (with 14 runs of the low-voltage and energy benches and three faults) | 589 s | 18 min |
+| install and pytest (1216 tests) | 186 s | 3 min |
+| cells and LEF (16 cells), extract | 102 s of cell builds, 6 s | 3 min |
+| characterisation, tt and ss: 12 cells with 44 arc runs and 24 leakage runs, and brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs | 579 s | 25 min |
+| of which combinational arcs, flip-flop searches and the rest, as worker time of the two cores | 427 s, 348 s, 378 s | |
+| block, synthesis to route, and its OpenSTA runs | 58 s | 5 min |
+| signoff brenka (with 14 runs of the low-voltage and energy benches and three faults) | 697 s | 18 min |
 | signoff pcells | 1 s | 3 min |
-| signoff clocking (extracted brenka_dfsp_1, six corners) | 53 s | 2 min |
-| whole `.ci/run` | 2442 s | 60 min |
+| signoff clocking (extracted brenka_dfsp_1, six corners) | 83 s | 2 min |
+| whole `.ci/run` | 1694 s | 60 min |
 
-The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell, and takes about as long as it took on the schematic.
+The former characteriser took 1500 s of this table at 644929b, so the step is 2.6 times faster and takes 9.6 minutes, against a target of 6 minutes, four times faster. The searches of brenka_dfsp_1 cost 2.2 s of one core each on average in this run (worker time over 160 searches), against 5.9 s before. The characterisation with the code of dde8ff1 on six workers of the otherwise idle machine took 128 s, with 294 s of worker time in arcs, 291 s in searches (1.8 s each) and 160 s in the rest; why each job of the two-worker run took 1.2 to 2.4 times as long was not found. On one otherwise idle core the 16 setup searches of a stored 1 took 1.32 s each at tt and 1.29 s at ss. A search takes about 7 transients of one copy, where the former took 2.4 to 2.6 of up to six copies. The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell.
 
+The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers of an otherwise idle eight-core machine, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 9.6 minutes, against the plan's 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
