@@ -193,7 +193,7 @@ One reviewer looked for faults in the flip-flop characteriser, the load index by
    * - 19
      - brenka_dfsp_1 needed 309 transients a corner, and its 287 s on eight processes put one transient at 2 to 4 s of one core. The flip-flop alone would take 10 to 19 minutes on two cores, where the budget gave 15 minutes to all characterisation, and three flip-flops would not fit at all. No cost of one search was given.
      - high
-     - The cost of one search is measured and the budget table renewed from a run pinned to two cores. Transients still start from a priming pulse rather than from node sets, because the kit's flip-flops of the comparison carry no labels to set.
+     - The cost of one search is measured and the budget table renewed from a run pinned to two cores. Transients start from operating points (since 086ddea).
      - The README's CI table and the search cost beside it. Since 086ddea transients start from operating points, with a nodeset of every node taken from a priming run, so the kit's flip-flops need no labels (finding 40).
    * - 20
      - The margin is close to a step from a relaxed pass to a failed capture, so the secant point gains almost nothing and a fixed count of steps can leave a bracket of 5 to 12 ps. Near zero that breaks the arcs check's "disturbed 30% short": a true limit of 30 ps was reported as 43.2 ps, where the cell still passes 30% short.
@@ -279,7 +279,7 @@ The circuit of brenka_dfdnu_1 changed from TRIGON's Schmitt-trigger leader and s
 Review of the faster characterisation
 -------------------------------------
 
-Before the faster characterisation was put into the flow, one reviewer, given only the requirements and a plan of the method with its first results, and none of the source, worked cases through it with decks of the reviewer's own on the kit's models and our extracted cells. The plan then stopped an arc's transient once the output had settled, primed each flip-flop circuit for 0.4 ns before taking its nodeset, and returned a constraint's passing end with no guard. The C V dv load correction, the probe windows, the hold probe that starts with D at the new level, and the 1.5 ns windows of the pin energies held in the reviewer's runs, and the search and a scan gave the same verdict for each offset.
+Before the faster characterisation was put into the flow, one reviewer, given only the requirements and a plan of the method with its first results, and none of the source, worked cases through it with decks of the reviewer's own on the kit's models and our extracted cells. The method then stopped an arc's transient once the output had settled, primed each flip-flop circuit for 0.4 ns before taking its nodeset, and returned a constraint's passing end with no guard. The C V dv load correction, the probe windows, the hold probe that starts with D at the new level, and the 1.5 ns windows of the pin energies held in the reviewer's runs, and the search and a scan gave the same verdict for each offset.
 
 .. list-table::
    :header-rows: 1
@@ -301,12 +301,12 @@ Before the faster characterisation was put into the flow, one reviewer, given on
      - A run goes on until the supply lies within 1 nA of the new state's leakage, or for 1 ns after the ramp and then in a tail run with steps of up to 0.1 ns, until it does or 20 ns after the ramp. The leakage runs come first for that.
      - ``tests/test_char.py`` (supply just inside and just past 1 nA of leakage, either side). The accuracy table of the README.
    * - 40
-     - At ss, 0.4 ns after D moved, the leader was still moving (ld 0.978 V, ldn 0.298 V), and an operating point from a nodeset taken then put Q at 1.08 V with the cell storing 0. The Q check of the plan then stops the run.
+     - At ss, 0.4 ns after D moved, the leader was still moving (ld 0.978 V, ldn 0.298 V), and an operating point from a nodeset taken then put Q at 1.08 V with the cell storing 0. The method's Q check then stops the run.
      - high
      - The priming run waits 2 ns after its last edge, and every node must lie still within 1% of the supply over the last 0.5 ns, or the run fails.
      - ``tests/test_session.py`` (a node still moving at the end of a priming run fails) and ``tests/test_flop.py`` (the operating point of a dynamic latch does not hold its level). Both corners of brenka_dfsp_1 characterised at dde8ff1.
    * - 41
-     - With steps of 1 and 0.5 ps instead of the plan's 3.1 ps, the hold of D rising moved from 84.68 to 85.09 ps at tt and from 141.60 to 142.07 ps at ss. An answer returned at the passing end with no guard may fail a check that simulates with finer steps.
+     - With steps of 1 and 0.5 ps instead of the method's 3.1 ps, the hold of D rising moved from 84.68 to 85.09 ps at tt and from 141.60 to 142.07 ps at ss. An answer returned at the passing end with no guard may fail a check that simulates with finer steps.
      - medium
      - A search stops at a bracket of 1.3% or 1.3 ps and returns its passing end plus 0.5% or 0.5 ps, which keeps every answer within 1.8% or 1.8 ps of the least passing offset.
      - ``tests/test_flop.py`` (resolution and guard stay within 2% or 2 ps, and the guard is added) and the scan table of the README.

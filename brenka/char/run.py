@@ -113,7 +113,7 @@ def arc_deck(cell, corner, pin, output, side, ports, netlist_path, options, sens
                  entry.drive)
     text = TEMPLATES.get_template("arc.sp.j2").render(
         cell=cell, pin=pin, corner=corner, side=side, models=setup.model_lines(corner), options=options,
-        netlist=netlist_path, loads=setup.loads(entry.drive), nodes=nodes, ports=ports, edges=plan)
+        netlist=netlist_path, loads=setup.loads(entry.drive), nodes=nodes, ports=ports)
     return text, plan
 
 
@@ -151,14 +151,7 @@ def leakage_deck(cell, corner, ports, netlist_path, options):
     return text, states
 
 
-# NGSPICE
-def columns(count):
-    names = ["time"]
-    for k in range(1, count + 1):
-        names += [f"v(in{k})", f"v(out{k})", f"i(vdd{k})", f"i(vin{k})"]
-    return names
-
-
+# RUNS
 def run_arc(job):
     """One arc at one corner; the job ends with the cell's leakage at that corner, as run_leakage gives it."""
     cell, corner, pin, output, side, sense, netlist_path, options, folder, leakage = job

@@ -376,9 +376,9 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 `brenka.char.run` characterises the netlists that `signoff extract` writes to `build/extracted`, with the kit's ngspice models and the `[spice]` options of `signoff/brenka.toml`, at the corners of the locked limits (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). `brenka.views.liberty` writes `lib/brenka_tt_1p20V_25C.lib` and `lib/brenka_ss_1p08V_125C.lib`, and `brenka.views.verilog` takes the specify delays of `verilog/` from the tt Liberty at its second slew (0.0966 ns) and second load (0.0234 pF). Signoff's rebuilt check compares the committed views with the ones just built.
 
 - Tables use the kit's 7 x 7 grid: slew 0.0186 to 2.5074 ns, and load 0.001 to 0.3 pF for the _1 cells and the flip-flop and 0.001 to 0.6 pF for the _2 cells, whose max_capacitance is 0.6 pF as the kit's _2 cells state. The input is a straight ramp whose 20 to 80% time is the index value, delay is taken at 50% and slew from 20 to 80%.
-- Every transient starts from an operating point at the old input levels, so no run waits through a first edge. A combinational cell holds every level statically, and the run checks that its output starts within 1% of the supply of its old rail.
+- Every transient starts from an operating point at the old input levels, so no run waits through a first edge. A combinational cell holds its output statically, and the run checks that the output starts within 1% of the supply of its old rail. An inner node that floats after an edge starts from its settled level, which the former runs, 20 ns after the opposite edge, had not reached (below).
 - One ngspice run covers one arc at one corner. It holds one copy of the cell on its own supply and input source and runs one transient for each slew, input edge and load, changing the input's PWL and the load capacitor with `alter`. A transient stops once the output lies within 0.5% of the supply of its new rail, the input has reached its rail and the supply current lies within 1 nA of the new state's leakage, or 20 ns after the ramp. An output that has not settled within 1% of its rail at the end fails the run.
-- The largest time step is a tenth of the output edge, estimated as no less than 40 ps and 3.3 ps per fF of load and unit of drive (two thirds of the fastest edges of the kit's and our cells at tt), within 2 and 20 ps. ngspice steps finely at the input ramp's corners by itself, and the input's crossings are exact on its straight ramp. The former rule, a tenth of the input ramp, stepped a slow input into a light load at 20 ps across an output edge of about 50 ps, which put its delays up to 3 ps and its slews up to 5 ps off a run at 0.5 ps steps (table below).
+- The largest time step is a tenth of the output edge, estimated as no less than 40 ps and 3.3 ps per fF of load and unit of drive (two thirds of the fastest edges of the kit's and our cells at tt), within 2 and 20 ps. ngspice steps finely at the input ramp's corners by itself, and the input's crossings are exact on its straight ramp. The former rule, a tenth of the input ramp, stepped a slow input into a light load at 20 ps across an output edge of about 50 ps, which put its delays up to about 1.5 ps and its slews up to about 3 ps off a single fine transient (below).
 - A node that floats after the edge, such as the stack node of a21oi or nor2, draws supply current for several ns after the output has settled, and its energy belongs to the edge. Where the supply has not settled 1 ns after the ramp, the transient stops once the output has, and a tail run repeats the edge with a largest step of 0.1 ns and adds the supply energy, pin charge and load charge that it draws after the first run, until the supply settles or 20 ns after the ramp.
 - Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`. The leakage runs come first, because every arc run stops on the leakage of the state it reaches. Arc runs and flip-flop runs use ngspice's shared library (`libngspice.so.0`, from the same build as the `ngspice` command), loaded once in each worker, so that a run's transients need no new process and its vectors are read without files.
 - Internal energy is the supply energy of an edge less the leakage over its window, and, on a rising output, less V times the charge into the load. That charge is the integral of the load capacitor's own current over the supply's time points, so the large load term leaves no integration error in the difference (the former runs took off C V^2). Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
@@ -432,9 +432,9 @@ Against the new code at 0.5 ps steps, on brenka_inv_1, brenka_nor2_1 and brenka_
 
 The six energies of the new run past the limit are of edges into 1 fF whose supply has a tail, and lie within 0.03 fJ. The former run's figures there mix all four causes below.
 
-The differences past the limits have four causes, each checked at the point of the table with a separate single fine transient, `benches/char_reference/reference.py` (0.5 ps steps over the former 20 ns windows):
+The differences past the limits have four causes, each checked at a point with a single fine transient of `benches/char_reference/reference.py` (0.5 ps steps over the former 20 ns windows) or a run of the code at 0.5 ps steps:
 
-- Light loads with slow inputs. The former runs stepped at a tenth of the input ramp, up to 20 ps, across output edges of about 50 ps. At brenka_a21oi_1 A1 with Y rising, 0.3294 ns into 1 fF, a run of the new code at 0.5 ps steps gives 102.17 ps of delay and 63.60 ps of slew, where the former run gave 98.94 and 68.49 ps and the run of 086ddea 102.16 and 63.77 ps.
+- Light loads with slow inputs. The former runs stepped at a tenth of the input ramp, up to 20 ps, across output edges of about 50 ps. At brenka_inv_1, 0.3294 ns into 1 fF, the reference gives delays of 63.36 and 66.65 ps and slews of 61.04 and 56.15 ps (Y rising and falling). The former run gave 62.29, 65.19, 64.00 and 58.58 ps there, and the run of 086ddea 63.34, 66.60, 61.24 and 56.33 ps.
 - The history of a node that floats. A node of brenka_a21oi_2's pull-up network floats after Y falls, and its level when Y rises again depends on how long it has leaked. The former runs raised Y 20 ns after it fell, the new ones from the settled operating point. At the delay row the reference gives 87.96 ps with the former history, and the new code at 0.5 ps steps 91.50 ps from the settled state, so the new figure is the slower and settled case.
 - The slowest side state. An arc with several side states takes, at each point, the state with the largest delay and that state's slew. At the slew row two states of brenka_a21oi_2's B1 differ in delay by 0.2 ps and in slew by 40 ps. The reference gives 100.27 ps and 135.67 ps for state A1 = A2 = 0 and 100.04 ps and 175.55 ps for A1 = 1, A2 = 0, and the new run (100.26, 135.73 ps) is the first of them.
 - A clock to Q into 300 fF at ss. Q took longer than the former 6 ns window to settle, so the former energy, less C V^2, lost the rest of the load's charge. The former code at 0.5 ps steps gives 10.72 to 10.89 fJ into 1 to 180 fF and 9.84 fJ into 300 fF, and the new run 10.88 fJ.
@@ -553,4 +553,4 @@ The figures below come from one run of `.ci/run` on a clean clone of commit a9e2
 
 The former characteriser took 1500 s of this table at 644929b, so the step is 2.6 times faster and takes 9.6 minutes, against a target of 6 minutes, four times faster. The searches of brenka_dfsp_1 cost 2.2 s of one core each on average in this run (worker time over 160 searches), against 5.9 s before. The characterisation with the code of dde8ff1 on six workers of the otherwise idle machine took 128 s, with 294 s of worker time in arcs, 291 s in searches (1.8 s each) and 160 s in the rest; why each job of the two-worker run took 1.2 to 2.4 times as long was not found. On one otherwise idle core the 16 setup searches of a stored 1 took 1.32 s each at tt and 1.29 s at ss. A search takes about 7 transients of one copy, where the former took 2.4 to 2.6 of up to six copies. The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell.
 
-The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers of an otherwise idle eight-core machine, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 9.6 minutes, against the plan's 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
+The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers of an otherwise idle eight-core machine, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 9.6 minutes, against a budget of 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
