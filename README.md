@@ -551,6 +551,6 @@ The figures below come from one run of `.ci/run` on a clean clone of commit a9e2
 | signoff clocking (extracted brenka_dfsp_1, six corners) | 83 s | 2 min |
 | whole `.ci/run` | 1694 s | 60 min |
 
-The former characteriser took 1500 s of this table at 644929b, so the step is 2.6 times faster and takes 9.6 minutes, against a target of 6 minutes, four times faster. The searches of brenka_dfsp_1 cost 2.2 s of one core each on average in this run (worker time over 160 searches), against 5.9 s before. The characterisation with the code of dde8ff1 on six workers of the otherwise idle machine took 128 s, with 294 s of worker time in arcs, 291 s in searches (1.8 s each) and 160 s in the rest; why each job of the two-worker run took 1.2 to 2.4 times as long was not found. On one otherwise idle core the 16 setup searches of a stored 1 took 1.32 s each at tt and 1.29 s at ss. A search takes about 7 transients of one copy, where the former took 2.4 to 2.6 of up to six copies. The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell.
+The former characteriser took 1500 s of this table at 644929b, so the step is 2.6 times faster and takes 9.6 minutes, against a target of 6 minutes, four times faster. The searches of brenka_dfsp_1 cost 2.2 s of one core each on average in this run (worker time over 160 searches), against 5.9 s before. The characterisation with the code of dde8ff1 on six workers (cores 2 to 7, with single runs on core 1) took 128 s, with 294 s of worker time in arcs, 291 s in searches (1.8 s each) and 160 s in the rest; why each job of the two-worker run took 1.2 to 2.4 times as long was not found. On one otherwise idle core the 16 setup searches of a stored 1 took 1.32 s each at tt and 1.29 s at ss. A search takes about 7 transients of one copy, where the former took 2.4 to 2.6 of up to six copies. The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell.
 
-The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers of an otherwise idle eight-core machine, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 9.6 minutes, against a budget of 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
+The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers while the kit comparison ran on the other five cores, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 9.6 minutes, against a budget of 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
