@@ -408,7 +408,9 @@ def characterise(cells, corners, extracted, out, options, processes):
     jobs = sorted(jobs_for(cells, corners, extracted, out, options),
                   key=lambda job: 0 if job[0] == "flop" and job[1][0] == "flop_chain" else 1 if job[0] == "flop" else 2)
     start = time.perf_counter()
-    with Pool(processes) as pool:
+    # ngspice's shared library grows slower with every circuit a process has loaded (a clock-to-Q run took 3.2 s
+    # first and 6.8 s after six arc runs), so each job gets a fresh worker
+    with Pool(processes, maxtasksperchild=1) as pool:
         # An arc's runs stop on the leakage of the state they reach, so the leakage runs come first
         results = [result for found in pool.map(run_job, [job for job in jobs if job[0] == "leakage"], chunksize=1)
                    for result in found]
