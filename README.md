@@ -380,7 +380,7 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 - One ngspice run covers one arc at one corner. It holds one copy of the cell on its own supply and input source and runs one transient for each slew, input edge and load, changing the input's PWL and the load capacitor with `alter`. A transient stops once the output lies within 0.5% of the supply of its new rail, the input has reached its rail and the supply current lies within 1 nA of the new state's leakage, or 20 ns after the ramp. An output that has not settled within 1% of its rail at the end fails the run.
 - The largest time step is a tenth of the output edge, estimated as no less than 40 ps and 3.3 ps per fF of load and unit of drive (two thirds of the fastest edges of the kit's and our cells at tt), within 2 and 20 ps. ngspice steps finely at the input ramp's corners by itself, and the input's crossings are exact on its straight ramp. The former rule, a tenth of the input ramp, stepped a slow input into a light load at 20 ps across an output edge of about 50 ps, which put its delays up to about 1.5 ps and its slews up to about 3 ps off a single fine transient (below).
 - A node that floats after the edge, such as the stack node of a21oi or nor2, draws supply current for several ns after the output has settled, and its energy belongs to the edge. Where the supply has not settled 1 ns after the ramp, the transient stops once the output has, and a tail run repeats the edge with a largest step of 0.1 ns and adds the supply energy, pin charge and load charge that it draws after the first run, until the supply settles or 20 ns after the ramp.
-- Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`. The leakage runs come first, because every arc run stops on the leakage of the state it reaches. Arc runs and flip-flop runs use ngspice's shared library (`libngspice.so.0`, from the same build as the `ngspice` command), loaded once in each worker, so that a run's transients need no new process and its vectors are read without files.
+- Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`. The leakage runs come first, because every arc run stops on the leakage of the state it reaches. Arc runs and flip-flop runs use ngspice's shared library (`libngspice.so.0`, from the same build as the `ngspice` command), so that a run's transients need no new process and its vectors are read without files. Each job gets a fresh worker, because the library grows slower with every circuit a process has loaded: a clock-to-Q run of brenka_dfsp_1 at ss took 3.2 s in a new process and 6.8 s after six arc runs in the same one.
 - Internal energy is the supply energy of an edge less the leakage over its window, and, on a rising output, less V times the charge into the load. That charge is the integral of the load capacitor's own current over the supply's time points, so the large load term leaves no integration error in the difference (the former runs took off C V^2). Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
 - Where an arc has several side states, each point takes the slowest state, with its slew and energy.
 - `tests/test_char_crosscheck.py` runs the characteriser on the kit's sg13g2_inv_1 and a separate deck of `.meas` statements at slew 0.3294 ns and load 64.8 fF, stepped at 1 ps over the former 20 ns windows. Delay agrees within 1%, slew within 2%, internal energy within 5% (or 0.02 fJ), and pin capacitance within a factor of 1.43 of an AC small-signal run. `tests/test_char_reference.py` runs the same cell at a slow input into a light load against `benches/char_reference/reference.py`, a single transient at 0.5 ps steps with the former windows, within 1% or 1 ps for delay and slew and 2% or 0.02 fJ for energy.
@@ -537,20 +537,20 @@ brenka_dfsp_1 is 21% smaller than sg13g2_dfrbp_1 and 15% smaller than sg13g2_dfr
 
 CI runs `.ci/run`, which installs the Python packages, checks that the tools and ngspice's shared library are present and runs `make test` in a clean tree with an empty HOME. The make log prints a `time` line for each step, and the characterisation prints its worker time by kind of run.
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a9e2b3d, with shared/ beside it, pinned to two cores with `taskset -c 0,1`, on an otherwise quiet machine. The characteriser's pool takes as many workers as the cores the process may run on, so it ran two. The cell builds of that run add up to 102 s of the two cores.
+The figures below come from one run of `.ci/run` on a clean clone of commit 65dc0a9, with shared/ beside it, pinned to two cores with `taskset -c 0,1`, on an otherwise quiet machine. The characteriser's pool takes as many workers as the cores the process may run on, so it ran two. The cell builds of that run add up to 91 s of the two cores.
 
 | step | time on 2 cores | budget |
 |---|---|---|
-| install and pytest (1216 tests) | 186 s | 3 min |
-| cells and LEF (16 cells), extract | 102 s of cell builds, 6 s | 3 min |
-| characterisation, tt and ss: 12 cells with 44 arc runs and 24 leakage runs, and brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs | 579 s | 25 min |
-| of which combinational arcs, flip-flop searches and the rest, as worker time of the two cores | 427 s, 348 s, 378 s | |
-| block, synthesis to route, and its OpenSTA runs | 58 s | 5 min |
-| signoff brenka (with 14 runs of the low-voltage and energy benches and three faults) | 697 s | 18 min |
+| install and pytest (1217 tests) | 196 s | 3 min |
+| cells and LEF (16 cells), extract | 91 s of cell builds, 5 s | 3 min |
+| characterisation, tt and ss: 12 cells with 44 arc runs and 24 leakage runs, and brenka_dfsp_1 with 160 searches in 16 chains, 28 clock-to-Q and pin-energy runs and 2 leakage runs | 360 s | 25 min |
+| of which combinational arcs, flip-flop searches and the rest, as worker time of the two cores | 231 s, 368 s, 114 s | |
+| block, synthesis to route, and its OpenSTA runs | 56 s | 5 min |
+| signoff brenka (with 14 runs of the low-voltage and energy benches and three faults) | 770 s | 18 min |
 | signoff pcells | 1 s | 3 min |
-| signoff clocking (extracted brenka_dfsp_1, six corners) | 83 s | 2 min |
-| whole `.ci/run` | 1694 s | 60 min |
+| signoff clocking (extracted brenka_dfsp_1, six corners) | 73 s | 2 min |
+| whole `.ci/run` | 1538 s | 60 min |
 
-The former characteriser took 1500 s of this table at 644929b, so the step is 2.6 times faster and takes 9.6 minutes, against a target of 6 minutes, four times faster. The searches of brenka_dfsp_1 cost 2.2 s of one core each on average in this run (worker time over 160 searches), against 5.9 s before. The characterisation with the code of dde8ff1 on six workers (cores 2 to 7, with single runs on core 1) took 128 s, with 294 s of worker time in arcs, 291 s in searches (1.8 s each) and 160 s in the rest; why each job of the two-worker run took 1.2 to 2.4 times as long was not found. On one otherwise idle core the 16 setup searches of a stored 1 took 1.32 s each at tt and 1.29 s at ss. A search takes about 7 transients of one copy, where the former took 2.4 to 2.6 of up to six copies. The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell.
+The former characteriser took 1500 s of this table at 644929b, so the step is 4.2 times faster, at the target of 6 minutes with nothing to spare. The same characterisation, pinned to the same two cores but outside CI, took 379 s, and the run of a9e2b3d, whose workers each ran many jobs in turn, took 579 s (README, Characterisation, on fresh workers). The searches of brenka_dfsp_1 cost 2.3 s of one core each on average in this run (worker time over 160 searches, the pulse-width chains at about three times the setup and hold chains), against 5.9 s before. On one otherwise idle core the 16 setup searches of a stored 1 took 1.32 s each at tt and 1.29 s at ss. A search takes about 7 transients of one copy, where the former took 2.4 to 2.6 of up to six copies. The clocking step runs one ngspice transient a corner with 14 copies of the extracted cell.
 
-The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers while the kit comparison ran on the other five cores, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 9.6 minutes, against a budget of 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
+The hardened flip-flops do not fit yet. `make char-dfdnu` characterises brenka_dfdnu_1 on its schematic (68 devices, no parasitics) at tt and ss. Its run at e2281ff, on three workers while the kit comparison ran on the other five cores, took 645 s, with 1278 s of worker time in its 160 searches (8.0 s each) and 617 s in its clock-to-Q, pin-energy and leakage runs, so the cell adds about 1900 s of worker time. brenka_sdfdnu_1 has constraints on D, SCD and SCE at both levels, about 208 searches a corner against 80, and about 1.2 times the devices. Scaling its searches by 2.6 and 1.2 and its other runs by 1.2 and 1.5 for the scan pins gives about 5100 s more. The two cells would thus add about 7000 s of worker time, about 58 minutes on two cores, to today's 6 minutes, against a budget of 20 minutes for the characterisation of all three flip-flops, and their extracted netlists will carry parasitics as well. plan:budget:flop_search stays pending with these figures.
