@@ -60,3 +60,9 @@ def test_missing_vector_fails(tmp_path):
     with circuit(tmp_path, "0.1p", "missing") as rc:
         with pytest.raises(CharError, match="no real vector v\\(m\\)"):
             rc.transient({"v1": STEP}, 5e-12, 1e-9, ["v(m)"])
+
+
+@pytest.mark.parametrize("condition, met", [(("v(n)", "gt", 0.49), True), (("v(n)", "gt", 0.51), False),
+                                            (("v(n)", "lt", 0.51), True), (("v(n)", "lt", 0.49), False)])
+def test_condition_on_the_last_value_just_inside_or_past(condition, met):
+    assert session.holds({"v(n)": [0.9, 0.5]}, condition) is met

@@ -385,7 +385,7 @@ class Probe:
 def measure_relaxed(bench, probe, tmax):
     """Clock-to-Q of the relaxed copy and the time its Q takes from 50% to STOP_SHARE of its rail (ns)."""
     vdd = bench.vdd
-    clock, data, edge, last = probe.timeline(None, vdd)
+    clock, data, edge, _ = probe.timeline(None, vdd)
     until = q_until(probe.value, vdd, 1) + (("v(clk1)", "gt", vdd * (1 - STOP_SHARE)),)
     wave = bench.run([(clock, data)], edge + probe.clock_ramp / 2 + CAPTURE_SETTLE, tmax, until)[0]
     bench.check_stored(wave, 1 - probe.value, edge - probe.clock_ramp / 2, f"{probe.kind} of {probe.value} relaxed")
@@ -416,8 +416,8 @@ def evaluate(bench, probe, x, relaxed, settle, tmax):
     # A Q still on the old side of mid-supply at the deadline has failed, so its run ends there
     unmoved = (("v(q1)", "lt" if probe.value else "gt", vdd / 2),)
     wave = bench.run([(clock, data)], stop, tmax, unmoved, deadline)[0]
-    first = min(edge - probe.clock_ramp / 2, edge - x - probe.d_ramp / 2 if probe.kind == "setup" else np.inf)
-    bench.check_stored(wave, 1 - probe.value, max(first, START), f"{probe.kind} of {probe.value} at {x:.6f} ns")
+    bench.check_stored(wave, 1 - probe.value, edge - probe.clock_ramp / 2,
+                       f"{probe.kind} of {probe.value} at {x:.6f} ns")
     try:
         c2q = clock_to_q(wave, vdd, edge * 1e-9, (edge - probe.clock_ramp / 2) * 1e-9, probe.value,
                          float(wave["time"][-1]), deadline * 1e-9)
@@ -625,9 +625,9 @@ def search_point(bench, kind, value, d_slew, clock_slew, guess, slope=None):
         found, below = search(measure_at, lo, hi, None if slope is None else slope / relaxed)
     except CharError as error:
         raise CharError(f"{where}: {error}") from None
+    slope = slope_of(seen, below, found)
     return {"value": found + max(GUARD_FLOOR, GUARD_SHARE * abs(found)), "passing": found, "failing": below,
-            "relaxed": relaxed,
-            "slope": None if slope_of(seen, below, found) is None else slope_of(seen, below, found) * relaxed,
+            "relaxed": relaxed, "slope": None if slope is None else slope * relaxed,
             "transients": job.get("transients", 0) - before}
 
 
@@ -708,17 +708,16 @@ POWER_STATES = (("!D&!Q", "clock", 0), ("D&Q", "clock", 1), ("D&!Q", "overwrite"
                 ("!CLK", "data", 0), ("CLK", "data", 1))
 
 
-def power_waves(vdd, edge_ramp, edge, when, moving, level):
-    """Clock and data of one state at one edge, each edge from its own operating point; None where the state
-    measures nothing at that edge."""
-    start = START
-    up = Wave(0.0).to(start, edge_ramp, vdd)
-    down = Wave(vdd).to(start, edge_ramp, 0.0)
+def power_waves(vdd, edge_ramp, edge, moving, level):
+    """Clock and data of one state at one edge, each edge from its own operating point."""
+    up = Wave(0.0).to(START, edge_ramp, vdd)
+    down = Wave(vdd).to(START, edge_ramp, 0.0)
     if moving == "clock":
         return (up if edge == "rise" else down), Wave(vdd * level)
     if moving == "overwrite":
-        # CLK high holds Q while D is opposite; its fall writes the leader, and a rising CLK here would switch Q
-        return (None if edge == "rise" else down), Wave(vdd * (1 - level))
+        # CLK high holds Q while D is opposite; its fall writes the leader, and a rising CLK here would switch Q,
+        # so the state stands still at the rising edge
+        return (Wave(vdd) if edge == "rise" else down), Wave(vdd * (1 - level))
     return Wave(vdd * level), (up if edge == "rise" else down)
 
 
@@ -735,10 +734,7 @@ def power_run(job, slew_index):
     stop = START + edge_ramp + POWER_SETTLE
     try:
         for edge in ("rise", "fall"):
-            waves = []
-            for (when, moving, level), old in zip(POWER_STATES, stored):
-                clock, data = power_waves(vdd, edge_ramp, edge, when, moving, level)
-                waves.append((clock if clock is not None else Wave(vdd), data))
+            waves = [power_waves(vdd, edge_ramp, edge, moving, level) for _, moving, level in POWER_STATES]
             runs = bench.run(waves, stop, step_limit(load, entry.drive, slew))
             for (when, moving, level), old, wave in zip(POWER_STATES, stored, runs):
                 if moving == "overwrite" and edge == "rise":

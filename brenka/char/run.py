@@ -82,7 +82,7 @@ def edges(plan, vdd, rising_first, currents, loads=setup.LOADS_PF, drive=1):
             arrived = ("v(in1)", "gt", vdd * (1 - 1e-5)) if input_rising else ("v(in1)", "lt", vdd * 1e-5)
             found.append({**step, "input_rising": input_rising, "output_rising": output_rising,
                           "stop": round(RAMP_AT_NS + step["ramp"] + SETTLE_NS, 6), "until": until,
-                          "leakage": leakage, "arrived": arrived,
+                          "leakage": leakage,
                           "settled": (arrived, ("vdd1#branch", "gt", -(leakage + SETTLED_CURRENT)),
                                       ("vdd1#branch", "lt", -(leakage - SETTLED_CURRENT))),
                           "pwl": pwl(step["ramp"], 0.0 if input_rising else vdd, vdd if input_rising else 0.0),
@@ -196,14 +196,8 @@ def run_arc(job):
 
 def needs_tail(data, edge):
     """Whether a run ended before its input reached its rail or its supply settled, and before its last stop."""
-    settled = all(circuit_holds(data, condition) for condition in edge["settled"])
+    settled = all(session.holds(data, condition) for condition in edge["settled"])
     return not settled and float(data["time"][-1]) < edge["stop"] * 1e-9
-
-
-def circuit_holds(data, condition):
-    vector, relation, value = condition
-    last = data[vector][-1]
-    return last > value if relation == "gt" else last < value
 
 
 def edge_figures(data, edge, load, vdd, tail=None):
@@ -415,8 +409,8 @@ def characterise(cells, corners, extracted, out, options, processes):
         results = [result for found in pool.map(run_job, [job for job in jobs if job[0] == "leakage"], chunksize=1)
                    for result in found]
         leakage = {(result["cell"], result["corner"]): result["leakage"] for result in results}
-        rest = [(kind, arguments + (leakage[(arguments[0], arguments[1].name)],)) if kind == "arc" else (kind, arguments)
-                for kind, arguments in jobs if kind != "leakage"]
+        rest = [(kind, arguments + (leakage[(arguments[0], arguments[1].name)],)) if kind == "arc"
+                else (kind, arguments) for kind, arguments in jobs if kind != "leakage"]
         results += [result for found in pool.map(run_job, rest, chunksize=1) for result in found]
     spent = share(results)
     print(f"characterisation on {processes} processes took {time.perf_counter() - start:.1f} s; worker time: " +

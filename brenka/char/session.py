@@ -98,6 +98,13 @@ class _Simulator:
         return found
 
 
+def holds(data, condition):
+    """Whether the last value of a (vector, 'gt' or 'lt', value) condition's vector in data meets it."""
+    vector, relation, value = condition
+    last = data[vector][-1]
+    return last > value if relation == "gt" else last < value
+
+
 _SIMULATOR = None
 
 
@@ -196,7 +203,8 @@ class Circuit:
         for _ in range(3):
             if not any("simulation interrupted" in line for line in printed):
                 break
-            if any(conditions and all(self._holds(condition) for condition in conditions)
+            if any(conditions and all(holds({condition[0]: self.ngspice.vector(condition[0])}, condition)
+                                      for condition in conditions)
                    for conditions in (until, otherwise)):
                 break
             printed = self.ngspice.command("resume")
@@ -208,11 +216,6 @@ class Circuit:
         if len(found["time"]) < 10 or np.any(np.diff(found["time"]) < 0):
             raise CharError(f"a transient in {self.folder} gave {len(found['time'])} points, or time ran backwards")
         return found
-
-    def _holds(self, condition):
-        vector, relation, value = condition
-        last = self.ngspice.vector(vector)[-1]
-        return last > value if relation == "gt" else last < value
 
     def close(self):
         """Removes the circuit, so that a worker's next job starts from an empty simulator."""

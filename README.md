@@ -380,7 +380,7 @@ The router can label an inner node as text on Metal1.text (8/25) with no pin sha
 - One ngspice run covers one arc at one corner. It holds one copy of the cell on its own supply and input source and runs one transient for each slew, input edge and load, changing the input's PWL and the load capacitor with `alter`. A transient stops once the output lies within 0.5% of the supply of its new rail, the input has reached its rail and the supply current lies within 1 nA of the new state's leakage, or 20 ns after the ramp. An output that has not settled within 1% of its rail at the end fails the run.
 - The largest time step is a tenth of the output edge, estimated as no less than 40 ps and 3.3 ps per fF of load and unit of drive (two thirds of the fastest edges of the kit's and our cells at tt), within 2 and 20 ps. ngspice steps finely at the input ramp's corners by itself, and the input's crossings are exact on its straight ramp. The former rule, a tenth of the input ramp, stepped a slow input into a light load at 20 ps across an output edge of about 50 ps, which put its delays up to about 1.5 ps and its slews up to about 3 ps off a single fine transient (below).
 - A node that floats after the edge, such as the stack node of a21oi or nor2, draws supply current for several ns after the output has settled, and its energy belongs to the edge. Where the supply has not settled 1 ns after the ramp, the transient stops once the output has, and a tail run repeats the edge with a largest step of 0.1 ns and adds the supply energy, pin charge and load charge that it draws after the first run, until the supply settles or 20 ns after the ramp.
-- Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`. The leakage runs come first, because every arc run stops on the leakage of the state it reaches. Arc runs and flip-flop runs use ngspice's shared library (`libngspice.so.0`, from the same build as the `ngspice` command), so that a run's transients need no new process and its vectors are read without files. Each job gets a fresh worker, because the library grows slower with every circuit a process has loaded: a clock-to-Q run of brenka_dfsp_1 at ss took 3.2 s in a new process and 6.8 s after six arc runs in the same one.
+- Runs go to a process pool of `nproc` workers, one ngspice thread each, in their own folders under `build/char`. The leakage runs come first, because every arc run stops on the leakage of the state it reaches. Arc runs and flip-flop runs use ngspice's shared library (`libngspice.so.0`, from the same build as the `ngspice` command), so that a run's transients need no new process and its vectors are read without files. Each job gets a fresh worker, because the library grows slower with every circuit a process has loaded: a clock-to-Q run of brenka_dfsp_1 at ss, with the code of 55982df on one core, took 3.2 s in a new process and 6.8 s after six arc runs in the same one.
 - Internal energy is the supply energy of an edge less the leakage over its window, and, on a rising output, less V times the charge into the load. That charge is the integral of the load capacitor's own current over the supply's time points, so the large load term leaves no integration error in the difference (the former runs took off C V^2). Pin capacitance is the input source's charge over one edge divided by vdd, at slew 0.0966 ns and load 0.0234 pF. Leakage is the static power of all sources (supply and inputs) for every input state.
 - Where an arc has several side states, each point takes the slowest state, with its slew and energy.
 - `tests/test_char_crosscheck.py` runs the characteriser on the kit's sg13g2_inv_1 and a separate deck of `.meas` statements at slew 0.3294 ns and load 64.8 fF, stepped at 1 ps over the former 20 ns windows. Delay agrees within 1%, slew within 2%, internal energy within 5% (or 0.02 fJ), and pin capacitance within a factor of 1.43 of an AC small-signal run. `tests/test_char_reference.py` runs the same cell at a slow input into a light load against `benches/char_reference/reference.py`, a single transient at 0.5 ps steps with the former windows, within 1% or 1 ps for delay and slew and 2% or 0.02 fJ for energy.
