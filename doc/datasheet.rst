@@ -115,7 +115,7 @@ We kept the kit's device widths for every cell (nMOS 0.74 um and pMOS 1.12 um pe
      - at the rails
      - at the rails
 
-The low-voltage function bench of the specification drives every cell through its vectors on the extracted netlists (README, Low-voltage function). At commit b7caebe every cell works at tt from 0.9 V down to 0.4 V and at ss from 0.9 V down to 0.7 V.
+The low-voltage function bench of the specification drives every cell through its vectors on the extracted netlists (README, Low-voltage function). At commit b7caebe every cell works at tt from 0.9 V down to 0.4 V and at ss from 0.9 V down to 0.7 V, on nominal devices; with local mismatch brenka_dfsp_1 fails to store a 1 in some samples at tt 0.45 and 0.4 V.
 
 brenka_dfsp_1
 -------------
@@ -157,7 +157,7 @@ On the schematic the cell captures and holds both values at tt 1.20 V, ss 1.08 V
 
 The layout is 23 sites wide (11.04 by 3.78 um, 41.73 um2). D and CLK are Metal1 pieces at the cell's left end, D at y = 1.68 um with access points at x = 0.48 and 0.96 um and CLK at y = 2.52 um with points at x = 0.48, 0.96 and 1.44 um. Q is a strip over the output's pMOS column with points at (10.56, 2.52) and (10.56, 2.94). The cell uses Metal2 inside, which the LEF writes as obstructions. In the LEF of 14b93fd it blocks 15 of the 22 Metal2 tracks over the cell, so a block router must take vertical runs there to another layer or around the cell.
 
-The Liberty of the layout with the keepers (commit 14b93fd, characterised at 086ddea) gives, at tt with slews of 0.0186 ns, a clock to Q of 157 ps rising and 211 ps falling into 1 fF, a setup of 283 ps for a stored 1 and 444 ps for a stored 0, a hold of 139 and 70 ps, and minimum pulse widths of 178 ps high and 371 ps low, each within 1.8% or 1.8 ps of the least passing offset. Setup and hold both grow with the slews, to 2.4 and 2.5 ns at 2.5074 ns, so a clock tree must keep its edges sharp and a block needs hold margin where its data paths are short. D presents 17 fF while CLK is low, because it writes the leader through MPP1, and CLK presents 3.8 fF. Leakage ranges from 200 to 269 pW over the eight levels of CLK, D and Q at tt. CLK's internal energy with D static at Q is about -3.3 fJ on the rising edge and +3.3 fJ on the falling edge at 0.0966 ns: the clock moves charge into the cell's supply and back, and its pin charge comes from the clock driver. On the energy bench at 100 MHz (README, Energy per cycle) it takes 6.17 fJ a cycle at 1.2 V and 2.21 fJ at 0.7 V with D static, 23 to 24% of sg13g2_dfrbp_1's, and 57.1 and 19.0 fJ with D changing every cycle, 81 to 82% of the kit cell's.
+The Liberty of the layout with the keepers (commit 14b93fd, characterised at 086ddea) gives, at tt with slews of 0.0186 ns, a clock to Q of 157 ps rising and 211 ps falling into 1 fF, a setup of 283 ps for a stored 1 and 444 ps for a stored 0, a hold of 139 and 70 ps, and minimum pulse widths of 178 ps high and 371 ps low, each within 1.8% or 1.8 ps of the least passing offset. Setup and hold both grow with the slews, to 2.4 and 2.5 ns at 2.5074 ns, so a clock tree must keep its edges sharp and a block needs hold margin where its data paths are short. D presents 17 fF while CLK is low, because it writes the leader through MPP1, and CLK presents 3.8 fF. Leakage ranges from 200 to 269 pW over the eight levels of CLK, D and Q at tt. CLK's internal energy with D static at Q is about -3.3 fJ on the rising edge and +3.3 fJ on the falling edge at 0.0966 ns: the clock moves charge into the cell's supply and back, and its pin charge comes from the clock driver. On the energy bench at 100 MHz (README, Energy per cycle) it takes 6.17 fJ a cycle at 1.2 V and 2.21 fJ at 0.7 V with D static, 23 to 24% of sg13g2_dfrbp_1's, and 57.1 and 19.0 fJ with D changing every cycle 1 ns after CLK falls, 81 to 82% of the kit cell's.
 
 brenka_dfdnu_1
 --------------

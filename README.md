@@ -229,7 +229,7 @@ Q stays on its rail in every run, and with CLK stopped low every node does. With
 
 Each vector lasts one step, 20 ns at 0.9 V and three times longer for every 0.1 V below, so 180 ns at 0.7 V and 4.86 us at 0.4 V. The post script `python3 -m benches.lowv.bench judge` reads the deck's waves. Every output is read 95% into each step and fails if it lies more than 10% of the supply from the rail its function gives. It prints the count of failing Brenka cells (lowv.brenka_failures), each kit cell's failures under its own name, and for each cell its worst delay (input or CLK at 50% to output at 50%) and its supply energy from the second step on, divided by the count of output transitions, so it includes the cell's leakage over those steps.
 
-The tables come from `signoff run signoff/brenka.toml --only spec` at commit b7caebe. Every cell works at every supply, at tt down to 0.4 V and at ss down to 0.7 V, so spec row lowv_function and both stretch rows are met. Each entry gives the verdict, the worst delay and the energy per output transition.
+The tables come from `signoff run signoff/brenka.toml --only spec` at commit b7caebe. On nominal devices every cell works at every supply, at tt down to 0.4 V and at ss down to 0.7 V, which meets spec row lowv_function and stretch rows lowv_function_slow and lowv_function_deep; the bench runs nominal devices only. With local device mismatch brenka_dfsp_1 fails to store a 1 in some samples at tt 0.45 and 0.4 V, so the stretch row below 0.7 V (lowv_function_deep) is met on nominal devices only. Each entry gives the verdict, the worst delay and the energy per output transition.
 
 | cell | tt 0.9 V | tt 0.8 V | tt 0.7 V |
 |---|---|---|---|
@@ -279,7 +279,7 @@ The stretch rows below 0.7 V at tt:
 | brenka_a21oi_2 | works, 616 ps, 3.43 fJ | works, 2.21 ns, 2.44 fJ | works, 5.64 ns, 2.02 fJ | works, 17.4 ns, 1.66 fJ |
 | brenka_buf_1 | works, 660 ps, 3.39 fJ | works, 2.02 ns, 2.38 fJ | works, 4.57 ns, 1.94 fJ | works, 12.8 ns, 1.56 fJ |
 | brenka_buf_2 | works, 617 ps, 4.16 fJ | works, 2 ns, 2.91 fJ | works, 4.72 ns, 2.38 fJ | works, 13.7 ns, 1.91 fJ |
-| brenka_dfsp_1 | works, 6.64 ns, 8.36 fJ | works, 20.4 ns, 5.63 fJ | works, 48.5 ns, 5.37 fJ | works, 142 ns, 4.11 fJ |
+| brenka_dfsp_1 | works, 6.64 ns, 8.36 fJ | works, 20.4 ns, 5.63 fJ | works on nominal devices, 48.5 ns, 5.37 fJ; fails with mismatch | works on nominal devices, 142 ns, 4.11 fJ; fails with mismatch |
 | brenka_inv_1 | works, 389 ps, 2.29 fJ | works, 1.23 ns, 1.60 fJ | works, 2.88 ns, 1.30 fJ | works, 8.48 ns, 1.04 fJ |
 | brenka_inv_2 | works, 243 ps, 2.60 fJ | works, 733 ps, 1.83 fJ | works, 1.69 ns, 1.50 fJ | works, 4.95 ns, 1.21 fJ |
 | brenka_nand2_1 | works, 863 ps, 2.62 fJ | works, 3.15 ns, 1.84 fJ | works, 8.04 ns, 1.51 fJ | works, 24.7 ns, 1.22 fJ |
@@ -295,7 +295,7 @@ The stretch rows below 0.7 V at tt:
 
 ## Energy per cycle
 
-`benches/energy/energy.sp`, written by `python3 -m benches.energy.bench deck`, clocks brenka_dfsp_1 and sg13g2_dfrbp_1 at 100 MHz for 4 warm-up cycles and 16 counted cycles. Each flip-flop runs three times: with D held at 0, held at 1, and changing every cycle while CLK is low. CLK and D reach each copy through sg13g2_buf_2 cells on a supply of their own, and the energy that a pair of drivers with no load draws on the same waves is taken off theirs, so the charge of the flip-flop's pins is counted. Q drives four sg13g2_inv_1 inputs, whose own supply is not counted, and RESET_B of the kit's cell is tied to its supply. signoff runs it as the bench energy on the extracted netlists at 1.2, 0.9, 0.8 and 0.7 V (tt, 25 C).
+`benches/energy/energy.sp`, written by `python3 -m benches.energy.bench deck`, clocks brenka_dfsp_1 and sg13g2_dfrbp_1 at 100 MHz for 4 warm-up cycles and 16 counted cycles. Each flip-flop runs three times: with D held at 0, held at 1, and changing every cycle 1 ns after CLK falls, 4 ns before the edge that stores it. CLK and D reach each copy through sg13g2_buf_2 cells on a supply of their own, and the energy that a pair of drivers with no load draws on the same waves is taken off theirs, so the charge of the flip-flop's pins is counted. Q drives four sg13g2_inv_1 inputs, whose own supply is not counted, and RESET_B of the kit's cell is tied to its supply. signoff runs it as the bench energy on the extracted netlists at 1.2, 0.9, 0.8 and 0.7 V (tt, 25 C).
 
 The post script `python3 -m benches.energy.bench judge` reads Q 4.5 ns after every counted rising edge. If our flip-flop stored a wrong level in any counted cycle, that ratio is printed as 1000 with the wrong cycles listed, so that its row fails: a flip-flop that misses captures switches less and would otherwise look frugal. A wrong capture of the kit's cell voids the run. The static ratio is the worse of D held at 0 and at 1. The fault dfsp_no_capture cuts the leader pass device MPP1 from D in the recipe and the schematic, because the strips without MPP1 have no track assignment that routes. Its rebuilt cell never stores a 1, and signoff's faults check sees spec row energy_dfsp_toggle fail.
 
