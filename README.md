@@ -229,7 +229,7 @@ Q stays on its rail in every run, and with CLK stopped low every node does. With
 
 Each vector lasts one step, 20 ns at 0.9 V and three times longer for every 0.1 V below, so 180 ns at 0.7 V and 4.86 us at 0.4 V. The post script `python3 -m benches.lowv.bench judge` reads the deck's waves. Every output is read 95% into each step and fails if it lies more than 10% of the supply from the rail its function gives. It prints the count of failing Brenka cells (lowv.brenka_failures), each kit cell's failures under its own name, and for each cell its worst delay (input or CLK at 50% to output at 50%) and its supply energy from the second step on, divided by the count of output transitions, so it includes the cell's leakage over those steps.
 
-The tables come from `signoff run signoff/brenka.toml --only spec` at commit b7caebe. On nominal devices every cell works at every supply, at tt down to 0.4 V and at ss down to 0.7 V, which meets spec row lowv_function and stretch rows lowv_function_slow and lowv_function_deep; the bench runs nominal devices only. With local device mismatch brenka_dfsp_1 fails to store a 1 in some samples at tt 0.45 and 0.4 V, so the stretch row below 0.7 V (lowv_function_deep) is met on nominal devices only. Each entry gives the verdict, the worst delay and the energy per output transition.
+The tables come from `signoff run signoff/brenka.toml --only spec` at commit b7caebe. The bench runs nominal devices only. On them every cell works at every supply, at tt down to 0.4 V and at ss down to 0.7 V, so spec row lowv_function and stretch rows lowv_function_slow and lowv_function_deep are met. With local device mismatch brenka_dfsp_1 fails to store a 1 in some samples at tt 0.45 and 0.4 V, so lowv_function_deep, the stretch row below 0.7 V, is met on nominal devices only. Each entry gives the verdict, the worst delay and the energy per output transition.
 
 | cell | tt 0.9 V | tt 0.8 V | tt 0.7 V |
 |---|---|---|---|
